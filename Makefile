@@ -1,0 +1,91 @@
+# rajamp
+
+SHELL := /bin/bash
+ROOT := $(CURDIR)
+CONFIG := signoff/rajamp.toml
+VENV := $(ROOT)/.venv
+PYTHON := $(VENV)/bin/python
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+SEEDS ?= 20
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+
+# Post scripts of the benches run python3 from PATH
+export PATH := $(VENV)/bin:$(PATH)
+export PYTHONPATH := $(ROOT)
+
+include mk/logic.mk
+
+.PHONY: all setup build netlists test pytest signoff typ corners mc wake calsweep crossings layout model datasheet clean tools
+
+all: build
+
+# Python environment
+setup: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Check the tools
+tools:
+	@for tool in ngspice iverilog vvp $(SIGNOFF); do \
+	  command -v $$tool >/dev/null || { echo "make: $$tool not found on PATH" >&2; exit 1; }; \
+	done
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "make: PDK_ROOT does not hold sky130A" >&2; exit 1; }
+
+# Generated netlists must match their generators
+netlists: | setup
+	@echo "netlists: regenerating the trim DAC"
+	@$(PYTHON) analog/gen_trimdac.py >/dev/null
+	@git diff --quiet -- analog/rajamp_trimdac.spice || { echo "netlists: analog/rajamp_trimdac.spice differs from its generator" >&2; exit 1; }
+
+build: tools setup netlists cosim
+
+# Tests
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@mkdir -p build
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "signoff: $$config"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
+	  status=$${PIPESTATUS[0]}; \
+	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  case "$$last" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "signoff: $$config ended with '$$last' (exit $$status)" >&2; exit 1 ;; \
+	  esac; \
+	  [ $$status -eq 0 ] || { echo "signoff: $$config exited with $$status" >&2; exit 1; }; \
+	done
+	@echo "signoff: open items"; cat signoff/pending
+
+test: build pytest logic-test signoff
+
+# Benches while designing
+typ: build
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt --out build/typ
+	$(PYTHON) scripts/plot_macro.py build/typ doc/macro_tt.png
+
+corners: build
+	$(SIGNOFF) sim $(CONFIG) ac trim startup macro wake supply noise psrr --corner tt,slow_cold,fast_hot -j $(JOBS) --samples 0 --out build/corners
+
+mc: build
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt,slow_cold,fast_hot --samples $(SEEDS) -j $(JOBS) --out build/mc
+
+wake: build
+	@case "$(CORNER)" in tt) name=tt ;; ss) name=slow_cold ;; ff) name=fast_hot ;; \
+	  *) echo "make wake: unknown corner '$(CORNER)' (tt, ss or ff)" >&2; exit 1 ;; esac; \
+	at=""; [ -n "$(VDD)" ] && at="--at vdd=$(VDD) --at vccd=$(VDD)"; \
+	[ -n "$(TEMP)" ] && at="$$at --at temp=$(TEMP)"; \
+	$(SIGNOFF) sim $(CONFIG) wake --corner $$name $$at --out build/wake
+
+layout model datasheet calsweep crossings:
+	@echo "make $@: not built yet; it is listed in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

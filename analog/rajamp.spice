@@ -1,0 +1,21 @@
+* rajamp macro
+
+.include rajamp_bias.spice
+.include rajamp_switches.spice
+.include rajamp_stage1.spice
+.include rajamp_stage2.spice
+.include rajamp_trimdac.spice
+
+.subckt rajamp vdda vssa vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n
+
+xbias vdda vssa pd_a pd_an vbp vbn vbn_trim vg6r vrz rajamp_bias
+xswitches vdda vssa pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 pd_a pd_an rajamp_switches
+xstage1 vdda vssa vbp inp_i inn_i o1 a rajamp_stage1
+xstage2 vdda vssa vbp o1 out vrz_sw rajamp_stage2
+xtrimdac vdda vssa vbn_trim a o1 cal trim0 trim1 trim2 trim3 trim4 trim5 rajamp_trimdac
+
+* comparator sampling gate
+* cal drives B, the lower NMOS, so a mid-rail out draws no current from vccd while cal is low
+xsample out cal vssa vssa vccd vccd cmp_n sky130_fd_sc_hd__nand2_1
+
+.ends rajamp

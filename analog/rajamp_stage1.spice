@@ -1,0 +1,43 @@
+* rajamp first stage
+
+.subckt rajamp_stage1 vdda vssa vbp inp_i inn_i o1 a
+
+* tail, one vbp unit for 10 uA
+* vbp units are W/L = 32, so Vdsat stays near 0.1 V at slow_cold, which the 0.9 V common mode
+* needs at 1.62 V
+xm5 cs vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* input pair, own n-well on cs
+* W/L = 133 a side holds VSG near 0.55 V at slow_cold, leaving cs 0.17 V for the tail.
+* L = 1.5 for stage gain, and 300 um2 a side keeps the pair's flicker low.
+xm1a a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1b a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1c a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1d a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1e a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1f a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1g a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1h a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2a o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2b o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2c o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2d o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2e o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2f o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2g o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2h o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* mirror load
+* W/L near M6's density, so that a sits close to VGS6 and the systematic offset stays small
+* L = 2 keeps the mirror pole above 4 GB
+xm3a a a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3b a a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4a o1 a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4b o1 a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimates
+cw_cs cs vssa 10f
+cw_a a vssa 10f
+cw_o1 o1 vssa 15f
+
+.ends rajamp_stage1

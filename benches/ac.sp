@@ -1,0 +1,52 @@
+* rajamp loop gain, unity-gain follower at 0.9 V
+
+.include ../analog/rajamp.spice
+
+* supplies
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+
+* input and reference through 1 kOhm
+vin in_src 0 0.9
+rin in_src inp 1k
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 1k
+
+* static controls, active with code 32
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vclk clk_src 0 0
+rclk clk_src clk 1k
+vcal cal_src 0 0
+rcal cal_src cal 1k
+vt5 t5_src 0 {vccd}
+rt5 t5_src trim5 1k
+vt4 t4_src 0 0
+rt4 t4_src trim4 1k
+vt3 t3_src 0 0
+rt3 t3_src trim3 1k
+vt2 t2_src 0 0
+rt2 t2_src trim2 1k
+vt1 t1_src 0 0
+rt1 t1_src trim1 1k
+vt0 t0_src 0 0
+rt0 t0_src trim0 1k
+
+xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n rajamp
+cload out 0 5p
+
+* loop broken at inn by a series source, closed at DC
+* inn is a gate behind a transmission gate and out a low-impedance node, so the voltage ratio is the return ratio
+vinj inn out dc 0 ac 1
+
+.control
+op
+let vrz_headroom_mv = 1000 * (v(vdda) - v(xdut.vrz))
+print vrz_headroom_mv
+
+ac dec 40 1 1g
+let tloop = -v(out) / v(inn)
+wrdata loop.txt tloop
+.endc
+
+.end

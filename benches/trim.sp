@@ -1,0 +1,78 @@
+* rajamp trim span, follower at 0.9 V with codes 0, 32 and 63
+
+.include ../analog/rajamp.spice
+
+* supplies
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+
+* input and reference through 1 kOhm
+vin in_src 0 0.9
+rin in_src inp 1k
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 1k
+
+* static controls, active
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vclk clk_src 0 0
+rclk clk_src clk 1k
+vcal cal_src 0 0
+rcal cal_src cal 1k
+vt5 t5_src 0 {vccd}
+rt5 t5_src trim5 1k
+vt4 t4_src 0 0
+rt4 t4_src trim4 1k
+vt3 t3_src 0 0
+rt3 t3_src trim3 1k
+vt2 t2_src 0 0
+rt2 t2_src trim2 1k
+vt1 t1_src 0 0
+rt1 t1_src trim1 1k
+vt0 t0_src 0 0
+rt0 t0_src trim0 1k
+
+* follower
+xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n rajamp
+rfb out inn 1
+cload out 0 5p
+
+.control
+* code 32
+op
+let high = v(vccd)
+set high = "$&high"
+let offset = v(out) - v(inp)
+set offset32 = "$&offset"
+
+* code 0
+alter vt5 dc = 0
+op
+let offset = v(out) - v(inp)
+set offset0 = "$&offset"
+
+* code 63
+alter vt5 dc = $high
+alter vt4 dc = $high
+alter vt3 dc = $high
+alter vt2 dc = $high
+alter vt1 dc = $high
+alter vt0 dc = $high
+op
+let offset = v(out) - v(inp)
+set offset63 = "$&offset"
+
+* spans
+* A higher code pulls out down, so both spans are positive when the DAC works
+let span_low_mv = 1000 * ($offset0 - $offset32)
+let span_high_mv = 1000 * ($offset32 - $offset63)
+let span_mv = span_low_mv
+if span_high_mv < span_low_mv
+  let span_mv = span_high_mv
+end
+let lsb_mv = 1000 * ($offset0 - $offset63) / 63
+let offset32_mv = 1000 * $offset32
+print span_low_mv span_high_mv span_mv lsb_mv offset32_mv
+.endc
+
+.end

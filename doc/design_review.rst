@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it at the worst corner. Each
+finding is listed with the case that failed, its severity, the fix that was taken and the run that covers
+it. Findings R1 to R9 come from the first review of the plan. S1 and S2 come from a second review, which
+read the plan and the specification and simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 28 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At slow_cold the Rz gate stack (VGS6 plus a stacked diode with body effect) needs about 1.7 V with
+       its PMOS source, so the source falls into triode, Rz grows several times and the phase margin
+       drops near 40 deg.
+     - phase margin at slow_cold
+     - Mz and the stacked diode are nfet_01v8_lvt, the diode runs at a quarter of M6's density, and M6
+       runs near gm/Id = 15, which lowers VGS6. The ac bench prints the PMOS source's headroom.
+     - ac at slow_cold (pm_deg, vrz_headroom_mv)
+   * - R2
+     - In calibration o1 has a time constant near 1 us, so it carries a third of the previous saturated
+       decision into the next one and a part needing code 20 or 21 ends several codes off.
+     - offset and function
+     - o1 is clamped to the replica's VGS6 (vg6r) in the first half of every calibration cycle, which
+       clears the previous decision. See S1 for why the clamp opens before the decision.
+     - offset rows; make calsweep (not built yet)
+   * - R3
+     - The smaller side of the trim span is 3% short of 15 mV at slow_cold with a 30 nA unit.
+     - trim span margin
+     - The unit is sized from the step (0.54 mV a code is 2 Iu/gm1) and the trim bench prints both sides.
+     - trim at slow_cold (span_mv)
+   * - R4
+     - A unit mirrored from the bias alone gives a code of 0.50 mV at slow_cold and 0.61 mV at fast_hot,
+       so one code of disagreement breaks the 0.6 mV model row at fast_hot.
+     - model agreement
+     - The trim reference sums a beta-multiplier current and a VGS/R current of opposite temperature slope.
+     - trim (lsb_mv at every corner); model_agreement (not built yet)
+   * - R5
+     - With cal = 1 as the reset state the amplifier is a comparator while rst_n is held, so the raw
+       offset cannot be read.
+     - raw offset figure
+     - The reset state is cal = 0 with code 32, and the search starts on the second edge after rst_n.
+     - offset (offset_raw_mv); logic bench
+   * - R6
+     - Regular-Vt gates passing 0.9 V at 1.62 V are 24 to 150 kOhm, a pole of 10 to 50 MHz inside the
+       follower loop and a noise source.
+     - phase margin and noise at slow_cold
+     - The input and vcm gates are lvt, and the ac and noise benches close the loop through them.
+     - ac and noise at slow_cold
+   * - R7
+     - After power-down the 63 unit gates on vbn_trim recharge slowly, so a trimmed part carries its
+       error past 2 us while a bench at code 32 hides it.
+     - wake on trimmed parts
+     - Small units with a reference at unit density. The wake bench runs at codes 16 and 48 and prints
+       both.
+     - wake at every corner
+   * - R8
+     - A last-bit residue near balance leaves out near the NAND threshold, and a bridge with a band
+       between two thresholds hands the logic an unknown that it stores.
+     - intermittent offset and function failures
+     - cmp_n enters the logic through a bridge with one threshold at vccd/2. An unknown cmp_n keeps the
+       bit under test, so the code is always defined.
+     - logic bench (an unknown on cmp_n); offset
+   * - R9
+     - The pfet_01v8_lvt flicker coefficient gives about 120 nV/rtHz from a pair of 20 um2 devices.
+     - stretch row only
+     - Each pair side is 300 um2. The NMOS mirror now dominates, and its area is bounded by its pole.
+     - noise (figure recorded as measured)
+   * - S1
+     - A continuous calibration load on o1 toward vg6r turns any difference between vg6r and M6's real
+       VGS into input offset through the loaded first-stage gain (about 0.4 mV at slow_cold), and the
+       kept-while-high rule leaves the residual between 0 and one step, costing another 0.29 mV.
+     - offset budget
+     - The o1 clamp is closed only while clk is high and opens at the falling edge, so o1 is free for the
+       half cycle before each decision and the replica's error does not reach the trip point. One extra
+       unit sink pulls o1 in calibration only, half a code, so the search ends on the nearest code.
+     - offset rows; make calsweep (not built yet)
+   * - S2
+     - pd rising mid-search with clk stopped could leave cal high through sleep, with out mid-rail on the
+       NAND and crowbar current from vccd. A 0.6 us pd pulse between two edges let an unsettled amplifier
+       decide a bit. pd already high at rst_n release ran the search with the amplifier off.
+     - function, sleep current
+     - pd high forces cal low at once and holds an unfinished search in its start state, also at reset
+       release. Only the release of pd is synchronised, and the search restarts from 100000 two edges
+       after pd falls.
+     - logic bench (all three sequences, clk stopped in the first)
