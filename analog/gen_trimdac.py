@@ -16,14 +16,15 @@ lines = [
 # binary groups of repeated unit sinks
 # A set bit steers its group to a, which raises o1 and pulls out down.
 # NMOS steering on both sides, because a PMOS at o1 with its body on vdda is nearly off at slow_cold.
+# The local inverters use L = 0.5 to keep their leakage out of the power-down current.
 for bit in range(6):
     lines.append(f"* bit {bit}, {2 ** bit} units")
     for unit in range(2 ** bit):
         lines.append(f"xu{bit}_{unit} g{bit} vbn_trim vssa vssa {UNIT}")
     lines.append(f"xsa{bit} g{bit} trim{bit} a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42")
     lines.append(f"xso{bit} g{bit} trim{bit}_n o1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42")
-    lines.append(f"xip{bit} trim{bit}_n trim{bit} vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26")
-    lines.append(f"xin{bit} trim{bit}_n trim{bit} vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42")
+    lines.append(f"xip{bit} trim{bit}_n trim{bit} vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26")
+    lines.append(f"xin{bit} trim{bit}_n trim{bit} vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42")
     lines.append("")
 
 # centring unit

@@ -9,9 +9,9 @@
 .subckt rajamp vdda vssa vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n
 
 xbias vdda vssa pd_a pd_an vbp vbn vbn_trim vg6r vrz rajamp_bias
-xswitches vdda vssa pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 pd_a pd_an rajamp_switches
+xswitches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 pd_a pd_an rajamp_switches
 xstage1 vdda vssa vbp inp_i inn_i o1 a rajamp_stage1
-xstage2 vdda vssa vbp o1 out vrz_sw rajamp_stage2
+xstage2 vddsw vssa vbp o1 out vrz_sw rajamp_stage2
 xtrimdac vdda vssa vbn_trim a o1 cal trim0 trim1 trim2 trim3 trim4 trim5 rajamp_trimdac
 
 * comparator sampling gate

@@ -2,10 +2,12 @@
 
 .subckt rajamp_stage1 vdda vssa vbp inp_i inn_i o1 a
 
-* tail, one vbp unit for 10 uA
+* tail, one and a half vbp units for 15 uA
 * vbp units are W/L = 32, so Vdsat stays near 0.1 V at slow_cold, which the 0.9 V common mode
-* needs at 1.62 V
-xm5 cs vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* needs at 1.62 V. 15 uA holds GB above 5 MHz at slow_cold, where the bias current is lowest.
+xm5a cs vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm5b cs vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm5c cs vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * input pair, own n-well on cs
 * W/L = 133 a side holds VSG near 0.55 V at slow_cold, leaving cs 0.17 V for the tail.

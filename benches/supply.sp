@@ -2,7 +2,7 @@
 
 .include ../analog/rajamp.spice
 
-.options reltol=1e-4
+.options reltol=1e-4 method=gear
 
 * supplies, ramped in 0.5 us
 vdda vdda 0 pwl(0 0 0.5u {vdd})

@@ -1,0 +1,94 @@
+* rajamp bias block
+
+* ten trim reference units, gate on drain
+.subckt rajamp_bias_unit_row d s
+xm0 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same device as a DAC unit sink
+xm1 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm2 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm3 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm4 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm6 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm7 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm8 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm9 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends rajamp_bias_unit_row
+
+.subckt rajamp_bias vdda vssa pd pd_n vbp vbn vbn_trim vg6r vrz
+
+
+* beta multiplier
+xmp_diode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; the vbp unit of the tail and M7, 10 uA
+xmp_mirror mirror_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; 1:1 with the diode
+xmn_mirror_sw vbn pd_n mirror_drain vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 12 mV at 10 uA on slow_cold
+xmn_diode vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; near weak inversion, long for output resistance
+xmn_ratio0 vbp vbn core_res vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; ratio 8 in units of the diode
+xmn_ratio1 vbp vbn core_res vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn_ratio2 vbp vbn core_res vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn_ratio3 vbp vbn core_res vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn_ratio4 vbp vbn core_res vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn_ratio5 vbp vbn core_res vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn_ratio6 vbp vbn core_res vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn_ratio7 vbp vbn core_res vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xr_core core_res vssa vssa sky130_fd_pr__res_high_po w=0.35 l=7.85 ; 10 uA at tt, width of xr_vgs so their ratio holds over corners
+
+* start-up
+* The kick is cut by pd_n rather than by clearing start, which stays high in
+* power-down and fires the moment pd falls. xc_start lifts start during a
+* supply ramp, before vrz can float up, and xmp_stack_hold keeps vrz low until
+* the kick ends.
+xmp_start_detect start vrz vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; regular Vt, off with vrz up at fast_hot
+xc_start start vdda sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 50 fF, several times the node
+xmn_start_sense start vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; beats the detector once vbn is up
+xmn_start_kick vbp start kick_mid vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low Vt to fire early in a ramp, wide for the vbp load
+xmn_start_kick_sw kick_mid pd_n vbn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; power-down cut
+
+* replica of M6 and the Rz gate stack
+xmp_replica replica_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 2.7 uA, the stack adds the rest
+xmn_replica_sw vg6r pd_n replica_drain vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 mV on slow_cold, where an NMOS has little overdrive
+xmn_replica vg6r vg6r vssa vssa sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; one M6 finger at 5.3 uA, M6 density
+xmp_stack stack_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=13 l=1.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; 2.7 uA, returns through the replica
+xmp_stack_sw stack_mid pd stack_drain vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV, taken from the headroom
+xmp_stack_hold vrz start stack_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV, taken from the headroom
+xmn_stack vrz vrz vg6r vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; quarter of M6 density, L as Mz
+
+* VGS/R current
+xmp_vgs_feed vgs_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 0.8 uA
+xmp_vgs_preset vgs_drain pd_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks the loop high for a fast wake
+xmn_vgs vgs_drain vgs_gate vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; deep weak inversion for a steep VGS
+xc_vgs vgs_drain vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 200 fF, 75 deg of loop phase margin
+xmn_vgs_follow follow_drain vgs_drain vgs_gate vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular Vt, off in power-down
+xmn_vgs_clear vgs_gate pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the follower off in power-down
+xr_vgs vgs_gate vssa vssa sky130_fd_pr__res_high_po w=0.35 l=390 ; 1.2 uA at tt
+xmn_vgs_sw vgs_out pd_n follow_drain vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; power-down cut
+xmp_vgs_diode vgs_out vgs_out vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1:1 into the reference
+
+* trim reference, 150 units at 33 nA each
+* One code is 2 Iu/gm1, so 33 nA gives about 0.54 mV with gm1 near 120 uS
+xmp_trim_ptat trim_sum vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=1.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; 3.8 uA at tt, the rising share
+xmp_trim_vgs trim_sum vgs_out vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; 1.1 uA at tt, the falling share
+xmn_trim_sw vbn_trim pd_n trim_sum vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 17 mV on slow_cold
+xrow0 vbn_trim vssa rajamp_bias_unit_row
+xrow1 vbn_trim vssa rajamp_bias_unit_row
+xrow2 vbn_trim vssa rajamp_bias_unit_row
+xrow3 vbn_trim vssa rajamp_bias_unit_row
+xrow4 vbn_trim vssa rajamp_bias_unit_row
+xrow5 vbn_trim vssa rajamp_bias_unit_row
+xrow6 vbn_trim vssa rajamp_bias_unit_row
+xrow7 vbn_trim vssa rajamp_bias_unit_row
+xrow8 vbn_trim vssa rajamp_bias_unit_row
+xrow9 vbn_trim vssa rajamp_bias_unit_row
+xrow10 vbn_trim vssa rajamp_bias_unit_row
+xrow11 vbn_trim vssa rajamp_bias_unit_row
+xrow12 vbn_trim vssa rajamp_bias_unit_row
+xrow13 vbn_trim vssa rajamp_bias_unit_row
+xrow14 vbn_trim vssa rajamp_bias_unit_row
+
+* wire estimates
+cw_vbp vbp vssa 30f ; wire estimate, runs to the tail and M7
+cw_vbn vbn vssa 10f ; wire estimate
+cw_vbn_trim vbn_trim vssa 40f ; wire estimate, runs along the 63 units
+cw_vg6r vg6r vssa 20f ; wire estimate
+cw_vrz vrz vssa 15f ; wire estimate
+
+.ends rajamp_bias
