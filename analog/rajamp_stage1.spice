@@ -9,25 +9,28 @@ xm5a cs vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=
 xm5b cs vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm5c cs vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* input pair, own n-well on cs
-* W/L = 133 a side holds VSG near 0.55 V at slow_cold, leaving cs 0.17 V for the tail.
+* input pair, n-well on vdda
+* W/L = 133 a side holds VSG near 0.58 V at slow_cold, leaving cs 0.14 V for the tail.
+* The well sits on vdda, not on cs, because the body effect then raises VSG at a low input, where
+* the pair's drains must stay above VGS6. With the well on cs, VSG at fast_hot is 0.33 V and
+* the follower fails below 0.5 V.
 * L = 1.5 for stage gain, and 300 um2 a side keeps the pair's flicker low.
-xm1a a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm1b a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm1c a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm1d a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm1e a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm1f a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm1g a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm1h a inn_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm2a o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm2b o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm2c o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm2d o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm2e o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm2f o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm2g o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm2h o1 inp_i cs cs sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1a a inn_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1b a inn_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1c a inn_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1d a inn_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1e a inn_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1f a inn_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1g a inn_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm1h a inn_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2a o1 inp_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2b o1 inp_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2c o1 inp_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2d o1 inp_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2e o1 inp_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2f o1 inp_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2g o1 inp_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2h o1 inp_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * mirror load
 * W/L near M6's density, so that a sits close to VGS6 and the systematic offset stays small

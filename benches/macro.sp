@@ -55,11 +55,15 @@ foreach bit 0 1 2 3 4 5
   let weight = 2 * weight
 end
 
-* settled follower error at 0.9 V
+* settled follower error at 0.4 V, before the step
 let difference = v(out) - v(inp)
+meas tran error_low avg difference from=11u to=12u
+let error_low_mv = 1000 * abs(error_low)
+
+* settled follower error at 0.9 V
 meas tran error avg difference from=15u to=16u
 let error_mv = 1000 * abs(error)
-print cal_done_us code error_mv
+print cal_done_us code error_low_mv error_mv
 .endc
 
 .end

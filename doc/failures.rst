@@ -34,3 +34,49 @@ At tt the input noise at 1 kHz was 368 nV/rtHz, and 288 nV/rtHz after the pair g
 device gives more than the whole pair, because nfet_01v8 has a large flicker coefficient and the mirror
 is 4 um2 a side. Its area is bounded by its pole, which sits near 4 GB already. The noise row is a
 stretch row, and the figure is recorded as measured.
+
+Bandwidth below 5 MHz at slow_cold
+----------------------------------
+
+With the beta-multiplier bias in place of ideal sources, the unit current falls from 10.7 uA at tt to
+8.3 uA at slow_cold, and Cc is at its high corner there. With a 10 uA tail the unity-gain bandwidth was
+4.47 MHz at slow_cold. The tail is now one and a half vbp units (15 uA, three fingers of 24/1.5 um),
+which gives 6.3 MHz at slow_cold and 9.0 MHz at tt with Cc kept near 2 pF.
+
+Nulling resistor five times too large
+-------------------------------------
+
+Mz was first 5/0.5 um. With the replica's stacked diode at a quarter of M6's density it measured
+12.3 kOhm against the 2.4 kOhm that Rz = (Cc + C_II)/(Cc gm6) asks for. The zero then sat near the
+unity-gain frequency in the left half plane, which lifted the bandwidth to 18.6 MHz and left a
+pole-zero doublet in the step response. Mz is now 24/0.5 um.
+
+Trim step of 0.92 mV
+--------------------
+
+With 40 nA units and the pair's gm1 near 90 uS, one code was 0.92 to 0.97 mV, so a single code of
+disagreement would break the 0.6 mV model row. The trim reference was scaled to 33 nA a unit for the
+15 uA tail, and one code is now 0.54 to 0.56 mV at the three corners.
+
+Power-down current of 215 nA at fast_hot
+----------------------------------------
+
+At fast_hot and 70 C the analog supply drew 215 nA in power-down. About 85 nA leaked through M7, which
+is lvt and 480 um wide, into M6. Most of the rest came from the local inverters, NOR and NAND gates of
+the switches and the trim DAC, at about 30 nA each with L = 0.15. The gates now use L = 0.5, and M7 sits
+on a supply switched by a regular-Vt PMOS header. The first header (20 um) dropped enough to cut M7's
+current by 18 uA, because M7 runs near gm/Id = 15, so it is 60 um wide. The power-down current is now
+26.6 nA at fast_hot and 70 C.
+
+Follower fails below 0.5 V at fast_hot
+--------------------------------------
+
+With the pair's n-well on its common source, the pair's VSG at fast_hot is only 0.33 V, while o1 and
+the mirror diode sit near 0.67 and 0.72 V. At a 0.4 V input the common source was 0.73 V, the pair
+devices had 10 mV across them, and the follower's output sat 208 mV low, so the foot of the follower
+step was never reached. The wake and function rows still passed, because they judge the settled output
+at 0.9 V. The pair's n-well is now on vdda. The body effect raises VSG where the input is low and
+the supply high, and costs about 25 mV of headroom at 0.9 V on slow_cold. At code 32 the follower's
+error now moves by less than 1.6 mV from its value at 0.9 V for any input from 0.35 V to 1.0 V at
+fast_hot and from 0.1 V to 1.0 V at slow_cold. The macro bench prints its settled error at 0.4 V as a
+row of its own.

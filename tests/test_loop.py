@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from expected import EXPECTED
 
 from measure.loop import loop_figures
 from measure.wrdata import MeasureError, read_table
@@ -18,16 +19,6 @@ UGB_TOLERANCE = 0.002
 PM_TOLERANCE_DEG = 0.2
 
 
-def expected_figures():
-    table = {}
-    for line in (CASES / "expected.txt").read_text().splitlines():
-        if not line.startswith("#"):
-            case, figure, value = line.split()
-            table.setdefault(case, {})[figure] = float(value)
-    return table
-
-
-EXPECTED = expected_figures()
 MEASURED = sorted(case for case in EXPECTED if case.startswith("loop_"))
 
 

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from expected import EXPECTED
 
 from measure.settle import settled_error, settling_time, slowest_settling_time
 from measure.wrdata import MeasureError, read_transient
@@ -19,16 +20,6 @@ START = 1e-6
 BAND = 0.5e-3
 
 
-def expected_figures():
-    table = {}
-    for line in (CASES / "expected.txt").read_text().splitlines():
-        if not line.startswith("#"):
-            case, figure, value = line.split()
-            table.setdefault(case, {})[figure] = float(value)
-    return table
-
-
-EXPECTED = expected_figures()
 TIMED = sorted(case for case in EXPECTED if case.startswith("settle_"))
 ERRORS = sorted(case for case in EXPECTED if case.startswith("error_"))
 

@@ -1,0 +1,17 @@
+# Known answers of the measurement cases
+
+from pathlib import Path
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def expected_figures():
+    table = {}
+    for line in (CASES / "expected.txt").read_text().splitlines():
+        if not line.startswith("#"):
+            case, figure, value = line.split()
+            table.setdefault(case, {})[figure] = float(value)
+    return table
+
+
+EXPECTED = expected_figures()
