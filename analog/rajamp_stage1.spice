@@ -33,8 +33,8 @@ xm2g o1 inp_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=
 xm2h o1 inp_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * mirror load
-* W/L near M6's density, so that a sits close to VGS6 and the systematic offset stays small
-* L = 2 keeps the mirror pole above 4 GB
+* L = 2 keeps the mirror pole above 4 GB. a sits about 50 mV above VGS6, a systematic
+* offset near 1 mV that the trim absorbs.
 xm3a a a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3b a a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4a o1 a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

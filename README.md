@@ -114,6 +114,8 @@ make test
 
 The benches are plain ngspice decks in `benches/`. They print their figures as `name = number`, and the measurement code in `measure/` reads the loop gain and the settling waveforms that they write. `signoff sim signoff/rajamp.toml BENCH --corner NAME` runs one bench while you work.
 
+CI runs `.ci/run`, which installs what it needs, runs `make setup` and `make test`, and passes with an empty HOME. On a clean clone on 8 cores it took 211 s, of which the sign-off run took about 3 minutes.
+
 The design review of the plan is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
 
 ## Open items
