@@ -23,7 +23,7 @@ xpdvrz vrz pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xpdo1 o1 pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * M7 supply switch
-* M7 is lvt and 480 um wide, so with vbp at vdda it still leaks through M6 (210 nA at fast_hot).
+* M7 is lvt and 480 um wide, so with vbp at vdda it still leaks through M6 (about 85 nA at fast_hot, 70 C).
 * The regular-Vt header cuts that path. It is wide because M7 runs near gm/Id = 15, so every
 * millivolt dropped here costs M7 about 1.5 uA.
 xhead vddsw pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58

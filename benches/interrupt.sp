@@ -17,7 +17,7 @@ rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 1u 0 1.002u {vccd})
 rrst rst_src rst_n 1k
 
-* power-down after two decisions, for 10 us
+* power-down after the first decision (bit 5 at 3.5 us), for 10 us
 vpd pd_src 0 pwl(0 0 4.3u 0 4.302u {vccd} 14.3u {vccd} 14.302u 0)
 rpd pd_src pd 1k
 

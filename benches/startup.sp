@@ -37,7 +37,6 @@ rt1 t1_src trim1 1k
 vt0 t0_src 0 {vccd * (floor(code / 1) - 2 * floor(code / 2))}
 rt0 t0_src trim0 1k
 
-
 * follower
 xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n rajamp
 rfb out inn 1
