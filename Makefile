@@ -17,8 +17,10 @@ export PATH := $(VENV)/bin:$(PATH)
 export PYTHONPATH := $(ROOT)
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/sweeps.mk
 
-.PHONY: all setup build netlists test pytest signoff typ corners mc wake calsweep crossings layout model datasheet clean tools
+.PHONY: all setup build netlists test pytest signoff typ corners mc check-seeds wake calsweep crossings layout model datasheet clean tools
 
 all: build
 
@@ -32,10 +34,11 @@ $(VENV)/done: requirements.txt
 
 # Check the tools
 tools:
-	@for tool in ngspice iverilog vvp $(SIGNOFF); do \
+	@for tool in ngspice iverilog vvp yosys openroad $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool not found on PATH" >&2; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "make: PDK_ROOT does not hold sky130A" >&2; exit 1; }
+	@test -n "$$FLOW_HOME" && test -f "$$FLOW_HOME/Makefile" || { echo "make: FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }
 
 # Generated netlists must match their generators
 netlists: | setup
@@ -43,7 +46,7 @@ netlists: | setup
 	@$(PYTHON) analog/gen_trimdac.py >/dev/null
 	@git diff --quiet -- analog/rajamp_trimdac.spice || { echo "netlists: analog/rajamp_trimdac.spice differs from its generator" >&2; exit 1; }
 
-build: tools setup netlists cosim
+build: tools setup netlists cosim layout-draw
 
 # Tests
 pytest: setup
@@ -67,14 +70,42 @@ signoff: build
 test: build pytest logic-test signoff
 
 # Benches while designing
+
 typ: build
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt --out build/typ
 	$(PYTHON) scripts/plot_macro.py build/typ doc/macro_tt.png
 
-corners: build
-	$(SIGNOFF) sim $(CONFIG) ac trim startup macro wake supply noise psrr --corner tt,slow_cold,fast_hot -j $(JOBS) --samples 0 --out build/corners
+# Every bench at every corner, without mismatch. Rows are judged at their own
+# corners only, because signoff sim --corner judges every row at the corners
+# that it is given. The runs that no row asks for use a copy of the
+# configuration without rows, so nothing is judged there. The logic bench
+# runs the compiled testbench and does not build it, so it is built here.
+corners: build $(LOGIC_SIM)
+	@rm -rf build/corners && mkdir -p build/corners
+	@benches=$$($(PYTHON) scripts/corners.py benches $(CONFIG)) || exit 1; \
+	echo "corners: every row at its own corners: $$benches"; \
+	$(SIGNOFF) sim $(CONFIG) $$benches --samples 0 -j $(JOBS) --out build/corners/rows 2>&1 | tee build/corners/rows.log; \
+	status=$${PIPESTATUS[0]}; \
+	[ $$status -eq 0 ] || { echo "corners: signoff sim exited with $$status" >&2; exit 1; }
+	@$(PYTHON) scripts/corners.py plain $(CONFIG) build/corners/plain.toml
+	@$(PYTHON) scripts/corners.py missing $(CONFIG) > build/corners/missing.txt
+	@number=0; while read -r corners benches; do \
+	  number=$$((number + 1)); \
+	  echo "corners: $$benches at $$corners, no row judged"; \
+	  $(SIGNOFF) sim build/corners/plain.toml $$benches --corner $$corners --samples 0 -j $(JOBS) \
+	    --out build/corners/extra$$number < /dev/null 2>&1 | tee build/corners/extra$$number.log; \
+	  status=$${PIPESTATUS[0]}; \
+	  [ $$status -eq 0 ] || { echo "corners: signoff sim exited with $$status" >&2; exit 1; }; \
+	done < build/corners/missing.txt
+	@$(PYTHON) scripts/corners.py figures $(CONFIG) build/corners/values.csv build/corners/*.log
 
-mc: build
+# Refuse a mismatch run of fewer than two samples before anything is built
+check-seeds: export SEEDS := $(SEEDS)
+check-seeds:
+	@case "$$SEEDS" in ''|*[!0-9]*) ok=no ;; *) [ "$$SEEDS" -ge 2 ] && ok=yes || ok=no ;; esac; \
+	[ $$ok = yes ] || { echo "make mc: SEEDS must be a whole number, 2 or more (got '$$SEEDS')" >&2; exit 1; }
+
+mc: check-seeds .WAIT build
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt,slow_cold,fast_hot --samples $(SEEDS) -j $(JOBS) --out build/mc
 
 wake: build
@@ -84,7 +115,7 @@ wake: build
 	[ -n "$(TEMP)" ] && at="$$at --at temp=$(TEMP)"; \
 	$(SIGNOFF) sim $(CONFIG) wake --corner $$name $$at --out build/wake
 
-layout model datasheet calsweep crossings:
+model datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2; exit 1
 
 clean:

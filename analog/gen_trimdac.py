@@ -29,9 +29,11 @@ for bit in range(6):
 
 # centring unit
 lines += [
-    "* centring unit, on o1 in calibration only",
+    "* centring sink, on o1 in calibration only",
     "* Half a code of extra pull on o1 moves the search from the floor of the trip code to its nearest code.",
-    f"xuc gc vbn_trim vssa vssa {UNIT}",
+    "* It is 0.83 of a unit, because the sampling gate trips with out at 0.69 to 0.91 V, below the 0.9 V",
+    "* at which the offset counts, and that adds 0 to 0.17 of a code at the trip.",
+    "xuc gc vbn_trim vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58",
     "xsc gc cal o1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
     "",
     "* wire estimates",

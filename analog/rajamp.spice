@@ -14,6 +14,12 @@ xstage1 vdda vssa vbp inp_i inn_i o1 a rajamp_stage1
 xstage2 vddsw vssa vbp o1 out vrz_sw rajamp_stage2
 xtrimdac vdda vssa vbn_trim a o1 cal trim0 trim1 trim2 trim3 trim4 trim5 rajamp_trimdac
 
+* wires between blocks, estimated
+* The drawn stages carry their own wiring; these nets run between cells.
+cw_o1 o1 vssa 25f
+cw_a a vssa 10f
+cw_out out vssa 30f
+
 * comparator sampling gate
 * cal drives B, the lower NMOS, so a mid-rail out draws no current from vccd while cal is low
 xsample out cal vssa vssa vccd vccd cmp_n sky130_fd_sc_hd__nand2_1

@@ -44,10 +44,10 @@ xmn_start_kick vbp start kick_mid vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=
 xmn_start_kick_sw kick_mid pd_n vbn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; power-down cut
 
 * replica of M6 and the Rz gate stack
-xmp_replica replica_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 2.7 uA, the stack adds the rest
+xmp_replica replica_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=11.5 l=1.5 ad=3.335 as=3.335 pd=23.58 ps=23.58 ; 2.5 uA, the stack adds the rest
 xmn_replica_sw vg6r pd_n replica_drain vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 mV on slow_cold, where an NMOS has little overdrive
-xmn_replica vg6r vg6r vssa vssa sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; one M6 finger at 5.3 uA, M6 density
-xmp_stack stack_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=13 l=1.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; 2.7 uA, returns through the replica
+xmn_replica vg6r vg6r vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; one M6 finger at M6 density, 5 uA, the o1 clamp level in calibration
+xmp_stack stack_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 ; 2.6 uA, returns through the replica, so 24 um of the 48 um unit in all
 xmp_stack_sw stack_mid pd stack_drain vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV, taken from the headroom
 xmp_stack_hold vrz start stack_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV, taken from the headroom
 xmn_stack vrz vrz vg6r vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; quarter of M6 density, L as Mz

@@ -52,13 +52,23 @@ xrzin rz_off rz_on vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.1
 xrzpass vrz rz_off vrz_sw vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrzpull vrz_sw rz_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* o1 clamp to vg6r, first half of each calibration cycle
-* The clamp opens at the falling clock edge, so o1 is free for the half cycle before each decision
-* and the replica's error does not reach the trip point.
+* preset pulse after each rising clock edge
+* dly is precharged while clk is low and discharged by a sink mirrored from vbn once clk rises,
+* so the clamp below opens about 0.15 us after the edge and o1 is free for the rest of the cycle.
+xdlyp dly clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlyn dly clk dlys vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlyi dlys vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA, a twentieth of the vbn diode
+xcdly dly vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pF
+
+* o1 clamp to vg6r, from each rising edge while dly is high
+* A decision starts from the replica's VGS6, not from the last saturated state. The clamp is kept
+* short because o1 recovers from the preset with a time constant near 0.5 us.
 xclk1p clampx cal vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclk2p clampx clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk4p clampx dly vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclk1n clampx cal clampy vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclk2n clampy clk vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk2n clampy clk clampz vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk4n clampz dly vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclk3p clamp clampx vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclk3n clamp clampx vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xclamp o1 clamp vg6r vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

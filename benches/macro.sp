@@ -33,9 +33,9 @@ rfb out inn 1
 cload out 0 5p
 
 .control
-save v(out) v(inp) v(done) v(cal) v(cmp_n) v(vccd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xdut.o1)
+save v(out) v(inp) v(done) v(cal) v(rst_n) v(cmp_n) v(vccd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xdut.o1)
 tran 5n 16u 0 5n
-wrdata macro.txt v(out) v(inp) v(cal) v(done)
+wrdata macro.txt v(out) v(inp) v(cal) v(done) v(rst_n) v(vccd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 
 * calibration done
 meas tran vccd_end find v(vccd) at=15u

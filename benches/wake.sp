@@ -1,21 +1,24 @@
-* rajamp wake from power-down with a trimmed code, follower step 0.4 V to 0.9 V
+* rajamp wake from a settled power-down with a trimmed code, follower step 0.4 V to 0.9 V
 
 .include ../analog/rajamp.spice
 
 .options reltol=1e-4
 
-* supplies, ramped in 0.5 us
-vdda vdda 0 pwl(0 0 0.5u {vdd})
-vccd vccd 0 pwl(0 0 0.5u {vccd})
+* supplies up from the start
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
 
 * input steps to 0.9 V as power-down is released
-vin in_src 0 pwl(0 0.4 15u 0.4 15.001u 0.9)
+vin in_src 0 pwl(0 0.4 2u 0.4 2.001u 0.9)
 rin in_src inp 1k
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 1k
 
-* power-down from 5 us to 15 us
-vpd pd_src 0 pwl(0 0 5u 0 5.001u {vccd} 15u {vccd} 15.001u 0)
+* power-down from time zero, released at 2 us
+* The run starts from the operating point with pd high, which is the power-down state after
+* any length of time. Leakage-set nodes such as vddsw and the Cc node take tens of
+* microseconds to get there from a short power-down.
+vpd pd_src 0 pwl(0 {vccd} 2u {vccd} 2.001u 0)
 rpd pd_src pd 1k
 
 * static controls, code 16 then 48
@@ -43,17 +46,29 @@ rfb out inn 1
 cload out 0 5p
 
 .control
-save v(out) v(inp)
+set num_threads=1
+save v(out) v(inp) v(xdut.vddsw) v(xdut.o1) v(xdut.vbp) v(xdut.vbn_trim) v(xdut.vg6r) v(xdut.vrz) v(xdut.xstage2.z)
+let pd_drift_mv = 0
 
-* code 16
-tran 2n 19u 0 2n
-wrdata wake16.txt v(out)
+* code 16, then 48
+foreach code 16 48
+  alterparam code=$code
+  reset
+  tran 2n 8u 0 2n
+  wrdata wake{$code}.txt v(out)
 
-* code 48
-alterparam code=48
-reset
-tran 2n 19u 0 2n
-wrdata wake48.txt v(out)
+  * check that power-down had settled
+  foreach node out xdut.vddsw xdut.o1 xdut.vbp xdut.vbn_trim xdut.vg6r xdut.vrz xdut.xstage2.z
+    meas tran early find v($node) at=0.1u
+    meas tran late find v($node) at=1.9u
+    let drift = 1000 * abs(late - early)
+    if drift > pd_drift_mv
+      let pd_drift_mv = drift
+    end
+  end
+  meas tran vddsw_pd_{$code} find v(xdut.vddsw) at=1.9u
+end
+print pd_drift_mv
 .endc
 
 .end

@@ -14,10 +14,13 @@ def read_table(path, columns=None):
     names (written under `set wr_vecnames`).
     """
     try:
-        with open(path) as file:
+        with open(path, encoding="utf-8") as file:
             lines = file.read().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"not a text file (byte 0x{error.object[error.start]:02x} at offset "
+                           f"{error.start} is not UTF-8)") from None
 
     # Parse every data line
     rows = []

@@ -14,7 +14,7 @@ LOGIC_DIR  := $(ROOT)/build/logic
 LOGIC_SIM  := $(LOGIC_DIR)/rajamp_cal_tb.vvp
 LOGIC_LOG  := $(LOGIC_DIR)/rajamp_cal_tb.log
 
-.PHONY: cosim logic-test logic-tools cosim-libs
+.PHONY: cosim logic-sim logic-test logic-tools cosim-libs
 
 # Stop on a missing source
 $(LOGIC_RTL) $(LOGIC_TB):
@@ -41,6 +41,9 @@ $(COSIM_VVP): $(LOGIC_RTL) | logic-tools
 $(LOGIC_SIM): $(LOGIC_TB) $(LOGIC_RTL) | logic-tools
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s rajamp_cal_tb -o $@ $(LOGIC_TB) $(LOGIC_RTL)
+
+# Compiled testbench, for the logic bench of the sign-off
+logic-sim: $(LOGIC_SIM)
 
 # Pass only on zero failures and zero unknowns
 logic-test: $(LOGIC_SIM)

@@ -1,0 +1,94 @@
+* rajamp calibration with a 1 us and a 4 us clock
+
+.include ../analog/rajamp.spice
+.include cal_logic.spice
+
+.options reltol=1e-4
+
+* supplies, ramped in 0.5 us
+vdda vdda 0 pwl(0 0 0.5u {vdd})
+vccd vccd 0 pwl(0 0 0.5u {vccd})
+
+* clock, 1 us period to 11.2 us, then 4 us from 13 us
+* The second calibration runs in the same transient, because the logic's
+* co-simulation cannot be restarted after a reset.
+vclk1 clk1 0 pulse(0 {vccd} 0.5u 2n 2n 0.498u 1u)
+vclk4 clk4 0 pulse(0 {vccd} 13u 2n 2n 1.998u 4u)
+bclk clk_src 0 v = time < 11.2u ? v(clk1) : v(clk4)
+rclk clk_src clk 1k
+
+* reset released at 1 us, asserted again from 10 us to 12 us
+vrst rst_src 0 pwl(0 0 1u 0 1.002u {vccd} 10u {vccd} 10.002u 0 12u 0 12.002u {vccd})
+rrst rst_src rst_n 1k
+
+vpd pd_src 0 0
+rpd pd_src pd 1k
+
+* input and reference through 1 kOhm
+vin in_src 0 0.9
+rin in_src inp 1k
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 1k
+
+* macro and its logic
+xlogic vccd 0 clk rst_n pd cmp_n cal trim0 trim1 trim2 trim3 trim4 trim5 done rajamp_logic
+xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n rajamp
+rfb out inn 1
+cload out 0 5p
+
+.control
+set num_threads=1
+save v(cmp_n) v(vccd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+
+tran 5n 42u 0 5n
+
+* 1 us clock, decisions on the rising edges at 3.5 us to 8.5 us
+meas tran vccd_end find v(vccd) at=9.9u
+let half = vccd_end / 2
+set half = "$&half"
+meas tran done_1us when v(done)=$half rise=1
+let code_1us = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  meas tran level find v(trim$bit) at=9.9u
+  if level > half
+    let code_1us = code_1us + weight
+  end
+  let weight = 2 * weight
+end
+
+* distance of cmp_n from its nearer rail at each decision
+* The margin is the least distance from the threshold at vccd/2, where a flop is least sure.
+let cmp_margin_v = vccd_end / 2
+let decision = 1
+foreach edge 3.5u 4.5u 5.5u 6.5u 7.5u 8.5u
+  meas tran level find v(cmp_n) at=$edge
+  let from_rail = abs(level)
+  if abs(vccd_end - level) < from_rail
+    let from_rail = abs(vccd_end - level)
+  end
+  let cmp_rail{$&decision}_v = from_rail
+  let from_threshold = abs(level - vccd_end / 2)
+  if from_threshold < cmp_margin_v
+    let cmp_margin_v = from_threshold
+  end
+  let decision = decision + 1
+end
+
+* 4 us clock, decisions on the rising edges at 21 us to 41 us
+meas tran done_4us when v(done)=$half rise=2
+let code_4us = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  meas tran level find v(trim$bit) at=41.9u
+  if level > half
+    let code_4us = code_4us + weight
+  end
+  let weight = 2 * weight
+end
+
+let code_difference = code_4us - code_1us
+print code_1us code_4us code_difference cmp_margin_v cmp_rail1_v cmp_rail2_v cmp_rail3_v cmp_rail4_v cmp_rail5_v cmp_rail6_v
+.endc
+
+.end

@@ -88,7 +88,7 @@ In power-down the bias lines go to their off rails, M7's supply is switched off 
 
 ## Using the project
 
-You need the tools on PATH (ngspice 45, Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME`) and sky130A in `$PDK_ROOT`. You also need `signoff`, the sign-off command of this machine, which judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
+You need ngspice 45, Icarus Verilog, Yosys and OpenROAD on PATH, OpenROAD-flow-scripts in `$FLOW_HOME` and sky130A in `$PDK_ROOT`. You also need `signoff`, the sign-off command of this machine, which judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`. `make tools` checks that each of these is in place, and every target that simulates runs it first.
 
 Set up the Python environment (numpy, scipy, control, matplotlib and pytest, pinned in `requirements.txt`) with:
 
@@ -102,17 +102,28 @@ Run the tests (build from source, pytest, the logic testbench, and `signoff run`
 make test
 ```
 
-| Target | What it does |
-|---|---|
-| `make typ` | the macro bench at tt (power-up, calibration, then a follower step), and doc/macro_tt.png |
-| `make corners` | every bench at tt, slow_cold and fast_hot, without mismatch |
-| `make mc SEEDS=20` | the offset bench with 20 mismatch samples at each corner |
-| `make wake CORNER=ss VDD=1.62 TEMP=0` | the wake bench at one process corner (tt, ss or ff), with the supply and temperature given |
-| `make cosim` | the compiled logic for d_cosim |
-| `make logic-test` | the Icarus testbench of the calibration logic |
-| `make layout`, `make model`, `make datasheet`, `make calsweep`, `make crossings` | not built yet, so they stop with an error |
+`make test` ends by printing the open items, so the verdict of the last sign-off run is the line just above the list, about fifteen lines from the end. The whole output of each run is kept in `build/NAME.signoff.log`, where NAME is the configuration's file name.
 
-The benches are plain ngspice decks in `benches/`. They print their figures as `name = number`, and the measurement code in `measure/` reads the loop gain and the settling waveforms that they write. `signoff sim signoff/rajamp.toml BENCH --corner NAME` runs one bench while you work.
+The sign-off runs, `make corners` and `make mc` start up to `JOBS` simulations at once, by default one for each core. On a shared machine you should set it, for example `make test JOBS=2`.
+
+| Target | What it does | Results |
+|---|---|---|
+| `make tools` | checks ngspice, Icarus Verilog, Yosys, OpenROAD, signoff, `$PDK_ROOT` and `$FLOW_HOME` | |
+| `make test` | the tests above | `build/signoff/NAME/` (report.json, spec/table.md), `build/NAME.signoff.log` |
+| `make pytest` | the tests of the measurement code and of the make targets | |
+| `make typ` | the macro bench at tt (power-up, calibration, then a follower step), then redraws the committed `doc/macro_tt.png` | `build/typ/spec/`, `doc/macro_tt.png` |
+| `make corners` | every bench of `signoff/rajamp.toml` at tt, slow_cold and fast_hot, without mismatch | `build/corners/` |
+| `make mc SEEDS=20` | the offset bench with 20 mismatch samples at each corner (SEEDS must be a whole number, 2 or more) | `build/mc/spec/` |
+| `make wake CORNER=ss VDD=1.62 TEMP=0` | the wake bench at one process corner (tt, ss or ff), with the supply and temperature given | `build/wake/spec/` |
+| `make cosim` | the compiled logic for d_cosim | `build/cosim/rajamp_cal.vvp` |
+| `make logic-test` | the Icarus testbench of the calibration logic | `build/logic/rajamp_cal_tb.log` |
+| `make layout`, `make model`, `make datasheet`, `make calsweep`, `make crossings` | not built yet, so they stop with an error | |
+
+Each `spec/` folder holds `table.md` and `values.csv` of the rows judged in that run, and one folder for each run of a bench with its deck, log and waveforms. Note that `make typ` rewrites `doc/macro_tt.png`, so commit the picture with the change that moved it.
+
+`make corners` judges every row at its own corners and fails only on a row missed there. Its tables are in `build/corners/rows/spec/`. The bench runs that no row asks for, such as the supply bench at slow_cold and fast_hot (where the active current is not bound), go through `build/corners/plain.toml`, a copy of the configuration without rows, so nothing is judged in them. `build/corners/values.csv` lists every figure that each bench printed at every corner (a figure printed more than once in a run is given as least..greatest), and `build/corners/*.log` holds the output of each `signoff sim`. Mismatch is left to `make mc`.
+
+The benches are plain ngspice decks in `benches/`. They print their figures as `name = number`, and the measurement code in `measure/` reads the loop gain and the settling waveforms that they write. `signoff sim signoff/rajamp.toml BENCH --corner NAME` runs one bench while you work. Note that it judges every row of the bench at the corners that you give, including the rows that the specification holds at one corner (for example idd_active, bound at tt alone), so a miss there is not a failure against the specification.
 
 CI runs `.ci/run`, which installs what it needs, runs `make setup` and `make test`, and passes with an empty HOME. On a clean clone on 8 cores it took 211 s, of which the sign-off run took about 3 minutes.
 
