@@ -90,3 +90,75 @@ read the plan and the specification and simulated nothing.
        release. Only the release of pd is synchronised, and the search restarts from 100000 two edges
        after pd falls.
      - logic bench (all three sequences, clk stopped in the first)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, tried on a fresh clone and run against cases that its
+benches did not hold, all on the schematic. Findings R10 to R16 and their fixes follow. The runs named
+are those of the current revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 28 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - At fast_hot the o1 clamp held o1 at vg6r, 8.5 mV above the o1 that balances the amplifier, and
+       released it half a cycle before each decision. o1 recovers with a time constant near 0.5 us, so
+       the bit-1 decision was taken with cmp_n at 1.56 V and the search ended on code 29 with a 1 us
+       clock and on code 30 with a 4 us clock. At slow_cold the search ended one code above the nearest.
+     - offset margin, model agreement, a mid-level cmp_n at a sampling edge
+     - The clamp is a preset of about 0.15 us after each rising edge (a delay line discharged by a
+       sink from vbn), so o1 has about 0.85 us before each decision. The replica runs at M6's current
+       density (24 um of the 48 um vbp unit). The sampling gate trips with out at 0.69 to 0.91 V where
+       the offset counts at 0.9 V, which puts the trip up to 0.17 of a code high at slow_cold, so the
+       centring sink is 0.83 of a unit. The trip now lies within -0.08 to +0.14 of a code of the ideal
+       half code at the three corners.
+     - clocking (clock_independence, comparator_margin), make calsweep
+   * - R11
+     - The wake bench powered down for 10 us only, before vddsw and the Cc node had settled, so its
+       figure at slow_cold was 25% optimistic.
+     - wake figure
+     - The wake bench starts from the operating point with pd high, which is the settled power-down
+       state, and prints pd_drift_mv, the largest drift of the leakage-set nodes before release.
+     - wake at every corner (1.105 us at slow_cold)
+   * - R12
+     - The follower at 0.4 V after calibration was 1.7 to 21 mV low at ff and fs at 70 C, because the
+       pair's drains (a near VGS3, o1 near VGS6) left the pair too little source-drain voltage where the
+       PMOS threshold is lowest. The ports table claimed 0 V to 0.9 V.
+     - function at the foot of the step, input range
+     - The mirror and M6 (and the replica) are nfet_01v8_lvt, which lowers o1 by about 80 mV, and the
+       mirror is 5.3/2 um a side, so a sits about 25 mV below o1. The pair went to 33/2 um to win back
+       the gain that the lvt devices lose. The README states the measured range.
+     - range at every corner (input_range), make crossings (range and macro at sf and fs)
+   * - R13
+     - make corners failed on every run, because signoff sim judged the tt-only row idd_active at
+       fast_hot, and it left offset, interrupt, logic and flow out.
+     - main design target unusable
+     - make corners judges every row at its own corners and runs the other bench and corner pairs
+       through a copy of the configuration without rows. The tool behaviour is a 'tool:' row of
+       signoff/pending.
+     - make corners
+   * - R14
+     - make mc SEEDS=0 printed three nominal offsets that read like a mismatch result.
+     - misleading result
+     - make mc refuses any SEEDS that is not a whole number of 2 or more, before anything is built.
+     - tests/test_targets.py
+   * - R15
+     - A non-UTF-8 input file ended measure.loop and measure.settle in a UnicodeDecodeError.
+     - unclear error
+     - read_table reports an undecodable file as a MeasureError with its name.
+     - tests/test_wrdata.py
+   * - R16
+     - The README did not name JOBS, where each target leaves its results, that make typ rewrites
+       doc/macro_tt.png, or where the verdict of make test stands. The tool check omitted Yosys,
+       OpenROAD and FLOW_HOME. The macro plot showed neither rst_n, the code found nor the settled error.
+     - usability
+     - The README and make tools are mended, and the plot marks rst_n release, done with the code
+       found, and zooms on the settled error.
+     - reading the README on a fresh clone; make typ

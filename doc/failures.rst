@@ -80,3 +80,48 @@ the supply high, and costs about 25 mV of headroom at 0.9 V on slow_cold. At cod
 error now moves by less than 1.6 mV from its value at 0.9 V for any input from 0.35 V to 1.0 V at
 fast_hot and from 0.1 V to 1.0 V at slow_cold. The macro bench prints its settled error at 0.4 V as a
 row of its own.
+
+Calibration code depended on the clock period
+---------------------------------------------
+
+The o1 clamp held o1 at vg6r while clk was high and released it half a cycle before each decision. At
+fast_hot vg6r sat 8.5 mV above the o1 that balances the amplifier, and o1 recovers from the preset with
+a time constant near 0.5 us, so a decision close to balance was taken before o1 had crossed its trip
+level. The nominal part ended on code 29 with a 1 us clock and on code 30 with a 4 us clock, and cmp_n
+sat at 1.56 V at one sampling edge. The replica also ran 4% above M6's current density.
+
+The clamp is now closed for about 0.15 us after each rising edge only. A node precharged while clk is
+low is discharged by a sink mirrored from vbn once clk rises, and the clamp opens when it falls. The
+replica's feed is cut to 24 um of the 48 um vbp unit, one M6 finger's share of M7. The clocking bench
+finds the same code with both clocks at the three corners.
+
+Calibration ended one code above the nearest at slow_cold
+----------------------------------------------------------
+
+In calibration the amplifier balances where out crosses the threshold of the sampling gate, 0.69 V at
+slow_cold and 0.91 V at fast_hot, while the offset counts with out at 0.9 V. Through a DC gain of about
+2800 that moved the trip by up to 0.17 of a code, and with one centring unit (half a code) the search
+at slow_cold chose code 33 where the nearest lay below the half-code point by 0.05 of a code. DC runs in
+calibration mode with a small current into o1 gave the trip at every code. The centring sink is now 0.83
+of a unit, which spreads the trip from -0.08 to +0.14 of a code about the ideal half code.
+
+Follower out of range at the foot of the step
+---------------------------------------------
+
+At fs (fast PMOS) 1.62 V and 70 C the lvt pair's threshold drops by about 155 mV, its VSG at a 0.4 V
+input is 0.41 V, and the pair's drains (a near VGS3 at 0.64 V, o1 near VGS6 at 0.59 V) left it 0.17 V
+from source to drain. The follower at 0.4 V was 21 mV low, and 1.7 mV low at ff, 1.62 V, 70 C. The
+range bench put the lowest good input at 0.53 V at fs and 0.36 V at fast_hot.
+
+The mirror, M6 and the replica are now nfet_01v8_lvt, and the mirror is 5.3/2 um a side, at a lower
+density than M6. a and o1 sit near 0.56 and 0.59 V at fs, 1.62 V, 70 C, and the lowest good input is
+0.31 V there and 0.15 V at fast_hot.
+
+Open-loop gain lost with lvt devices
+------------------------------------
+
+With M6 and the mirror lvt at their old lengths the gain at slow_cold fell from 71.7 dB to 67.0 dB. An
+operating-point run showed M6's output conductance doubled (14.9 uS against 7.5 uS at L = 1), and the
+mirror's rose from 0.33 to 0.76 uS at L = 1.5. The mirror went back to L = 2 and the pair from
+25/1.5 um to 33/2 um a side, which gives 69.1 dB at slow_cold. A longer M7 added 1.2 dB but cost
+2.5 deg of phase margin and a larger vbp load, so it was not taken.

@@ -117,7 +117,7 @@ def main():
     bottom.legend(loc="lower left", fontsize=8)
     bottom.grid(True, alpha=0.3)
 
-    figure.suptitle("rajamp at tt: power-up, calibration, follower step (schematic)")
+    figure.suptitle("rajamp at tt: power-up, calibration, follower step (extracted core, scripts/plot_macro.py)")
     figure.tight_layout()
     figure.savefig(args.png, dpi=80)
     print(f"plot_macro: wrote {args.png}")

@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 from measure.calsweep import monotonic, read_points, read_trim, residual_misses  # noqa: E402
 from measure.figures import read_runs  # noqa: E402
 from measure.wrdata import MeasureError  # noqa: E402
-from record import ROOT, read_log, revision, run_signoff, trees, verdict  # noqa: E402
+from record import ROOT, revision, run_or_replay, trees, verdict  # noqa: E402
 
 CONFIG = "sweeps/calsweep.toml"
 CORNERS = ["tt", "slow_cold"]
@@ -34,11 +34,7 @@ def run_all(args, out):
     results = {}
     for name, command in groups:
         log = out / f"{name}.log"
-        if args.from_logs:
-            command, tree, status, lines, seconds = read_log(log)
-        else:
-            tree = args.tree
-            status, lines, seconds = run_signoff(command, log, f"calsweep {name}", tree)
+        command, tree, status, lines, seconds = run_or_replay(args, command, log, f"calsweep {name}")
         results[name] = {"tree": tree, "command": command, "status": status, "lines": lines, "seconds": seconds}
     return results
 

@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.figures import judge, read_runs  # noqa: E402
 from measure.wrdata import MeasureError  # noqa: E402
-from record import (ROOT, load_config, netlist_source, netlists_printed, read_log,  # noqa: E402
-                    revision, rows_by_figure, run_signoff, trees, verdict)
+from record import (ROOT, load_config, netlist_source, netlists_printed,  # noqa: E402
+                    revision, rows_by_figure, run_or_replay, trees, verdict)
 
 CONFIG = "sweeps/crossings.toml"
 DOC = "doc/crossings.rst"
@@ -84,11 +84,7 @@ def run_all(args, benches, out):
         command = [args.signoff, "sim", CONFIG, *group_benches, "--corner", ",".join(group_corners),
                    "-j", str(args.jobs), "--out", f"{args.out}/{name}"]
         log = out / f"{name}.log"
-        if args.from_logs:
-            command, tree, status, lines, seconds = read_log(log)
-        else:
-            tree = args.tree
-            status, lines, seconds = run_signoff(command, log, f"crossings {name}", tree)
+        command, tree, status, lines, seconds = run_or_replay(args, command, log, f"crossings {name}")
         results.append({"tree": tree, "name": name, "benches": group_benches, "corners": group_corners,
                         "command": command, "status": status, "lines": lines, "seconds": seconds})
     return results

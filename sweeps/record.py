@@ -141,3 +141,11 @@ def netlist_source(tables):
     if not drawn:
         return "the schematic (no [[cell]] entry of the configuration has a layout)"
     return f"the extracted layout of {', '.join(drawn)} and the schematic of the other blocks"
+
+
+def run_or_replay(args, command, log, label):
+    """Run one signoff command into its log, or read the log again with --from-logs."""
+    if args.from_logs:
+        return read_log(log)
+    status, lines, seconds = run_signoff(command, log, label, args.tree)
+    return command, args.tree, status, lines, seconds

@@ -32,43 +32,69 @@ Each block is one hand-written SPICE subcircuit in `analog/`, except `analog/raj
 
 | Block | Contents | Current at tt |
 |---|---|---|
-| rajamp_bias | Beta multiplier with a start-up branch, replica of one M6 finger (vg6r), stacked lvt diode for the Mz gate (vrz), trim reference summing a beta-multiplier and a VGS/R current | 10.7 uA core, 5.3 uA replica, 4.9 uA reference |
-| rajamp_stage1 | pfet_01v8_lvt pair (8 fingers of 25/1.5 um a side) with its n-well on vdda, nfet_01v8 mirror, 15 uA tail | 15 uA |
-| rajamp_stage2 | M6 (20 fingers of nfet_01v8 3.6/1 um), M7 (10 vbp units), Mz (nfet_01v8_lvt 24/0.5 um), Cc (32 x 32 um MIM) | 100 uA |
-| rajamp_trimdac | 63 unit sinks (nfet_01v8 3/3 um) in binary groups, steered to a or o1 by their bits, and one centring unit on o1 in calibration | 2 uA |
-| rajamp_switches | Power-down pulls, M7 supply header, lvt input and vcm gates, Mz gate switch, o1 clamp, local gates for pd, cal and clk | 0 |
+| rajamp_bias | Beta multiplier with a start-up branch, replica of one M6 finger at M6's density (vg6r), stacked lvt diode for the Mz gate (vrz), trim reference summing a beta-multiplier and a VGS/R current | 10.7 uA core, half a vbp unit (5.35 uA) in the replica, 4.9 uA reference |
+| rajamp_stage1 | pfet_01v8_lvt pair (8 fingers of 33/2 um a side) with its n-well on vdda, nfet_01v8_lvt mirror (2 fingers of 5.3/2 um a side), 15 uA tail | 15 uA |
+| rajamp_stage2 | M6 (20 fingers of nfet_01v8_lvt 3.6/1 um), M7 (10 vbp units), Mz (nfet_01v8_lvt 24/0.5 um), Cc (32 x 32 um MIM) | 100 uA |
+| rajamp_trimdac | 63 unit sinks (nfet_01v8 3/3 um) in binary groups, steered to a or o1 by their bits, and a centring sink of 0.83 unit on o1 in calibration | 2 uA |
+| rajamp_switches | Power-down pulls, M7 supply header, lvt input and vcm gates, Mz gate switch, o1 preset to vg6r after each rising clock edge, local gates for pd, cal and clk | 0.5 uA in calibration, else 0 |
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in one `signoff run signoff/rajamp.toml -j 8` of this revision, which ended in SIGNOFF OPEN (its table is build/signoff/rajamp/spec/values.csv). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, and the other figures are nominal.
+The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the table come from one `signoff run signoff/rajamp.toml -j 8` of this revision, which ended in SIGNOFF OPEN with only the model's row open (its table is build/signoff/rajamp/spec/values.csv). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, and the other figures are nominal.
 
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| DC open-loop gain (dB) | at least 65 | 72.4 | 71.7 | 73.0 |
-| Unity-gain bandwidth (MHz) | at least 5 | 9.02 | 6.10 | 12.6 |
-| Phase margin, unity-gain follower (deg) | at least 55 | 75.3 | 78.3 | 70.3 |
-| Offset after calibration, worst sample (mV) | at most 1.5 | 0.360 | 0.338 | 0.375 |
-| Offset before trim, worst sample (mV) | reported | 2.72 | 2.67 | 2.75 |
-| Trim span, smaller side (mV) | at least 15 at slow | | 17.8 | |
-| Wake to 0.1% of a 0.5 V step, codes 16 and 48 (us) | at most 2 | 0.677 | 0.872 | 0.531 |
-| Bias start-up (us) | at most 2 | 0.695 | 0.871 | 0.555 |
-| Calibration done after power-on (us) | at most 12 | 8.50 | 8.50 | 8.50 |
-| Settled follower error at 0.9 V after calibration and step (mV) | at most 1.5 | 0.008 | 0.319 | 0.397 |
-| Settled follower error at 0.4 V, foot of the step (mV) | at most 1.5 (own row) | 0.200 | 0.531 | 0.333 |
-| Active supply current (uA) | at most 190 at tt | 145 | | |
-| Power-down current at 70 C (nA) | at most 100 | 7.8 | 5.6 | 25.3 |
-| Held register leakage at 70 C (nA) | reported | 0.87 | 0.60 | 3.34 |
-| Offset after a search interrupted by power-down (mV) | at most 1.5 (own row) | 0.008 | 0.319 | 0.397 |
-| Input noise at 1 kHz (nV/rtHz) | stretch, below 60 | 271 | 291 | 252 |
-| PSRR at 1 kHz (dB) | stretch, at least 60 | 85.4 | 61.2 | 86.8 |
+| Figure | Limit | Netlist | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| DC open-loop gain (dB) | at least 65 | extracted core | 70.3 | 69.1 | 71.3 |
+| Unity-gain bandwidth (MHz) | at least 5 | extracted core | 8.42 | 5.64 | 11.7 |
+| Phase margin, unity-gain follower (deg) | at least 55 | extracted core | 71.9 | 72.5 | 66.6 |
+| Offset after calibration, worst sample (mV) | at most 1.5 | extracted core | 0.323 | 0.352 | 0.335 |
+| Offset before trim, worst sample (mV) | reported | extracted core | 2.11 | 2.21 | 2.07 |
+| Trim span, smaller side (mV) | at least 15 at slow | extracted core | | 17.6 | |
+| Wake from a settled power-down to 0.1% of a 0.5 V step, codes 16 and 48 (us) | at most 2 | extracted core | 0.699 | 1.105 | 0.527 |
+| Bias start-up (us) | at most 2 | extracted core | 0.698 | 0.874 | 0.557 |
+| Calibration done after power-on (us) | at most 12 | extracted core | 8.50 | 8.50 | 8.50 |
+| Code with a 4 us clock less code with a 1 us clock | exactly 0 (own row) | extracted core | 0 | 0 | 0 |
+| Least distance of cmp_n from vccd/2 at a decision (V) | reported | extracted core | 0.899 | 0.632 | 0.988 |
+| Settled follower error at 0.9 V after calibration and step (mV) | at most 1.5 | extracted core | 0.230 | 0.167 | 0.129 |
+| Settled follower error at 0.4 V, foot of the step (mV) | at most 1.5 (own row) | extracted core | 0.370 | 0.011 | 0.284 |
+| Lowest input within 1.5 mV of the error at 0.9 V (V) | at most 0.35 (own row) | extracted core | 0.10 | 0.10 | 0.15 |
+| Active supply current (uA) | at most 190 at tt | extracted core | 144.9 | | |
+| Power-down current at 70 C (nA) | at most 100 | extracted core | 7.7 | 5.4 | 24.9 |
+| Held register leakage at 70 C (nA) | reported | schematic | 0.87 | 0.59 | 3.34 |
+| Offset after a search interrupted by power-down (mV) | at most 1.5 (own row) | extracted core | 0.230 | 0.167 | 0.129 |
+| Input noise at 1 kHz (nV/rtHz) | stretch, below 60 | extracted core | 80.4 | 77.8 | 84.8 |
+| PSRR at 1 kHz (dB) | stretch, at least 60 | extracted core | 99.9 | 59.4 | 92.3 |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The calibration logic passes its Icarus testbench and reset test with no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, 497.6 ns of setup slack and 0.138 ns of hold slack at the slow and fast corners with a 5% derate.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The calibration logic passes its Icarus testbench and reset test with no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, 497.6 ns of setup slack and 0.138 ns of hold slack at the slow and fast corners with a 5% derate. A planted fault in the switches (the vcm gates on the wrong phase of cal) breaks the function row, and signoff catches it.
 
-The follower was swept at code 32 from 0.1 V to 1.0 V at its input. Its error moves by less than 1.6 mV from its value at 0.9 V for inputs from 0.35 V at fast_hot and from 0.1 V at slow_cold, so the 0.4 V to 0.9 V step stays inside the input range at every corner.
+The supply current at every corner comes from one `make corners` of this revision (build/corners/values.csv). The active current is bound at tt alone.
 
-The noise row is missed. The flicker noise of the NMOS mirror dominates, and the mirror's area is bounded by its pole. The held register's leakage comes from kit flip-flops and buffers that stand in for the synthesised register, because d_cosim models the logic without leakage.
+| Supply current | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Active, at the corner's temperature (uA) | 144.9 | 111.3 | 194.0 |
+| Power-down, at the corner's temperature (nA) | 4.7 | 3.4 | 24.9 |
+| Power-down at 70 C (nA) | 7.7 | 5.4 | 24.9 |
+| One trim code (mV) | 0.524 | 0.574 | 0.530 |
+
+The input range was measured by the range bench, which calibrates, then steps the follower's input down from 0.9 V in 10 mV steps and reports the lowest input from which the error stays within 1.5 mV of its value at 0.9 V. The follower holds from 0.10 V at tt and slow_cold and from 0.15 V at fast_hot up to 0.9 V, the calibration common mode. The worst crossing is fs (fast PMOS) at 1.62 V and 70 C, where it holds from 0.31 V (doc/crossings.rst). Inputs above 0.9 V were not swept, and at 1.62 V the pair's tail has about 0.13 V left at 0.9 V on slow_cold.
+
+The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and sf and fs at both supplies and temperatures) were run once by `make crossings` and met every row (doc/crossings.rst). `make calsweep` forced input offsets from -15 mV to +15 mV into the pair at tt and slow_cold on the schematic. The code rose monotonically, and the residual stayed within half a code plus 0.1 mV at every point (doc/calsweep.rst).
+
+The noise and PSRR stretch rows are missed. The flicker noise of the lvt NMOS mirror dominates, and its area is bounded by its pole. The PSRR fell below 60 dB at slow_cold with the open-loop gain when the mirror and M6 became lvt for the input range. The held register's leakage comes from kit flip-flops and buffers that stand in for the synthesised register, because d_cosim models the logic without leakage.
 
 ![Power-up, calibration and a follower step at tt](doc/macro_tt.png)
+
+## Layout
+
+`layout/rajamp_core.py` draws the two stages with klayout.db into build/layout/ (never committed) and renders the pictures below. `signoff run signoff/rajamp_core.toml` checks them with Magic's and KLayout's DRC and netgen's LVS, extracts them, and holds the phase margin of the follower on the extracted core (71.9, 72.5 and 66.6 deg at tt, slow_cold and fast_hot, at least 55). It ended in SIGNOFF PASS on this revision. A planted layout fault (the stage 1 n-well tap ring without its strap to vdda) fails LVS.
+
+| Cell | Size (um) | Area (um2) | Contents |
+|---|---|---|---|
+| rajamp_stage1 | 42.8 x 115.4 | 4,938 | mirror interdigitated with dummies, pair as a two-row common centroid (AABBBBAA over BBAAAABB) with dummies, tail row, n-tap ring on vdda and p-tap ring |
+| rajamp_stage2 | 79.2 x 91.6 | 7,256 | M7 (10 fingers) in its own n-well on vddsw, M6 (20 fingers) with dummies, Mz beside Cc (32 x 32 um MIM, bottom plate on out), tap rings |
+
+![rajamp_stage1](doc/layout_stage1.png) ![rajamp_stage2](doc/layout_stage2.png)
+
 
 ## Ports
 
@@ -76,7 +102,7 @@ The noise row is missed. The flicker noise of the NMOS mirror dominates, and the
 |---|---|---|---|
 | vdda, vssa | supply | analog | 1.62 to 1.98 V |
 | vccd | supply | always on | logic, code register and sampling gate, same range |
-| inp, inn | in | analog | inputs, 0 V to 0.9 V common mode |
+| inp, inn | in | analog | inputs, see the input range under Results |
 | out | out | analog | output, 5 pF load, high impedance in power-down |
 | vcm | in | analog | 0.9 V reference used during calibration |
 | pd | in | vccd | power-down when high |
@@ -84,11 +110,11 @@ The noise row is missed. The flicker noise of the NMOS mirror dominates, and the
 | rst_n | in | vccd | chip reset, asserted low, starts a calibration when released |
 | done | out | vccd | calibration complete |
 
-In power-down the bias lines go to their off rails, M7's supply is switched off and o1 is pulled to vssa. pd high forces cal low at once and holds an unfinished search in its start state. Two clock edges after pd falls, an unfinished search starts again from 100000, and a finished one keeps its code. The search decides one bit a clock cycle. In calibration o1 is clamped to vg6r while clk is high, which clears the previous decision, and is free for the half cycle before each decision.
+In power-down the bias lines go to their off rails, M7's supply is switched off and o1 is pulled to vssa. pd high forces cal low at once and holds an unfinished search in its start state. Two clock edges after pd falls, an unfinished search starts again from 100000, and a finished one keeps its code. The search decides one bit a clock cycle. In calibration o1 is preset to vg6r for about 0.15 us after each rising clock edge, which clears the previous decision, and is free for the rest of the cycle before the next decision. The code found does not depend on the clock period (the clocking bench compares a 1 us and a 4 us clock).
 
 ## Using the project
 
-You need ngspice 45, Icarus Verilog, Yosys and OpenROAD on PATH, OpenROAD-flow-scripts in `$FLOW_HOME` and sky130A in `$PDK_ROOT`. You also need `signoff`, the sign-off command of this machine, which judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`. `make tools` checks that each of these is in place, and every target that simulates runs it first.
+You need ngspice 45, Icarus Verilog, Yosys and OpenROAD on PATH, OpenROAD-flow-scripts in `$FLOW_HOME`, sky130A in `$PDK_ROOT`, and a Python with the klayout module in `$PYTHON_EXE` for the layout. You also need `signoff`, the sign-off command of this machine, which judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`. `make tools` checks that each of these is in place, and every target that simulates runs it first.
 
 Set up the Python environment (numpy, scipy, control, matplotlib and pytest, pinned in `requirements.txt`) with:
 
@@ -96,7 +122,7 @@ Set up the Python environment (numpy, scipy, control, matplotlib and pytest, pin
 make setup
 ```
 
-Run the tests (build from source, pytest, the logic testbench, and `signoff run` on each configuration in `signoff/`) with:
+Run the tests (build from source and draw the core, pytest, the logic testbench, and `signoff run` on each configuration in `signoff/`) with:
 
 ```
 make test
@@ -117,7 +143,11 @@ The sign-off runs, `make corners` and `make mc` start up to `JOBS` simulations a
 | `make wake CORNER=ss VDD=1.62 TEMP=0` | the wake bench at one process corner (tt, ss or ff), with the supply and temperature given | `build/wake/spec/` |
 | `make cosim` | the compiled logic for d_cosim | `build/cosim/rajamp_cal.vvp` |
 | `make logic-test` | the Icarus testbench of the calibration logic | `build/logic/rajamp_cal_tb.log` |
-| `make layout`, `make model`, `make datasheet`, `make calsweep`, `make crossings` | not built yet, so they stop with an error | |
+| `make layout` | draws the core, runs `signoff run signoff/rajamp_core.toml` (DRC, LVS, extraction and the phase margin on the extracted core), then the ac and wake benches of the macro on it | `build/layout/`, `build/signoff/rajamp_core/`, `build/layout/sim/spec/` |
+| `make layout-draw` | draws the core and its pictures only (also part of every build) | `build/layout/*.gds`, `doc/layout_stage*.png` |
+| `make crossings` | the shortest bench of each block, the macro and the range bench at the crossings of the supply and temperature ranges, outside CI (about 12 minutes on 4 cores), then rewrites `doc/crossings.rst` | `build/sweeps/crossings/`, `doc/crossings.rst` |
+| `make calsweep` | the calibration with a forced input offset from -15 to +15 mV at tt and slow_cold, outside CI, then rewrites `doc/calsweep.rst` and `doc/calsweep.png` | `build/sweeps/calsweep/`, `doc/calsweep.rst` |
+| `make model`, `make datasheet` | not built yet, so they stop with an error | |
 
 Each `spec/` folder holds `table.md` and `values.csv` of the rows judged in that run, and one folder for each run of a bench with its deck, log and waveforms. Note that `make typ` rewrites `doc/macro_tt.png`, so commit the picture with the change that moved it.
 
@@ -131,4 +161,4 @@ The design review of the plan is in `doc/design_review.rst`, and the design fail
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met: the model and its agreement row, the layout of the amplifier core, the planted faults, the datasheet, the calibration sweep and the crossing runs, and the noise stretch row. Until the layout exists, every figure is from the schematic.
+`signoff/pending` lists what is not built or not met: the model and its agreement row, the two planted faults that come with the model and the logic (the one that moves a model figure and the logic fault), the datasheet, the noise and PSRR stretch rows, and one 'tool:' row on how `signoff sim` judges rows held to fewer corners.
