@@ -78,7 +78,7 @@ The supply current at every corner comes from one `make corners` of this revisio
 
 The input range was measured by the range bench, which calibrates, then steps the follower's input down from 0.9 V in 10 mV steps and reports the lowest input from which the error stays within 1.5 mV of its value at 0.9 V. The follower holds from 0.10 V at tt and slow_cold and from 0.15 V at fast_hot up to 0.9 V, the calibration common mode. The worst crossing is fs (fast PMOS) at 1.62 V and 70 C, where it holds from 0.31 V (doc/crossings.rst). Inputs above 0.9 V were not swept, and at 1.62 V the pair's tail has about 0.13 V left at 0.9 V on slow_cold.
 
-The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and sf and fs at both supplies and temperatures) were run once by `make crossings` and met every row (doc/crossings.rst). `make calsweep` forced input offsets from -15 mV to +15 mV into the pair at tt and slow_cold on the schematic. The code rose monotonically, and the residual stayed within half a code plus 0.1 mV at every point (doc/calsweep.rst).
+The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and sf and fs at both supplies and temperatures) were run once by `make crossings` and met every row (doc/crossings.rst). Before the input range was mended, ff at 1.62 V and 70 C missed the range and function_low rows, so that case is kept as two rows of signoff/rajamp.toml (fast_hot with both supplies at 1.62 V). The sf and fs crossings stay in `make crossings`, because the configuration holds only the three sign-off corners and a fourth would run every row. `make calsweep` forced input offsets from -15 mV to +15 mV into the pair at tt and slow_cold on the schematic. The code rose monotonically, and the residual stayed within half a code plus 0.1 mV at every point (doc/calsweep.rst).
 
 The noise and PSRR stretch rows are missed. The flicker noise of the lvt NMOS mirror dominates, and its area is bounded by its pole. The PSRR fell below 60 dB at slow_cold with the open-loop gain when the mirror and M6 became lvt for the input range. The held register's leakage comes from kit flip-flops and buffers that stand in for the synthesised register, because d_cosim models the logic without leakage.
 
