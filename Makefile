@@ -19,6 +19,8 @@ export PYTHONPATH := $(ROOT)
 include mk/logic.mk
 include mk/layout.mk
 include mk/sweeps.mk
+include mk/datasheet.mk
+include mk/model.mk
 
 .PHONY: all setup build netlists test pytest signoff typ corners mc check-seeds wake calsweep crossings layout model datasheet clean tools
 
@@ -114,9 +116,6 @@ wake: build
 	at=""; [ -n "$(VDD)" ] && at="--at vdd=$(VDD) --at vccd=$(VDD)"; \
 	[ -n "$(TEMP)" ] && at="$$at --at temp=$(TEMP)"; \
 	$(SIGNOFF) sim $(CONFIG) wake --corner $$name $$at --out build/wake
-
-model datasheet:
-	@echo "make $@: not built yet; it is listed in signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build

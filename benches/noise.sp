@@ -39,10 +39,18 @@ rfb out inn 1
 cload out 0 5p
 
 .control
+set num_threads=1
+
+* figure at 1 kHz
 noise v(out) vin lin 1 1k 1k
 setplot noise1
 let en_1k_nv = 1e9 * inoise_spectrum
 print en_1k_nv
+
+* input-referred spectrum from 10 Hz to 10 MHz
+noise v(out) vin dec 10 10 10meg
+setplot noise2
+wrdata noise.txt inoise_spectrum
 .endc
 
 .end

@@ -38,9 +38,13 @@ rfb out inn 1
 cload out 0 5p
 
 .control
-ac dec 10 10 1meg
+set num_threads=1
+ac dec 10 10 10meg
 let rejection = -db(v(out) / v(vdda))
 meas ac psrr_1k_db find rejection at=1k
+
+* rejection spectrum in dB
+wrdata psrr.txt rejection
 .endc
 
 .end

@@ -1,0 +1,142 @@
+# Model bench: fit, search and compare with the transistors at one corner and seed
+
+import sys
+import time
+
+import numpy as np
+
+from measure.loop import loop_figures
+from measure.wrdata import MeasureError
+from model import comparator as comparator_model
+from model import draws, kit, loop, runs, spice
+from model.search import search
+from model.trimdac import TrimDac
+
+LOAD = 5e-12
+STAGE1 = spice.ROOT / "analog" / "rajamp_stage1.spice"
+TRIMDAC = spice.ROOT / "analog" / "rajamp_trimdac.spice"
+
+
+def show(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def step(message):
+    print(f"model: {message}", flush=True)
+
+
+def main():
+    started = time.monotonic()
+    env = spice.environment()
+    folder = env["SIGNOFF_DIR"]
+    vccd = float(env["SIGNOFF_VCCD"])
+    step(f"{env['SIGNOFF_CORNER']}, seed {env['SIGNOFF_SEED']}, in {folder}")
+
+    # Trim DAC and gm1 in the follower
+    step("follower offset at every code")
+    follower = runs.follower_offsets(folder, env)
+    trim = TrimDac(follower["offset_v"])
+    gm1 = follower["gm1"]
+
+    # Trip at every code in calibration
+    step("comparator trip at every code")
+    trips = runs.trip_currents(folder, env)
+    unit_current = -np.polyfit(np.arange(64), trips["trip_a"], 1)[0] / 2
+
+    # Comparator held at the trip of the code nearest balance
+    nearest = int(np.argmin(np.abs(trips["trip_a"])))
+    step(f"comparator gain, noise and recovery at code {nearest}")
+    small_signal = runs.comparator_small_signal(folder, env, nearest, trips["trip_a"][nearest], vccd)
+    recovery = runs.comparator_recovery(folder, env, nearest, trips["trip_a"][nearest], vccd)
+    comparator, recovery_figures = comparator_model.from_runs(trips["trip_a"], gm1, small_signal, recovery)
+
+    # Loop gain
+    step("loop gain and stage fits")
+    response = runs.loop_gain(folder, env)
+    stages, fit = loop.fit_stages(response["frequency"], response["vd"], response["o1"], response["a"],
+                                  response["out"], gm1, LOAD)
+    model_loop = loop.margins(loop.loop_gain(stages))
+    try:
+        measured_loop = loop_figures(response["frequency"], response["loop"])
+    except MeasureError as error:
+        raise spice.SimulationError(f"loop gain: {error}") from None
+
+    # Mismatch statistics from the kit
+    pair = kit.sigma_vth(*kit.group(STAGE1, "rajamp_stage1", "inp_i"))
+    mirror = kit.sigma_vth(*kit.group(STAGE1, "rajamp_stage1", "a", "a"))
+    unit_model, unit_width, unit_length, _ = kit.group(TRIMDAC, "rajamp_trimdac", "vbn_trim", "g0")
+    gm_over_id, _ = runs.unit_gm_over_id(folder, env, follower["vbn_trim"], unit_model, unit_width,
+                                         unit_length)
+    sigma_unit = gm_over_id * kit.sigma_vth(unit_model, unit_width, unit_length)
+    sigma_offset = draws.offset_sigma(pair, mirror, fit["mirror_gain"])
+
+    # Search of the model at this seed
+    model_code, trials = search(comparator.out_high)
+    model_residual = trim.residual(model_code)
+
+    # Transistor calibration at this seed
+    step("transistor calibration with the logic in the loop")
+    transistor = runs.transistor_calibration(folder, env)
+
+    # Draws
+    step(f"{draws.DRAWS} draws of the kit's mismatch and the comparator noise")
+    residual, _ = draws.residuals(trim, comparator, sigma_offset, sigma_unit)
+    np.savetxt(f"{folder}/draws.txt", 1e3 * residual, fmt="%.5f",
+               header=f"residual offset (mV) of {draws.DRAWS} model draws, seed {draws.DRAW_SEED}")
+
+    # Figures
+    print()
+    show("model_code", model_code)
+    show("transistor_code", transistor["code"])
+    show("model_residual_mv", 1e3 * model_residual)
+    show("transistor_residual_mv", transistor["residual_mv"])
+    show("residual_error_mv", abs(1e3 * model_residual - transistor["residual_mv"]))
+    show("residual_sigma_mv", 1e3 * np.std(residual))
+    show("residual_mean_mv", 1e3 * np.mean(residual))
+    show("model_raw_mv", 1e3 * trim.offset[32])
+    show("transistor_raw_mv", transistor["raw_mv"])
+    show("model_lsb_mv", 1e3 * 2 * unit_current / gm1)
+    show("lsb_mv", 1e3 * trim.lsb)
+    show("unit_na", 1e9 * unit_current)
+    show("gm1_us", 1e6 * gm1)
+    show("trip_nearest_mv", 1e3 * comparator.trip[model_code])
+    show("trip_distance_mv", 1e3 * np.mean(comparator.trip - trim.offset))
+    show("trip_shift_mv", 1e3 * comparator.shift)
+    show("comparator_gain", comparator.gain)
+    show("comparator_a1", recovery_figures["a1"])
+    show("recovery_us", 1e6 * comparator.settle)
+    show("recovery_left_fraction", recovery_figures["fraction"])
+    show("recovery_left_mv", 1e3 * recovery_figures["left_v"])
+    show("comparator_noise_mv", 1e3 * comparator.noise)
+    show("offset_sigma_mv", 1e3 * sigma_offset)
+    show("unit_sigma_pct", 100 * sigma_unit)
+    show("model_gain_db", model_loop["gain_db"])
+    show("gain_db", measured_loop["gain_db"])
+    show("model_ugb_mhz", model_loop["ugb_mhz"])
+    show("ugb_mhz", measured_loop["ugb_mhz"])
+    show("model_pm_deg", model_loop["pm_deg"])
+    show("pm_deg", measured_loop["pm_deg"])
+    show("a1", stages.a1)
+    show("a2", stages.a2)
+    show("gm6_us", 1e6 * stages.gm6)
+    show("cc_pf", 1e12 * stages.cc)
+    show("c1_pf", 1e12 * stages.c1)
+    show("c2_pf", 1e12 * stages.c2)
+    show("rz_kohm", 1e-3 * stages.rz)
+    show("gb_mhz", stages.gb / (2 * np.pi) / 1e6)
+    show("output_pole_mhz", stages.p2 / (2 * np.pi) / 1e6)
+    show("rz_zero_mhz", stages.z / (2 * np.pi) / 1e6)
+    show("mirror_pole_mhz", stages.mirror_hz / 1e6)
+    show("fit_rms_pct", 100 * fit["fit_rms"])
+    print("model: trials " + " ".join(f"{trial:06b}" for trial in trials))
+    print("model: trip (mV) " + " ".join(f"{1e3 * value:.3f}" for value in comparator.trip))
+    print("model: offset (mV) " + " ".join(f"{1e3 * value:.3f}" for value in trim.offset))
+    show("model_seconds", time.monotonic() - started, 4)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, loop.ParameterError, comparator_model.ComparatorError,
+            kit.KitError, ValueError) as error:
+        sys.exit(f"model: {error}")

@@ -1,0 +1,36 @@
+* supplies
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+
+* input and reference through 1 kOhm
+vin in_src 0 0.9
+rin in_src inp 1k
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 1k
+
+* static controls, active with code 32
+vpd pd 0 0
+vclk clk 0 0
+vcal cal 0 0
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vt4 trim4 0 0
+vt5 trim5 0 {vccd}
+
+cload out 0 5p
+
+* loop broken at inn by a series source, closed at DC
+vinj inn out dc 0 ac 1
+
+.control
+set num_threads=1
+ac dec 20 1 1g
+let tloop = -v(out) / v(inn)
+let vd = v(inp_i) - v(inn_i)
+let vo1 = v(o1)
+let va = v(a)
+let vout = v(out)
+wrdata loop.txt tloop vd vo1 va vout
+.endc

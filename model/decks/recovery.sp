@@ -1,0 +1,34 @@
+* supplies
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+
+* input and reference through 1 kOhm
+vin in_src 0 0.9
+rin in_src inp 1k
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 1k
+
+* calibration at a fixed code, Mz off, 1 MHz clock rising at 1 us
+vpd pd 0 0
+vclk clk_src 0 pulse(0 {vccd} 1u 2n 2n 0.498u 1u)
+rclk clk_src clk 1k
+vcal cal 0 {vccd}
+vt0 trim0 0 {{trim0}}
+vt1 trim1 0 {{trim1}}
+vt2 trim2 0 {{trim2}}
+vt3 trim3 0 {{trim3}}
+vt4 trim4 0 {{trim4}}
+vt5 trim5 0 {{trim5}}
+
+rfb out inn 1
+cload out 0 5p
+
+* trip current into o1
+iinj 0 o1 dc {{itrip}}
+
+.control
+set num_threads=1
+save v(o1) v(out) v(clk) v(vg6r)
+tran 2n 3u 0 2n
+wrdata recovery.txt v(o1) v(clk) v(vg6r)
+.endc

@@ -1,0 +1,406 @@
+# Model against transistors: values table, user-guide page and histogram
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sweeps"))
+from record import revision  # noqa: E402
+
+PRINTED = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+|nan|inf)$")
+FOLDER = re.compile(r"^(tt|slow_cold|fast_hot)(?:_sample_(\d+))?$")
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+
+# figure, model's name, transistors' name, unit
+COMPARED = [
+    ("gain_db", "model_gain_db", "gain_db", "dB"),
+    ("ugb_mhz", "model_ugb_mhz", "ugb_mhz", "MHz"),
+    ("pm_deg", "model_pm_deg", "pm_deg", "deg"),
+    ("lsb_mv", "model_lsb_mv", "lsb_mv", "mV"),
+    ("residual_mv", "model_residual_mv", "transistor_residual_mv", "mV"),
+    ("residual_sigma_mv", "residual_sigma_mv", None, "mV"),
+]
+NEEDED = sorted({name for _, model, transistor, _ in COMPARED for name in (model, transistor) if name}
+                | {"model_code", "transistor_code", "residual_error_mv", "model_seconds",
+                   "a1", "a2", "gm1_us", "gm6_us", "cc_pf", "c1_pf", "c2_pf", "rz_kohm", "gb_mhz",
+                   "output_pole_mhz", "rz_zero_mhz", "mirror_pole_mhz", "unit_na",
+                   "trip_distance_mv", "trip_shift_mv", "comparator_gain", "recovery_left_fraction",
+                   "comparator_noise_mv", "offset_sigma_mv", "unit_sigma_pct"})
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_runs(folder):
+    """Return one dictionary of figures for each run of the model bench."""
+    runs = []
+    base = Path(folder) / "spec" / "model"
+    if not base.is_dir():
+        raise ReportError(f"{base} does not exist; run the model bench first")
+    for run in sorted(base.iterdir()):
+        match = FOLDER.match(run.name)
+        if not match or not run.is_dir():
+            continue
+        log = run / "command.log"
+        if not log.is_file():
+            raise ReportError(f"{log} is missing")
+        figures = {}
+        for line in log.read_text().splitlines():
+            found = PRINTED.match(line.strip())
+            if found:
+                figures[found.group(1)] = float(found.group(2))
+            elif line.startswith("model: trip (mV) "):
+                figures["trip"] = np.array(line.split()[3:], float)
+            elif line.startswith("model: trials "):
+                figures["trials"] = [int(trial, 2) for trial in line.split()[2:]]
+        if len(figures.get("trip", [])) != 64 or len(figures.get("trials", [])) != 6:
+            raise ReportError(f"{log}: the trip table or the trials line is missing")
+        figures["closest_mv"] = min(abs(figures["trip"][trial] - figures["trip_shift_mv"])
+                                    for trial in figures["trials"])
+        missing = [name for name in NEEDED if name not in figures]
+        if missing:
+            raise ReportError(f"{log}: no value for {', '.join(missing)} (the run failed?)")
+        draws = run / "draws.txt"
+        if not draws.is_file():
+            raise ReportError(f"{draws} is missing")
+        figures["draws"] = np.loadtxt(draws)
+        figures["corner"] = match.group(1)
+        figures["sample"] = int(match.group(2) or 0)
+        runs.append(figures)
+    if not runs:
+        raise ReportError(f"no model runs in {base}")
+    runs.sort(key=lambda run: (CORNERS.index(run["corner"]), run["sample"]))
+    return runs
+
+
+def write_values(runs, path):
+    """One line a figure a sample, and the residual's spread once a corner.
+
+    The spread's model value is the largest over the samples, and its
+    transistor value the standard deviation of the samples' residuals.
+    """
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["figure", "corner", "sample", "model", "transistor", "unit"])
+        for run in runs:
+            for figure, model, transistor, unit in COMPARED:
+                if transistor:
+                    writer.writerow([figure, run["corner"], run["sample"], f"{run[model]:.6g}",
+                                     f"{run[transistor]:.6g}", unit])
+        for corner in CORNERS:
+            chosen = [run for run in runs if run["corner"] == corner]
+            if chosen:
+                spread = np.std([run["transistor_residual_mv"] for run in chosen], ddof=1) \
+                    if len(chosen) > 1 else None
+                writer.writerow(["residual_sigma_mv", corner, "",
+                                 f"{max(run['residual_sigma_mv'] for run in chosen):.6g}",
+                                 "" if spread is None else f"{spread:.6g}", "mV"])
+
+
+def draw_histogram(runs, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    corners = [corner for corner in CORNERS if any(run["corner"] == corner for run in runs)]
+    figure, axes = plt.subplots(1, len(corners), figsize=(9, 3), sharey=True, squeeze=False)
+    for axis, corner in zip(axes[0], corners):
+        chosen = [run for run in runs if run["corner"] == corner]
+        pooled = np.concatenate([run["draws"] for run in chosen])
+        axis.hist(pooled, bins=40, color="0.7", density=True, label="model draws")
+        for run in chosen:
+            axis.axvline(run["transistor_residual_mv"], color="C3", linewidth=1)
+        axis.plot([], [], color="C3", label="transistor samples")
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("residual offset (mV)", fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0][0].set_ylabel("density", fontsize=8)
+    axes[0][0].legend(fontsize=7, loc="upper left")
+    figure.suptitle("Residual offset after calibration, model draws and transistor samples "
+                    "(model/report.py)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    size = Path(path).stat().st_size
+    if size > 100_000:
+        raise ReportError(f"{path} is {size} bytes, over 100 kB")
+
+
+def table(rows):
+    widths = [max(len(str(row[column])) for row in rows) for column in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
+    for row in rows[1:]:
+        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def mean(runs, corner, name, digits=3):
+    values = [run[name] for run in runs if run["corner"] == corner]
+    return f"{np.mean(values):.{digits}g}"
+
+
+def fault_section(runs, fault_runs, patch, command):
+    """Model and transistor figures of one sample with the planted trim DAC fault, beside the clean run."""
+    rows = [["Figure", "Clean model", "Faulted model", "Clean transistors", "Faulted transistors"]]
+    for fault in fault_runs:
+        clean = [run for run in runs if run["corner"] == fault["corner"] and run["sample"] == fault["sample"]]
+        if not clean:
+            raise ReportError(f"no clean run at {fault['corner']} sample {fault['sample']} beside the fault run")
+        clean = clean[0]
+        for label, model, transistor in [("Code step (mV)", "model_lsb_mv", "lsb_mv"),
+                                         ("Code found", "model_code", "transistor_code"),
+                                         ("Residual offset (mV)", "model_residual_mv", "transistor_residual_mv")]:
+            rows.append([f"{label}, {fault['corner']} sample {fault['sample']}",
+                         f"{clean[model]:.3f}", f"{fault[model]:.3f}",
+                         f"{clean[transistor]:.3f}", f"{fault[transistor]:.3f}"])
+        step = 100 * (fault["model_lsb_mv"] / clean["model_lsb_mv"] - 1)
+    return f"""Planted fault
+-------------
+
+The fault {Path(patch).name} leaves every binary group of the trim DAC one unit short (57 units in
+place of 63), a slip in the DAC's generator. The trim span row catches it in the sign-off. Its model
+figure is the code step, which moves by {step:+.1f}% in the run below, made with ``{command}`` on a copy
+of the project with the patch applied.
+
+{table(rows)}
+"""
+
+
+def write_doc(runs, path, image, command, tree, fault=""):
+    corners = [corner for corner in CORNERS if any(run["corner"] == corner for run in runs)]
+    agreement = [["Corner", "Sample", "Model code", "Transistor code", "Model residual (mV)",
+                  "Transistor residual (mV)", "Difference (mV)", "Residual sigma (mV)",
+                  "Closest decision (mV)"]]
+    for run in runs:
+        agreement.append([run["corner"], run["sample"], int(run["model_code"]), int(run["transistor_code"]),
+                          f"{run['model_residual_mv']:.3f}", f"{run['transistor_residual_mv']:.3f}",
+                          f"{run['residual_error_mv']:.3f}", f"{run['residual_sigma_mv']:.3f}",
+                          f"{run['closest_mv']:.3f}"])
+    loop_rows = [["Corner", "Gain model (dB)", "Gain transistors (dB)", "GB model (MHz)",
+                  "GB transistors (MHz)", "PM model (deg)", "PM transistors (deg)", "Code step model (mV)",
+                  "Code step transistors (mV)"]]
+    for corner in corners:
+        loop_rows.append([corner] + [mean(runs, corner, name, 4 if "gain" in name else 3) for name in
+                                     ("model_gain_db", "gain_db", "model_ugb_mhz", "ugb_mhz",
+                                      "model_pm_deg", "pm_deg", "model_lsb_mv", "lsb_mv")])
+    parameters = [["Parameter"] + corners]
+    for label, name in [("A1", "a1"), ("A2", "a2"), ("gm1 (uS)", "gm1_us"), ("gm6 (uS)", "gm6_us"),
+                        ("Cc (pF)", "cc_pf"), ("C1 (pF)", "c1_pf"), ("C2 (pF)", "c2_pf"),
+                        ("Rz (kOhm)", "rz_kohm"), ("gm1/Cc (MHz)", "gb_mhz"),
+                        ("Output pole (MHz)", "output_pole_mhz"), ("Rz zero (MHz, negative in the LHP)",
+                                                                   "rz_zero_mhz"),
+                        ("Mirror pole (MHz)", "mirror_pole_mhz"), ("Trim unit (nA)", "unit_na"),
+                        ("Trip less follower offset (mV)", "trip_distance_mv"),
+                        ("Recovery shift s (mV)", "trip_shift_mv"),
+                        ("Comparator gain", "comparator_gain"),
+                        ("Preset error left at the decision (share)", "recovery_left_fraction"),
+                        ("Comparator noise a decision (mV rms)", "comparator_noise_mv"),
+                        ("Input offset sigma (mV)", "offset_sigma_mv"),
+                        ("Trim unit sigma (%)", "unit_sigma_pct")]:
+        parameters.append([label] + [mean(runs, corner, name) for corner in corners])
+    worst = max(run["residual_error_mv"] for run in runs)
+    apart = [run for run in runs if run["model_code"] != run["transistor_code"]]
+    if apart:
+        noise = max(run["comparator_noise_mv"] for run in runs)
+        closest = max(run["closest_mv"] for run in apart)
+        differ = (f"The codes differ at {len(apart)} of {len(runs)} samples. The closest decision column is "
+                  "the least distance of W(c) - s from zero over the model's six trials. Where the codes "
+                  f"differ it is at most {closest:.3f} mV, against a comparator noise of up to {noise:.3f} mV "
+                  "rms a decision, so the two searches part at a decision that the model takes within its "
+                  "own uncertainty. The recovery shift s is taken with the comparator resting at its trip, "
+                  "while in the search out starts each cycle from the rail of the previous decision, which "
+                  "the model does not carry.")
+    else:
+        differ = f"The model and the transistors find the same code at all {len(runs)} samples."
+    seconds = max(run["model_seconds"] for run in runs)
+
+    text = f""".. Generated by model/report.py from the runs in this page; edit the generator, not this file.
+
+Behavioural model
+=================
+
+The model in ``model/`` holds the amplifier and its calibration as equations whose parameters are fitted,
+at one corner and mismatch sample, to simulations of the five blocks (rajamp_bias, rajamp_stage1,
+rajamp_stage2, rajamp_trimdac and rajamp_switches, with the two stages from their extracted layout).
+It predicts the loop gain, the code that the search finds and the residual offset after calibration.
+The model bench (``model`` in ``signoff/rajamp.toml``) fits it, runs the transistor calibration of the
+same seed with the logic in the loop, and prints the difference of the two residuals as
+``residual_error_mv``. The specification bounds that difference at 0.6 mV for each seed.
+
+Loop gain
+---------
+
+The follower's loop gain is built with ``control`` from the two stages' small-signal parameters:
+
+.. math::
+
+   T(s) = \\frac{{g_{{m1}} M(s) \\left(g_{{m6}} - s C_c (1 - g_{{m6}} R_z)\\right)}}
+               {{(G_1 + s C_1)(G_2 + s C_2)(1 + s R_z C_c) + s C_c (G_1 + G_2 + g_{{m6}} + s (C_1 + C_2))}},
+   \\qquad M(s) = \\frac{{1 + s / 2 p_m}}{{1 + s / p_m}}
+
+Its DC gain is :math:`A_1 A_2` with :math:`A_1 = g_{{m1}}/G_1` and :math:`A_2 = g_{{m6}}/G_2`. Its
+denominator factors approximately into the dominant pole :math:`g_{{m1}} / (C_c A_1 A_2)`, the output
+pole :math:`g_{{m6}} C_c / (C_1 C_2 + C_c (C_1 + C_2))` and the pole of the Rz branch near
+:math:`1 / (R_z C_1)`, and the Rz zero is :math:`1 / (C_c (1/g_{{m6}} - R_z))`, which lies in the
+left half plane while :math:`R_z > 1/g_{{m6}}`. The mirror adds the doublet :math:`M(s)`, a pole
+:math:`p_m` with a zero at :math:`2 p_m`.
+
+The parameters come from an AC run of the follower with its loop broken at inn (as the loop-gain bench
+does), which records the pair's differential input and the voltages of a, o1 and out. The mirror pole
+and :math:`g_{{m1}}/(2 g_{{m3}})` are fitted to a/vd above 100 kHz. The other seven parameters are fitted
+to o1 and out between 10 Hz and 30 MHz as the two-node circuit driven by the recorded input.
+Node voltages leave the admittances' scale open, so it is fixed by :math:`g_{{m1}}`, taken from the
+follower's offset moved by a 50 nA test current into o1, and by the bench's 5 pF load.
+The model's gain, GB and phase margin are read from :math:`T(s)` with ``control``, and the transistors'
+by ``measure.loop`` from the same AC run. The fit puts no capacitance on out beyond the load (its
+bound, 5 to 6 pF, holds the admittances' scale), and the two-node circuit leaves out the poles of the
+input gates and of the pair's common source, so the model's phase margin reads 2 to 5 deg below the
+transistors'. The fit's rms error over both nodes is printed as ``fit_rms_pct`` (about 2.5% at fast_hot,
+4% at tt and 8% at slow_cold).
+
+Trim DAC and comparator
+-----------------------
+
+The trim DAC is the follower's offset :math:`V(c)` at 0.9 V at each of the 64 codes, from DC operating
+points in normal mode. Its code step is :math:`2 I_u / g_{{m1}}`, where :math:`I_u` is half the slope of
+the trip current over the codes, because a unit moved from o1 to a changes the current into o1 twice.
+
+In calibration the two stages are a comparator. A DC run in calibration mode at each code finds the
+current :math:`I_{{trip}}(c)` into o1 that holds cmp_n at vccd/2, the flop's threshold, so the sampling
+gate's own threshold is part of the trip. The comparator's input-referred trip is
+:math:`W(c) = I_{{trip}}(c)/g_{{m1}}`, and out is high with no current where :math:`W(c) > 0`.
+A transient at the trip with Mz off and the clock running gives the recovery of o1 from its preset to
+vg6r, which at fast_hot comes in a fast step and a slow creep. The part :math:`r` of the preset's
+error still on o1 at the next edge must be overcome by the signal, which moves the decision by
+
+.. math::
+
+   s = \\frac{{r}}{{A_{{1,cal}} (1 - r / (v_{{g6r}} - v_{{o1,trip}}))}}
+
+where :math:`A_{{1,cal}}` is the first stage's gain in calibration from an AC run at the trip. The
+comparator's gain is :math:`A_{{1,cal}} A_{{2,cal}}`. A bit is kept when
+:math:`W(c) - s + n > 0`, with :math:`n` the comparator noise, and the search decides one bit a
+cycle from 100000 exactly as rtl/rajamp_cal.sv does. The residual offset is :math:`V(c)` at the code found.
+
+Draws
+-----
+
+The residual's spread (``residual_sigma_mv``) comes from 1000 draws with a fixed seed. Each draw takes
+an input offset, a relative error for each bit group and fresh comparator noise at each decision, and
+runs the search on :math:`V(c)` and :math:`W(c) = V(c) + \\overline{{W - V}}` of the fitted model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Statistic
+     - Source
+   * - Input offset of the pair
+     - ``sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt`` in the kit's models_global.spice, applied as in
+       models_fet.spice (sigma of Vth = constant / sqrt(W L) for each device), for the 8 fingers of
+       33/2 um a side read from the schematic of rajamp_stage1
+   * - Input offset of the mirror
+     - ``sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt`` the same way, 2 fingers of 5.3/2 um a side, referred
+       to the input by :math:`g_{{m3}}/g_{{m1}}` from the a-node fit
+   * - Trim units
+     - ``sw_mm_vth0_sky130_fd_pr__nfet_01v8`` for one 3/3 um unit, times its gm/Id from an operating
+       point at the reference's gate voltage, divided by the square root of the group's units
+   * - Comparator noise
+     - ``.noise`` of o1 in calibration at the trip, from 100 kHz to 1 GHz, referred to the input by
+       :math:`A_{{1,cal}}`. This is an estimate, because the kit's devices are silent in a transient and
+       the transistor calibration holds no noise at all
+
+Only Vth mismatch is drawn, because it is the only mismatch term that the kit's models enable. The trim
+reference's mismatch scales every unit alike and moves the code step, not the residual's spread, so it
+is left out. The draws are centred on zero systematic offset. A systematic offset within the trim span
+moves the code and not the residual.
+
+Agreement
+---------
+
+The figures below come from ``{command}`` (the model bench at 5 fixed-seed mismatch samples at each
+corner), made on revision {tree}. The worst difference between the model's and the transistors'
+residual is {worst:.3f} mV
+(the specification's bound is 0.6 mV). One run of the bench took at most {seconds:.0f} s on one thread.
+
+{table(agreement)}
+
+The loop figures and the code step are the means over the samples at each corner.
+
+{table(loop_rows)}
+
+{differ}
+
+.. image:: {Path(image).name}
+
+{fault}
+Fitted parameters
+-----------------
+
+Means over the samples at each corner.
+
+{table(parameters)}
+
+Running the model
+-----------------
+
+``make model`` runs the model bench at 5 samples at each corner through ``signoff sim``, then writes
+this page, the histogram beside it and build/model/values.csv (columns figure, corner, sample, model,
+transistor and unit), which the datasheet reads. It holds one line for each figure at each sample, and
+one line for ``residual_sigma_mv`` at each corner, whose model value is the largest over the samples
+and whose transistor value is the standard deviation of the transistors' residuals at that corner.
+To run one corner while you work:
+
+.. code-block:: sh
+
+   signoff sim signoff/rajamp.toml model --corner tt --samples 2 --out build/model/try
+
+Each run folder holds the decks (follower, trip, comparator, recovery, loop, unit and calibration),
+their logs, and draws.txt, the 1000 residuals in mV.
+"""
+    Path(path).write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.report",
+                                     description="Compare the model with the transistors from the runs "
+                                                 "of the model bench.")
+    parser.add_argument("runs", help="the --out folder of signoff sim")
+    parser.add_argument("--values", required=True)
+    parser.add_argument("--doc", required=True)
+    parser.add_argument("--image", required=True)
+    parser.add_argument("--command", required=True, help="the command that made the runs, for the page")
+    parser.add_argument("--fault-runs", help="the --out folder of the model bench on the patched copy")
+    parser.add_argument("--fault-patch", help="the planted fault of that copy")
+    parser.add_argument("--fault-command", help="the command that made the fault runs")
+    args = parser.parse_args(argv)
+    if bool(args.fault_runs) != bool(args.fault_patch) or bool(args.fault_runs) != bool(args.fault_command):
+        parser.error("--fault-runs, --fault-patch and --fault-command go together")
+    try:
+        runs = read_runs(args.runs)
+        print(f"model report: {len(runs)} runs from {args.runs}")
+        Path(args.values).parent.mkdir(parents=True, exist_ok=True)
+        write_values(runs, args.values)
+        print(f"model report: wrote {args.values}")
+        draw_histogram(runs, args.image)
+        print(f"model report: wrote {args.image}")
+        fault = ""
+        if args.fault_runs:
+            fault = fault_section(runs, read_runs(args.fault_runs), args.fault_patch, args.fault_command)
+            print(f"model report: read the fault runs in {args.fault_runs}")
+        write_doc(runs, args.doc, args.image, args.command,
+                  revision({str(Path(args.doc)), str(Path(args.image))}), fault)
+        print(f"model report: wrote {args.doc}")
+    except (ReportError, OSError, ValueError) as error:
+        sys.exit(f"model report: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,149 @@
+# Block simulations of one corner and seed
+
+from pathlib import Path
+
+import numpy as np
+
+from measure.wrdata import read_table, read_transient
+from model import spice
+
+CODES = range(64)
+PROBE_CURRENT = 50e-9
+SERVO_GAIN = 1e-4
+NOISE_LOW_HZ = 100e3
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def code_steps(code, previous, lines):
+    """Append the alter lines that move the trim sources from previous to code."""
+    for bit, (now, before) in enumerate(zip(bits(code), bits(previous))):
+        if previous < 0 or now != before:
+            lines.append(f"alter vt{bit} dc = {'$high' if now else 0}")
+
+
+def supply_level(lines):
+    lines += ["op", "let high = v(vccd)", 'set high = "$&high"']
+
+
+def follower_offsets(folder, env):
+    """Follower offset at 0.9 V at every code, and gm1 from a test current into o1."""
+    lines = []
+    supply_level(lines)
+    previous = -1
+    for code in CODES:
+        code_steps(code, previous, lines)
+        previous = code
+        lines += ["op", f"let offset_{code} = v(out) - v(inp)", f"print offset_{code}"]
+
+    # Offset moved by a test current at code 32
+    code_steps(32, previous, lines)
+    for sign, name in ((1, "up"), (-1, "down")):
+        lines += [f"alter iprobe dc = {sign * PROBE_CURRENT:g}", "op",
+                  f"let probe_{name} = v(out) - v(inp)", f"print probe_{name}"]
+    lines += ["alter iprobe dc = 0", "op",
+              "let o1_follower = v(o1)", "let vg6r_follower = v(vg6r)", "let vbn_trim = v(vbn_trim)",
+              "print o1_follower vg6r_follower vbn_trim"]
+
+    deck = spice.write_deck(folder, "follower", "rajamp model: follower offset at every code",
+                            spice.template("follower", steps="\n".join(lines)), env)
+    figures = spice.run(deck)
+    offsets = np.array(spice.need(figures, [f"offset_{code}" for code in CODES], deck.name))
+    up, down = spice.need(figures, ["probe_up", "probe_down"], deck.name)
+    gm1 = 2 * PROBE_CURRENT / abs(down - up)
+    return {"offset_v": offsets, "gm1": gm1,
+            "o1": figures.get("o1_follower"), "vbn_trim": figures.get("vbn_trim")}
+
+
+def trip_currents(folder, env):
+    """Current into o1 that holds cmp_n at vccd/2 in calibration, at every code."""
+    lines = []
+    supply_level(lines)
+    previous = -1
+    for code in CODES:
+        code_steps(code, previous, lines)
+        previous = code
+        lines += ["op", f"let trip_{code} = {SERVO_GAIN:g} * (v(vccd) / 2 - v(cmp_n))",
+                  f"let o1_{code} = v(o1)", f"print trip_{code} o1_{code}"]
+    deck = spice.write_deck(folder, "trip", "rajamp model: comparator trip at every code",
+                            spice.template("trip", servo=f"{SERVO_GAIN:g}", steps="\n".join(lines)), env)
+    figures = spice.run(deck)
+    trips = np.array(spice.need(figures, [f"trip_{code}" for code in CODES], deck.name))
+    o1 = np.array(spice.need(figures, [f"o1_{code}" for code in CODES], deck.name))
+    return {"trip_a": trips, "o1_trip_v": o1}
+
+
+def _fixed_code(code, vccd):
+    return {f"trim{bit}": f"{vccd * value:g}" for bit, value in enumerate(bits(code))}
+
+
+def comparator_small_signal(folder, env, code, itrip, vccd):
+    """Gain, trip levels and o1 noise of the comparator held at its trip at one code."""
+    body = spice.template("comparator", itrip=f"{itrip:.6e}", noise_low=f"{NOISE_LOW_HZ:g}",
+                          **_fixed_code(code, vccd))
+    deck = spice.write_deck(folder, "comparator", "rajamp model: comparator gain and noise", body, env)
+    figures = spice.run(deck)
+    names = ["o1_trip", "out_trip", "vg6r", "r1_ohm", "a2", "o1_noise_v"]
+    return dict(zip(names, spice.need(figures, names, deck.name)))
+
+
+def comparator_recovery(folder, env, code, itrip, vccd):
+    """o1 after the clamp opens, with Mz off,, at the trip current of one code."""
+    body = spice.template("recovery", itrip=f"{itrip:.6e}", **_fixed_code(code, vccd))
+    deck = spice.write_deck(folder, "recovery", "rajamp model: comparator recovery from the clamp",
+                            body, env)
+    spice.run(deck)
+    time, vectors = read_transient(Path(folder) / "recovery.txt")
+    return {"time": time, "o1": vectors[0], "clk": vectors[1], "vg6r": vectors[2]}
+
+
+def loop_gain(folder, env):
+    """Loop gain of the follower and the node voltages for the stage fits."""
+    deck = spice.write_deck(folder, "loop", "rajamp model: loop gain and stage responses",
+                            spice.template("loop"), env)
+    spice.run(deck)
+    table = read_table(Path(folder) / "loop.txt", columns=15)
+    frequency = table[:, 0]
+    complex_columns = [table[:, 1 + 3 * index] + 1j * table[:, 2 + 3 * index] for index in range(5)]
+    names = ["loop", "vd", "o1", "a", "out"]
+    response = dict(zip(names, complex_columns))
+    response["frequency"] = frequency
+    return response
+
+
+def transistor_calibration(folder, env):
+    """The calibration of benches/offset.sp, with the logic in the loop."""
+    logic = (spice.ROOT / "benches" / "cal_logic.spice").read_text()
+    vvp = spice.ROOT / "build" / "cosim" / "rajamp_cal.vvp"
+    if not vvp.is_file():
+        raise spice.SimulationError(f"{vvp} is missing; run make cosim")
+    deck = spice.write_deck(folder, "calibration", "rajamp model: transistor calibration",
+                            spice.template("calibration", logic=logic), env)
+    figures = spice.run(deck)
+    names = ["raw_mv", "residual_mv", "done_us", "vccd_end"] + [f"bit{bit}" for bit in range(6)]
+    values = dict(zip(names, spice.need(figures, names, deck.name)))
+    levels = [values[f"bit{bit}"] for bit in range(6)]
+    half = values["vccd_end"] / 2
+    if any(abs(level - half) < 0.25 * half for level in levels):
+        raise spice.SimulationError(f"{deck.name}: a trim bit is mid-rail at 13 us ({levels})")
+    values["code"] = sum(1 << bit for bit, level in enumerate(levels) if level > half)
+    return values
+
+
+def unit_gm_over_id(folder, env, vgate, model, width, length):
+    """gm/Id of one trim unit at the reference's gate voltage, from two operating points."""
+    step = 1e-3
+    area = 0.29 * width
+    body = spice.template("unit", vgate=f"{vgate:.6f}", vgate_up=f"{vgate + step:.6f}", model=model,
+                          w=f"{width:g}", l=f"{length:g}", area=f"{area:.4g}",
+                          perimeter=f"{2 * (width + 0.29):.4g}")
+    text = [f"* rajamp model: trim unit gm/Id", f".include {env['SIGNOFF_HEADER']}", body, ".end", ""]
+    deck = Path(folder) / "unit.sp"
+    deck.write_text("\n".join(text))
+    figures = spice.run(deck)
+    current, current_up = spice.need(figures, ["unit_a", "unit_up_a"], deck.name)
+    if current <= 0:
+        raise spice.SimulationError(f"{deck.name}: the unit carries {current:g} A")
+    return (current_up - current) / step / current, current

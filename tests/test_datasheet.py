@@ -1,0 +1,144 @@
+# Datasheet figure tests
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet  # noqa: E402
+from datasheet import DatasheetError, Value, model_summary, read_model_values, read_values, summarise  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+
+
+def rows_of(name, case="datasheet_values.csv"):
+    return [value for value in read_values(CASES / case) if value.row == name]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_min_typ_max_over_corners(order):
+    values = rows_of("gain")[::order]
+    print("gain", [(value.where, value.value) for value in values])
+    summary = summarise(values, "low")
+    assert summary.per_corner == {"tt": 70.2, "slow_cold": 69.1, "fast_hot": 71.3}
+    assert (summary.minimum, summary.typical, summary.maximum) == (69.1, 70.2, 71.3)
+    assert summary.samples == 0 and summary.settings == "" and summary.unit == "dB"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_samples_is_the_largest_for_a_maximum(order):
+    values = rows_of("offset")[::order]
+    summary = summarise(values, "high")
+    print("offset per corner", summary.per_corner)
+    assert summary.per_corner == {"tt": 0.32, "slow_cold": 0.35, "fast_hot": 0.34}
+    assert (summary.minimum, summary.typical, summary.maximum) == (0.32, 0.32, 0.35)
+    assert summary.samples == 3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_samples_is_the_smallest_for_a_minimum(order):
+    values = rows_of("offset")[::order]
+    summary = summarise(values, "low")
+    assert summary.per_corner == {"tt": 0.05, "slow_cold": 0.11, "fast_hot": 0.02}
+
+
+def test_worst_direction_follows_the_bound():
+    label = datasheet.Label("Amplifier", "x")
+    assert datasheet.worst_direction({"name": "a", "max": 1.5}, label) == "high"
+    assert datasheet.worst_direction({"name": "a", "min": 65}, label) == "low"
+    with pytest.raises(DatasheetError, match="which end is worst"):
+        datasheet.worst_direction({"name": "a", "stretch": True}, label)
+
+
+def test_settings_and_single_corner_rows():
+    summary = summarise(rows_of("ipd"), "high")
+    assert summary.settings == "temp=70"
+    assert (summary.minimum, summary.typical, summary.maximum) == (5.4, 7.7, 24.9)
+    trim = summarise(rows_of("trim_span"), "low")
+    assert trim.typical is None and trim.minimum == trim.maximum == 17.6
+
+
+def test_mixed_samples_and_nominal_fail():
+    values = rows_of("offset") + [Value("offset", "tt", "tt", None, "", 0.9, "mV", "layout")]
+    with pytest.raises(DatasheetError, match="mixes samples"):
+        summarise(values, "high")
+
+
+def test_garbled_values_line_fails():
+    with pytest.raises(DatasheetError, match=r"line 3: value '69.l' is not a number"):
+        read_values(CASES / "datasheet_garbled.csv")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row,where,value,unit\ngain,tt,70,dB\n", "first line"),
+    ("row,where,value,unit,netlist\ngain,tt,70,dB\n", "4 fields"),
+    ("row,where,value,unit,netlist\ngain,tt sample x,70,dB,layout\n", "cannot read"),
+    ("row,where,value,unit,netlist\ngain,tt,nan,dB,layout\n", "value is nan"),
+    ("row,where,value,unit,netlist\ngain,tt,70,dB,layout\ngain,tt,71,dB,layout\n", "given twice"),
+    ("row,where,value,unit,netlist\n", "no values"),
+])
+def test_bad_values_files_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        read_values(path)
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="cannot read"):
+        read_values(tmp_path / "values.csv")
+
+
+def test_model_spread_and_worst_difference():
+    spread, differences = model_summary(read_model_values(CASES / "datasheet_model.csv", CORNERS), CORNERS)
+    assert spread == {"tt": 0.16, "slow_cold": 0.17, "fast_hot": 0.15}
+    difference, sample, _, _ = differences["residual_mv"]["corners"]["tt"]
+    assert sample == 2 and difference == pytest.approx(-0.40)
+    assert differences["residual_mv"]["corners"]["fast_hot"][0] == pytest.approx(0.21)
+    assert differences["gain_db"]["corners"]["tt"][0] == pytest.approx(0.6)
+
+
+def test_model_without_spread_fails(tmp_path):
+    lines = (CASES / "datasheet_model.csv").read_text().splitlines()
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(line for line in lines if "sigma" not in line or "fast_hot" not in line))
+    with pytest.raises(DatasheetError, match="no residual_sigma_mv at fast_hot"):
+        model_summary(read_model_values(path, CORNERS), CORNERS)
+
+
+def test_garbled_model_line_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("figure,corner,sample,model,transistor,unit\nresidual_mv,nokit,1,0.2,0.1,mV\n")
+    with pytest.raises(DatasheetError, match="line 2: cannot read"):
+        read_model_values(path, CORNERS)
+
+
+def test_missing_model_stops_the_generator(tmp_path, capsys):
+    doc = tmp_path / "datasheet.md"
+    status = datasheet.main(["--model", str(tmp_path / "values.csv"), "--doc", str(doc)])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert "records of make model are missing" in error and str(tmp_path / "values.csv") in error
+    assert not doc.exists()
+
+
+def test_stale_run_fails(tmp_path):
+    (tmp_path / "report.json").write_text('{"name": "rajamp", "verdict": "OPEN", '
+                                          '"inputs": {"benches/ac.sp": "0000"}}')
+    log = tmp_path / "signoff.log"
+    log.write_text("PASS  lock\nSIGNOFF OPEN rajamp (not signed off): 2 passed\n")
+    with pytest.raises(DatasheetError, match="not a run of this checkout: benches/ac.sp"):
+        datasheet.read_signoff_run(tmp_path, log, "rajamp")
+
+
+def test_verdict_must_match_the_report(tmp_path):
+    (tmp_path / "report.json").write_text('{"name": "rajamp", "verdict": "PASS", "inputs": {}}')
+    log = tmp_path / "signoff.log"
+    log.write_text("SIGNOFF OPEN rajamp (not signed off): 2 passed\n")
+    with pytest.raises(DatasheetError, match="not the verdict"):
+        datasheet.read_signoff_run(tmp_path, log, "rajamp")

@@ -65,7 +65,14 @@ The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench s
 | Input noise at 1 kHz (nV/rtHz) | stretch, below 60 | extracted core | 80.4 | 77.8 | 84.8 |
 | PSRR at 1 kHz (dB) | stretch, at least 60 | extracted core | 99.9 | 59.4 | 92.3 |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The calibration logic passes its Icarus testbench and reset test with no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, 497.6 ns of setup slack and 0.138 ns of hold slack at the slow and fast corners with a 5% derate. A planted fault in the switches (the vcm gates on the wrong phase of cal) breaks the function row, and signoff catches it.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The calibration logic passes its Icarus testbench and reset test with no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, 497.6 ns of setup slack and 0.138 ns of hold slack at the slow and fast corners with a 5% derate. Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the checks can fail:
+
+| Fault | Where | Row or check that catches it |
+|---|---|---|
+| vcm gates driven by the wrong phase of cal | rajamp_switches | function |
+| every trim DAC group one unit short (57 units in place of 63) | trim DAC generator | trim_span (one code also shrinks from 0.574 to 0.518 mV at slow_cold) |
+| stage 1 n-well tap ring without its strap to vdda | layout script | LVS of signoff/rajamp_core.toml |
+| bit under test dropped on the wrong comparator level | rtl/rajamp_cal.sv | logic_bench |
 
 The supply current at every corner comes from one `make corners` of this revision (build/corners/values.csv). The active current is bound at tt alone.
 
