@@ -7,7 +7,7 @@ MODEL_COMMAND := signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --sa
 MODEL_FAULT := tests/faults/trim_groups_one_unit_short.patch
 MODEL_FAULT_COPY := build/model/fault
 MODEL_FAULT_RUNS := build/model/fault_sim
-MODEL_FAULT_COMMAND := signoff sim $(CONFIG) model --corner slow_cold --samples 1
+MODEL_FAULT_COMMAND := signoff sim $(CONFIG) model --corner slow_cold --samples 2
 
 # Fit and compare at 5 samples at each corner, as CI runs the bench
 # The page and the table are written even when a sample misses the row, so
@@ -22,8 +22,8 @@ model: build
 	echo "model: $(MODEL_FAULT) on a copy in $(MODEL_FAULT_COPY)"; \
 	mkdir -p $(MODEL_FAULT_COPY)/build && git ls-files | rsync -a --files-from=- ./ $(MODEL_FAULT_COPY)/ \
 	  && cp -r build/layout build/cosim $(MODEL_FAULT_COPY)/build/ \
-	  && (cd $(MODEL_FAULT_COPY) && patch -s -p1 < $(MODEL_FAULT) && python3 analog/gen_trimdac.py \
-	    && $(SIGNOFF) sim $(CONFIG) model --corner slow_cold --samples 1 -j 1 --out $(ROOT)/$(MODEL_FAULT_RUNS) \
+	  && (cd $(MODEL_FAULT_COPY) && patch -s -p1 < $(MODEL_FAULT) && python3 analog/gen_trimdac.py && export PYTHONPATH=$(ROOT)/$(MODEL_FAULT_COPY) \
+	    && $(SIGNOFF) sim $(CONFIG) model --corner slow_cold --samples 2 -j 2 --out $(ROOT)/$(MODEL_FAULT_RUNS) \
 	    < /dev/null > $(ROOT)/build/model/fault_sim.log 2>&1) \
 	  || { echo "model: the run with the planted fault failed, see build/model/fault_sim.log" >&2; exit 1; }; \
 	$(PYTHON) -m model.report $(MODEL_RUNS) --values build/model/values.csv --doc doc/model.rst \

@@ -64,7 +64,7 @@ def main():
     # Mismatch statistics from the kit
     pair = kit.sigma_vth(*kit.group(STAGE1, "rajamp_stage1", "inp_i"))
     mirror = kit.sigma_vth(*kit.group(STAGE1, "rajamp_stage1", "a", "a"))
-    unit_model, unit_width, unit_length, _ = kit.group(TRIMDAC, "rajamp_trimdac", "vbn_trim", "g0")
+    unit_model, unit_width, unit_length, _ = kit.group(TRIMDAC, "rajamp_trimdac", "vbn_trim", "g5")
     gm_over_id, _ = runs.unit_gm_over_id(folder, env, follower["vbn_trim"], unit_model, unit_width,
                                          unit_length)
     sigma_unit = gm_over_id * kit.sigma_vth(unit_model, unit_width, unit_length)

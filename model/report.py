@@ -158,16 +158,17 @@ def fault_section(runs, fault_runs, patch, command):
         for label, model, transistor in [("Code step (mV)", "model_lsb_mv", "lsb_mv"),
                                          ("Code found", "model_code", "transistor_code"),
                                          ("Residual offset (mV)", "model_residual_mv", "transistor_residual_mv")]:
-            rows.append([f"{label}, {fault['corner']} sample {fault['sample']}",
-                         f"{clean[model]:.3f}", f"{fault[model]:.3f}",
-                         f"{clean[transistor]:.3f}", f"{fault[transistor]:.3f}"])
+            digits = 0 if label == "Code found" else 3
+            rows.append([f"{label}, {fault['corner']} sample {fault['sample']}"]
+                        + [f"{value:.{digits}f}" for value in (clean[model], fault[model],
+                                                               clean[transistor], fault[transistor])])
         step = 100 * (fault["model_lsb_mv"] / clean["model_lsb_mv"] - 1)
     return f"""Planted fault
 -------------
 
 The fault {Path(patch).name} leaves every binary group of the trim DAC one unit short (57 units in
 place of 63), a slip in the DAC's generator. The trim span row catches it in the sign-off. Its model
-figure is the code step, which moves by {step:+.1f}% in the run below, made with ``{command}`` on a copy
+figure is the code step, which moves by {step:+.1f}% in the last run below (the same in each), made with ``{command}`` on a copy
 of the project with the patch applied.
 
 {table(rows)}
