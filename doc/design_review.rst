@@ -162,3 +162,40 @@ are those of the current revision.
      - The README and make tools are mended, and the plot marks rst_n release, done with the code
        found, and zooms on the settled error.
      - reading the README on a fresh clone; make typ
+
+Findings of the model
+---------------------
+
+The model (doc/model.rst) was fitted at 5 mismatch samples at each corner and compared with a
+transistor calibration of the same seed. Its findings are listed here with their resolution.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 28 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At tt sample 1 and fast_hot sample 3 the model ends one code above the transistors. In each, one
+       decision lay within 0.033 mV of the trip, against about 0.013 mV rms of comparator noise, and the
+       model takes the preset's recovery with the comparator resting at its trip, while the transistors
+       start each cycle from the rail of the previous decision.
+     - 0.47 and 0.51 mV of the 0.6 mV agreement row
+     - None. The row holds at every sample. Carrying the previous decision into the recovery is the
+       next refinement of the model.
+     - model bench (model_agreement)
+   * - M2
+     - The model's phase margin reads 2 to 5 deg below the transistors', because its two-node fit leaves
+       out the poles of the input gates and of the pair's common source.
+     - model figure only
+     - None. The table of doc/model.rst shows both figures.
+     - make model
+   * - M3
+     - The model took the trim unit's size from the bit-0 group, which the planted trim DAC fault leaves
+       empty, so the model bench stopped on the faulted netlist.
+     - model bench on a faulted DAC
+     - The unit is read from the bit-5 group.
+     - make model (planted fault section)

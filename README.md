@@ -91,6 +91,12 @@ The noise and PSRR stretch rows are missed. The flicker noise of the lvt NMOS mi
 
 ![Power-up, calibration and a follower step at tt](doc/macro_tt.png)
 
+## Model
+
+`model/` holds a Python model of the amplifier and its calibration: the loop gain as a transfer function of the stages' small-signal parameters, the trim DAC as the offset at each code, the comparator in calibration with its recovery from the preset and its noise, and the search exactly as `rtl/rajamp_cal.sv` runs it. The model bench fits it to block simulations at the same corner and seed and compares its residual offset with a transistor calibration of that seed. In `make model` of this revision the largest difference was 0.51 mV against the 0.6 mV row (13 of the 15 samples end on the same code), and the spread of the residual over 1000 model draws was 0.15 to 0.17 mV. The comparator noise in the draws is an estimate from .noise, because ngspice's devices are silent in a transient. The equations, the parameters and the comparison are in `doc/model.rst`.
+
+![Residual offset, model draws and transistor samples](doc/model_residual.png)
+
 ## Layout
 
 `layout/rajamp_core.py` draws the two stages with klayout.db into build/layout/ (never committed) and renders the pictures below. `signoff run signoff/rajamp_core.toml` checks them with Magic's and KLayout's DRC and netgen's LVS, extracts them, and holds the phase margin of the follower on the extracted core (71.9, 72.5 and 66.6 deg at tt, slow_cold and fast_hot, at least 55). It ended in SIGNOFF PASS on this revision. A planted layout fault (the stage 1 n-well tap ring without its strap to vdda) fails LVS.
@@ -154,7 +160,8 @@ The sign-off runs, `make corners` and `make mc` start up to `JOBS` simulations a
 | `make layout-draw` | draws the core and its pictures only (also part of every build) | `build/layout/*.gds`, `doc/layout_stage*.png` |
 | `make crossings` | the shortest bench of each block, the macro and the range bench at the crossings of the supply and temperature ranges, outside CI (about 12 minutes on 4 cores), then rewrites `doc/crossings.rst` | `build/sweeps/crossings/`, `doc/crossings.rst` |
 | `make calsweep` | the calibration with a forced input offset from -15 to +15 mV at tt and slow_cold, outside CI, then rewrites `doc/calsweep.rst` and `doc/calsweep.png` | `build/sweeps/calsweep/`, `doc/calsweep.rst` |
-| `make model`, `make datasheet` | not built yet, so they stop with an error | |
+| `make model` | the model bench at 5 mismatch samples at each corner, and once on a copy with the planted trim DAC fault, then rewrites `doc/model.rst` and `doc/model_residual.png` | `build/model/`, `doc/model.rst` |
+| `make datasheet` | builds `doc/datasheet.md` and its plots from the last sign-off runs and the records of `make model`, `make crossings` and `make calsweep`, and stops if one is missing | `doc/datasheet.md`, `doc/datasheet_*.png` |
 
 Each `spec/` folder holds `table.md` and `values.csv` of the rows judged in that run, and one folder for each run of a bench with its deck, log and waveforms. Note that `make typ` rewrites `doc/macro_tt.png`, so commit the picture with the change that moved it.
 
@@ -168,4 +175,4 @@ The design review of the plan is in `doc/design_review.rst`, and the design fail
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met: the model and its agreement row, the two planted faults that come with the model and the logic (the one that moves a model figure and the logic fault), the datasheet, the noise and PSRR stretch rows, and one 'tool:' row on how `signoff sim` judges rows held to fewer corners.
+`signoff/pending` lists what is not met: the noise and PSRR stretch rows, and one 'tool:' row on how `signoff sim` judges rows held to fewer corners.
