@@ -40,7 +40,7 @@ Each block is one hand-written SPICE subcircuit in `analog/`, except `analog/raj
 
 ## Results
 
-The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the table come from one `signoff run signoff/rajamp.toml -j 8` of this revision, which ended in SIGNOFF OPEN with only the model's row open (its table is build/signoff/rajamp/spec/values.csv). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, and the other figures are nominal.
+The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the table come from one `signoff run signoff/rajamp.toml -j 8` of this revision, which ended in SIGNOFF PASS (its table is build/signoff/rajamp/spec/values.csv). The noise and PSRR rows are stretch rows, printed and not gating, and both are missed. The datasheet for integration, built by `make datasheet` from the same runs, is [doc/datasheet.md](doc/datasheet.md). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, and the other figures are nominal.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
