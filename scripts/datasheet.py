@@ -10,7 +10,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,6 +24,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 import record  # noqa: E402
+from measure.config import read_config  # noqa: E402
 from measure.calsweep import monotonic, read_points, read_trim, residual_misses  # noqa: E402
 from measure.figures import judge, read_runs  # noqa: E402
 from measure.wrdata import MeasureError, read_table, read_transient  # noqa: E402
@@ -237,21 +237,10 @@ def summarise(values, direction, typical_corner="tt"):
 
 def load_config(path):
     """A configuration with its includes, as a list of tables."""
-    tables = []
-    pending = [Path(path)]
-    while pending:
-        current = pending.pop(0)
-        try:
-            with open(ROOT / current, "rb") as file:
-                table = tomllib.load(file)
-        except OSError as error:
-            raise DatasheetError(f"cannot read {current} ({error.strerror})") from None
-        except tomllib.TOMLDecodeError as error:
-            raise DatasheetError(f"cannot read {current}: {error}") from None
-        tables.append(table)
-        include = table.get("include", [])
-        pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
-    return tables
+    try:
+        return [table for _, table in read_config(path, ROOT)]
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def spec_rows(tables):

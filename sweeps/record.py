@@ -4,10 +4,13 @@ import shlex
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.config import read_config  # noqa: E402
+from measure.wrdata import MeasureError  # noqa: E402
 
 
 def run_signoff(arguments, log, label, tree):
@@ -110,19 +113,10 @@ def netlists_printed(lines):
 
 def load_config(path):
     """A configuration with its includes, as a list of (file, table)."""
-    tables = []
-    pending = [Path(path)]
-    while pending:
-        current = pending.pop(0)
-        try:
-            with open(ROOT / current, "rb") as file:
-                table = tomllib.load(file)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            sys.exit(f"record: cannot read {current}: {error}")
-        tables.append((str(current), table))
-        include = table.get("include", [])
-        pending += [Path(name) for name in ([include] if isinstance(include, str) else include)]
-    return tables
+    try:
+        return read_config(path, ROOT)
+    except MeasureError as error:
+        sys.exit(f"record: {error}")
 
 
 def rows_by_figure(tables):
