@@ -241,8 +241,8 @@ The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn. Its DRC, LVS and 
 
 The figures on this page come from these runs:
 
-- `signoff run signoff/rajamp.toml` on revision adbea6d7ccce, with no uncommitted change to its inputs, with results in build/signoff/rajamp, ending in `SIGNOFF PASS rajamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
-- `signoff run signoff/rajamp_core.toml` on revision adbea6d7ccce, with no uncommitted change to its inputs, with results in build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 6 passed; not applicable: lef, rebuilt, goals`
+- `signoff run signoff/rajamp.toml` on revision 50b4008056d0, with no uncommitted change to its inputs, with results in build/signoff/rajamp, ending in `SIGNOFF PASS rajamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
+- `signoff run signoff/rajamp_core.toml` on revision 50b4008056d0, with no uncommitted change to its inputs, with results in build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 6 passed; not applicable: lef, rebuilt, goals`
 - `make crossings` on revision 3a11be6c9fce, with no uncommitted change
 - `make calsweep` on revision 3a11be6c9fce, with no uncommitted change
 - `make model` on revision e5bc59ffd0a6, with no uncommitted change
