@@ -161,7 +161,7 @@ The sign-off runs, `make corners` and `make mc` start up to `JOBS` simulations a
 | `make crossings` | the shortest bench of each block, the macro and the range bench at the crossings of the supply and temperature ranges, outside CI (about 12 minutes on 4 cores), then rewrites `doc/crossings.rst` | `build/sweeps/crossings/`, `doc/crossings.rst` |
 | `make calsweep` | the calibration with a forced input offset from -15 to +15 mV at tt and slow_cold, outside CI, then rewrites `doc/calsweep.rst` and `doc/calsweep.png` | `build/sweeps/calsweep/`, `doc/calsweep.rst` |
 | `make model` | the model bench at 5 mismatch samples at each corner, and once on a copy with the planted trim DAC fault, then rewrites `doc/model.rst` and `doc/model_residual.png` | `build/model/`, `doc/model.rst` |
-| `make datasheet` | builds `doc/datasheet.md` and its plots from the last sign-off runs and the records of `make model`, `make crossings` and `make calsweep`, and stops if one is missing | `doc/datasheet.md`, `doc/datasheet_*.png` |
+| `make datasheet` | builds `doc/datasheet.md` and its plots from the last sign-off runs and the records of `make model`, `make crossings` and `make calsweep` in build/, and stops if one is missing, so on a fresh clone you run `make test`, `make model`, `make crossings` and `make calsweep` first (about 30 minutes on 8 cores) | `doc/datasheet.md`, `doc/datasheet_*.png` |
 
 Each `spec/` folder holds `table.md` and `values.csv` of the rows judged in that run, and one folder for each run of a bench with its deck, log and waveforms. Note that `make typ` rewrites `doc/macro_tt.png`, so commit the picture with the change that moved it.
 
