@@ -55,6 +55,8 @@ The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench s
 | Calibration done after power-on (us) | at most 12 | extracted core | 8.50 | 8.50 | 8.50 |
 | Code with a 4 us clock less code with a 1 us clock | exactly 0 (own row) | extracted core | 0 | 0 | 0 |
 | Least distance of cmp_n from vccd/2 at a decision (V) | reported | extracted core | 0.899 | 0.632 | 0.988 |
+| Model against transistors, residual offset, worst of 5 samples (mV) | at most 0.6 | model | 0.472 | 0.000 | 0.510 |
+| Residual offset spread over 1000 model draws, largest of 5 samples (mV) | reported | model | 0.154 | 0.173 | 0.157 |
 | Settled follower error at 0.9 V after calibration and step (mV) | at most 1.5 | extracted core | 0.230 | 0.167 | 0.129 |
 | Settled follower error at 0.4 V, foot of the step (mV) | at most 1.5 (own row) | extracted core | 0.370 | 0.011 | 0.284 |
 | Lowest input within 1.5 mV of the error at 0.9 V (V) | at most 0.35 (own row) | extracted core | 0.10 | 0.10 | 0.15 |
