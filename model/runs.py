@@ -28,15 +28,22 @@ def supply_level(lines):
     lines += ["op", "let high = v(vccd)", 'set high = "$&high"']
 
 
-def follower_offsets(folder, env):
-    """Follower offset at 0.9 V at every code, and gm1 from a test current into o1."""
+def every_code(steps):
+    """Control lines that set each code in turn and run the given steps there."""
     lines = []
     supply_level(lines)
     previous = -1
     for code in CODES:
         code_steps(code, previous, lines)
         previous = code
-        lines += ["op", f"let offset_{code} = v(out) - v(inp)", f"print offset_{code}"]
+        lines += steps(code)
+    return lines
+
+
+def follower_offsets(folder, env):
+    """Follower offset at 0.9 V at every code, and gm1 from a test current into o1."""
+    lines = every_code(lambda code: ["op", f"let offset_{code} = v(out) - v(inp)", f"print offset_{code}"])
+    previous = CODES[-1]
 
     # Offset moved by a test current at code 32
     code_steps(32, previous, lines)
@@ -59,14 +66,8 @@ def follower_offsets(folder, env):
 
 def trip_currents(folder, env):
     """Current into o1 that holds cmp_n at vccd/2 in calibration, at every code."""
-    lines = []
-    supply_level(lines)
-    previous = -1
-    for code in CODES:
-        code_steps(code, previous, lines)
-        previous = code
-        lines += ["op", f"let trip_{code} = {SERVO_GAIN:g} * (v(vccd) / 2 - v(cmp_n))",
-                  f"let o1_{code} = v(o1)", f"print trip_{code} o1_{code}"]
+    lines = every_code(lambda code: ["op", f"let trip_{code} = {SERVO_GAIN:g} * (v(vccd) / 2 - v(cmp_n))",
+                                     f"let o1_{code} = v(o1)", f"print trip_{code} o1_{code}"])
     deck = spice.write_deck(folder, "trip", "rajamp model: comparator trip at every code",
                             spice.template("trip", servo=f"{SERVO_GAIN:g}", steps="\n".join(lines)), env)
     figures = spice.run(deck)
