@@ -42,5 +42,4 @@ xm3b a a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5.3 l=2 ad=1.54 as=1.54 pd=11.1
 xm4a o1 a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
 xm4b o1 a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
 
-
 .ends rajamp_stage1

@@ -47,5 +47,4 @@ xmz z vrz_sw o1 vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=4
 * Miller capacitor, about 2 pF, bottom plate (c1) on out
 xcc z out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-
 .ends rajamp_stage2

@@ -114,7 +114,7 @@ are those of the current revision.
        clock and on code 30 with a 4 us clock. At slow_cold the search ended one code above the nearest.
      - offset margin, model agreement, a mid-level cmp_n at a sampling edge
      - The clamp is a preset of about 0.15 us after each rising edge (a delay line discharged by a
-       sink from vbn), so o1 has about 0.85 us before each decision. The replica runs at M6's current
+       sink from vbn in calibration only), so o1 has about 0.85 us before each decision. The replica runs at M6's current
        density (24 um of the 48 um vbp unit). The sampling gate trips with out at 0.69 to 0.91 V where
        the offset counts at 0.9 V, which puts the trip up to 0.17 of a code high at slow_cold, so the
        centring sink is 0.83 of a unit. The trip now lies within -0.08 to +0.14 of a code of the ideal

@@ -125,3 +125,12 @@ operating-point run showed M6's output conductance doubled (14.9 uS against 7.5 
 mirror's rose from 0.33 to 0.76 uS at L = 1.5. The mirror went back to L = 2 and the pair from
 25/1.5 um to 33/2 um a side, which gives 69.1 dB at slow_cold. A longer M7 added 1.2 dB but cost
 2.5 deg of phase margin and a larger vbp load, so it was not taken.
+
+Clock edges disturbed the follower
+----------------------------------
+
+The first preset delay line drew its 0.5 uA sink from vbn at every rising clock edge, also while the
+follower was in use with the clock running. Each edge kicked vbn and so the tail current, and the
+settled error of the macro bench at tt showed a glitch of about 0.05 mV at every clock edge. The sink
+now has a series switch on cal, so it runs in calibration only, and the glitches are gone from the
+macro bench's settled error.
