@@ -179,11 +179,12 @@ transistor calibration of the same seed. Its findings are listed here with their
      - Fix
      - Covered by
    * - M1
-     - At tt sample 1 and fast_hot sample 3 the model ends one code above the transistors. In each, one
-       decision lay within 0.033 mV of the trip, against about 0.013 mV rms of comparator noise, and the
-       model takes the preset's recovery with the comparator resting at its trip, while the transistors
-       start each cycle from the rail of the previous decision.
-     - 0.47 and 0.51 mV of the 0.6 mV agreement row
+     - At tt sample 4 the model ends one code above the transistors (0.48 mV apart). The decision where
+       they part lies within 0.035 mV of the trip, against about 0.013 mV rms of comparator noise, and
+       the model takes the preset's recovery with the comparator resting at its trip, while the
+       transistors start each cycle from the rail of the previous decision. An earlier draw of the
+       samples showed the same at two samples (0.47 and 0.51 mV).
+     - up to 0.51 of the 0.6 mV agreement row
      - None. The row holds at every sample. Carrying the previous decision into the recovery is the
        next refinement of the model.
      - model bench (model_agreement)

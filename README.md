@@ -40,29 +40,29 @@ Each block is one hand-written SPICE subcircuit in `analog/`, except `analog/raj
 
 ## Results
 
-The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the table come from one `signoff run signoff/rajamp.toml -j 8` of this revision, which ended in SIGNOFF PASS (its table is build/signoff/rajamp/spec/values.csv). The noise and PSRR rows are stretch rows, printed and not gating, and both are missed. The datasheet for integration, built by `make datasheet` from the same runs, is [doc/datasheet.md](doc/datasheet.md). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, and the other figures are nominal.
+The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the table come from one `signoff run signoff/rajamp.toml -j 8` of this revision, which ended in SIGNOFF PASS (its table is build/signoff/rajamp/spec/values.csv). The noise and PSRR rows are stretch rows, printed and not gating, and both are missed. The datasheet for integration, built by `make datasheet` from the same runs, is [doc/datasheet.md](doc/datasheet.md). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, and the other figures are nominal. Note that a fixed seed gives each device its draw in netlist order, so a device added to any block redraws every sample. When the preset's cal switch was added, the worst raw offset moved from 2.2 to 4.0 mV and the worst calibrated offset from 0.35 to 0.34 mV.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | DC open-loop gain (dB) | at least 65 | extracted core | 70.3 | 69.1 | 71.3 |
 | Unity-gain bandwidth (MHz) | at least 5 | extracted core | 8.42 | 5.64 | 11.7 |
 | Phase margin, unity-gain follower (deg) | at least 55 | extracted core | 71.9 | 72.5 | 66.6 |
-| Offset after calibration, worst sample (mV) | at most 1.5 | extracted core | 0.323 | 0.352 | 0.335 |
-| Offset before trim, worst sample (mV) | reported | extracted core | 2.11 | 2.21 | 2.07 |
+| Offset after calibration, worst sample (mV) | at most 1.5 | extracted core | 0.285 | 0.340 | 0.185 |
+| Offset before trim, worst sample (mV) | reported | extracted core | 3.88 | 4.02 | 3.72 |
 | Trim span, smaller side (mV) | at least 15 at slow | extracted core | | 17.6 | |
 | Wake from a settled power-down to 0.1% of a 0.5 V step, codes 16 and 48 (us) | at most 2 | extracted core | 0.699 | 1.105 | 0.527 |
 | Bias start-up (us) | at most 2 | extracted core | 0.698 | 0.874 | 0.557 |
 | Calibration done after power-on (us) | at most 12 | extracted core | 8.50 | 8.50 | 8.50 |
 | Code with a 4 us clock less code with a 1 us clock | exactly 0 (own row) | extracted core | 0 | 0 | 0 |
-| Least distance of cmp_n from vccd/2 at a decision (V) | reported | extracted core | 0.899 | 0.632 | 0.988 |
-| Model against transistors, residual offset, worst of 5 samples (mV) | at most 0.6 | model | 0.472 | 0.000 | 0.510 |
-| Residual offset spread over 1000 model draws, largest of 5 samples (mV) | reported | model | 0.154 | 0.173 | 0.157 |
+| Least distance of cmp_n from vccd/2 at a decision (V) | reported | extracted core | 0.899 | 0.661 | 0.988 |
+| Model against transistors, residual offset, worst of 5 samples (mV) | at most 0.6 | model | 0.480 | 0.000 | 0.000 |
+| Residual offset spread over 1000 model draws, largest of 5 samples (mV) | reported | model | 0.157 | 0.175 | 0.158 |
 | Settled follower error at 0.9 V after calibration and step (mV) | at most 1.5 | extracted core | 0.230 | 0.167 | 0.129 |
 | Settled follower error at 0.4 V, foot of the step (mV) | at most 1.5 (own row) | extracted core | 0.370 | 0.011 | 0.284 |
 | Lowest input within 1.5 mV of the error at 0.9 V (V) | at most 0.35 (own row) | extracted core | 0.10 | 0.10 | 0.15 |
 | Active supply current (uA) | at most 190 at tt | extracted core | 144.9 | | |
 | Power-down current at 70 C (nA) | at most 100 | extracted core | 7.7 | 5.4 | 24.9 |
-| Held register leakage at 70 C (nA) | reported | schematic | 0.87 | 0.59 | 3.34 |
+| Held register leakage at 70 C (nA) | reported | schematic | 0.87 | 0.58 | 3.34 |
 | Offset after a search interrupted by power-down (mV) | at most 1.5 (own row) | extracted core | 0.230 | 0.167 | 0.129 |
 | Input noise at 1 kHz (nV/rtHz) | stretch, below 60 | extracted core | 80.4 | 77.8 | 84.8 |
 | PSRR at 1 kHz (dB) | stretch, at least 60 | extracted core | 99.9 | 59.4 | 92.3 |
@@ -95,7 +95,7 @@ The noise and PSRR stretch rows are missed. The flicker noise of the lvt NMOS mi
 
 ## Model
 
-`model/` holds a Python model of the amplifier and its calibration: the loop gain as a transfer function of the stages' small-signal parameters, the trim DAC as the offset at each code, the comparator in calibration with its recovery from the preset and its noise, and the search exactly as `rtl/rajamp_cal.sv` runs it. The model bench fits it to block simulations at the same corner and seed and compares its residual offset with a transistor calibration of that seed. In `make model` of this revision the largest difference was 0.51 mV against the 0.6 mV row (13 of the 15 samples end on the same code), and the spread of the residual over 1000 model draws was 0.15 to 0.17 mV. The comparator noise in the draws is an estimate from .noise, because ngspice's devices are silent in a transient. The equations, the parameters and the comparison are in `doc/model.rst`.
+`model/` holds a Python model of the amplifier and its calibration: the loop gain as a transfer function of the stages' small-signal parameters, the trim DAC as the offset at each code, the comparator in calibration with its recovery from the preset and its noise, and the search exactly as `rtl/rajamp_cal.sv` runs it. The model bench fits it to block simulations at the same corner and seed and compares its residual offset with a transistor calibration of that seed. In `make model` of this revision the largest difference was 0.48 mV against the 0.6 mV row (14 of the 15 samples end on the same code), and the spread of the residual over 1000 model draws was 0.15 to 0.18 mV. The comparator noise in the draws is an estimate from .noise, because ngspice's devices are silent in a transient. The equations, the parameters and the comparison are in `doc/model.rst`.
 
 ![Residual offset, model draws and transistor samples](doc/model_residual.png)
 
