@@ -44,7 +44,7 @@ A PMOS input pair with an NMOS mirror load drives an NMOS common-source second s
 | rst_n | in | vccd | chip reset, asserted low, starts a calibration when released |
 | done | out | vccd | calibration complete |
 
-The follower holds its error from 0.15 V at the worst sign-off corner and from 0.31 V at the worst crossing (fs_1v62_70c) up to 0.9 V, the calibration common mode. Inputs above 0.9 V were not swept.
+The follower holds its error from 0.15 V at the worst sign-off corner and from 0.31 V at the worst crossing (fs_1v98_70c vccd=1.62 vdd=1.62) up to 0.9 V, the calibration common mode. Inputs above 0.9 V were not swept.
 
 ## Operating modes
 
@@ -94,15 +94,15 @@ The load is 5 pF and the input common mode 0.9 V. Minimum and maximum are taken 
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source | Where | Status |
 |---|---|---|---|---|---|---|---|---|
-| Offset after calibration, worst sample | 0.323 | 0.323 | 0.352 | mV | at most 1.5 | extracted core | every corner, worst of 10 samples | met |
-| Offset before trim (code 32), worst sample | 2.07 | 2.11 | 2.21 | mV | reported | extracted core | every corner, worst of 10 samples | reported |
+| Offset after calibration, worst sample | 0.185 | 0.285 | 0.34 | mV | at most 1.5 | extracted core | every corner, worst of 10 samples | met |
+| Offset before trim (code 32), worst sample | 3.72 | 3.88 | 4.02 | mV | reported | extracted core | every corner, worst of 10 samples | reported |
 | Trim span, smaller side |  |  | 17.6 | mV | at least 15 | extracted core | slow_cold | met |
 | Calibration done after power-on | 8.5 | 8.5 | 8.5 | us | at most 12 | extracted core | every corner | met |
 | Code with a 4 us clock less code with a 1 us clock | 0 | 0 | 0 |  | exactly 0 | extracted core | every corner | met |
-| Least distance of cmp_n from vccd/2 at a decision | 0.632 | 0.899 | 0.988 | V | reported | extracted core | every corner | reported |
-| Model against transistors, residual offset, worst seed | 5.93e-06 | 0.472 | 0.51 | mV | at most 0.6 | model | every corner, worst of 5 samples | met |
-| Residual offset spread (sigma of 1000 draws) | 0.154 | 0.154 | 0.173 | mV | reported | model | every corner, worst of 5 samples | reported |
-| Residual offset spread, sigma of 1000 draws (make model) | 0.154 | 0.154 | 0.173 | mV | reported | model | every corner | reported |
+| Least distance of cmp_n from vccd/2 at a decision | 0.661 | 0.899 | 0.988 | V | reported | extracted core | every corner | reported |
+| Model against transistors, residual offset, worst seed | 4.73e-07 | 0.48 | 0.48 | mV | at most 0.6 | model | every corner, worst of 5 samples | met |
+| Residual offset spread (sigma of 1000 draws) | 0.157 | 0.157 | 0.175 | mV | reported | model | every corner, worst of 5 samples | reported |
+| Residual offset spread, sigma of 1000 draws (make model) | 0.157 | 0.157 | 0.175 | mV | reported | model | every corner | reported |
 
 ### Power-down and wake
 
@@ -111,8 +111,8 @@ The load is 5 pF and the input common mode 0.9 V. Minimum and maximum are taken 
 | Wake to 0.1% of a 0.5 V step, codes 16 and 48 | 0.527 | 0.699 | 1.11 | us | at most 2 | extracted core | every corner | met |
 | Bias start-up | 0.557 | 0.698 | 0.874 | us | at most 2 | extracted core | every corner | met |
 | Offset after a search interrupted by power-down | 0.129 | 0.23 | 0.23 | mV | at most 1.5 | extracted core | every corner | met |
-| Highest level of cal while asleep mid-search | 0.000167 | 0.000167 | 0.000178 | V | at most 0.1 | extracted core | every corner | met |
-| vccd current while asleep mid-search | 0.0486 | 0.0725 | 0.502 | nA | at most 100 | extracted core | every corner | met |
+| Highest level of cal while asleep mid-search | 0.000213 | 0.000213 | 0.000222 | V | at most 0.1 | extracted core | every corner | met |
+| vccd current while asleep mid-search | 0.0485 | 0.0725 | 0.502 | nA | at most 100 | extracted core | every corner | met |
 
 ### Follower and input range
 
@@ -132,7 +132,7 @@ The load is 5 pF and the input common mode 0.9 V. Minimum and maximum are taken 
 | Active current of vdda |  | 144.9 |  | uA | at most 190 | extracted core | tt | met |
 | Active current of vdda at 70 C | 134.4 | 159.9 | 194.0 | uA | reported | extracted core | every corner, 70 C | reported |
 | Power-down current of vdda at 70 C | 5.35 | 7.68 | 24.9 | nA | at most 100 | extracted core | every corner, 70 C | met |
-| Held register leakage of vccd at 70 C | 0.587 | 0.87 | 3.34 | nA | reported | extracted core | every corner, 70 C | reported |
+| Held register leakage of vccd at 70 C | 0.579 | 0.87 | 3.34 | nA | reported | extracted core | every corner, 70 C | reported |
 
 ### Noise and supply rejection
 
@@ -161,12 +161,12 @@ The crossings of the supply and temperature ranges (slow and cold, fast and hot 
 | Unity-gain bandwidth | 5.64 | MHz | at least 5 | slow_cold | 6 | met |
 | Phase margin, unity-gain follower | 62.1 | deg | at least 55 | ss_rclow_1v62_0c | 6 | met |
 | Trim span, smaller side | 16 | mV | at least 15 | ff_rchigh_1v98_70c | 6 | met |
-| Calibration done after power-on | 8.5 | us | at most 12 | ss_rclow_1v62_0c | 14 | met |
+| Calibration done after power-on | 8.5 | us | at most 12 | ss_rclow_1v98_0c vccd=1.62 vdd=1.62 | 28 | met |
 | Wake to 0.1% of a 0.5 V step, codes 16 and 48 | 1.1 | us | at most 2 | slow_cold | 6 | met |
 | Bias start-up | 0.874 | us | at most 2 | slow_cold | 6 | met |
-| Settled follower error at 0.9 V | 0.29 | mV | at most 1.5 | ss_rclow_1v98_0c | 14 | met |
-| Settled follower error at 0.4 V | 0.602 | mV | at most 1.5 | fs_1v62_70c | 14 | met |
-| Lowest input within 1.5 mV of the error at 0.9 V | 0.31 | V | at most 0.35 | fs_1v62_70c | 14 | met |
+| Settled follower error at 0.9 V | 0.29 | mV | at most 1.5 | ss_rclow_1v98_0c | 28 | met |
+| Settled follower error at 0.4 V | 0.602 | mV | at most 1.5 | fs_1v98_70c vccd=1.62 vdd=1.62 | 28 | met |
+| Lowest input within 1.5 mV of the error at 0.9 V | 0.31 | V | at most 0.35 | fs_1v98_70c vccd=1.62 vdd=1.62 | 28 | met |
 
 ### Loop gain
 
@@ -189,32 +189,32 @@ The model (`make model`) predicts the spread of the residual offset after the se
 
 | Corner | Residual sigma (mV) |
 |---|---|
-| tt | 0.154 |
-| slow_cold | 0.173 |
-| fast_hot | 0.157 |
+| tt | 0.157 |
+| slow_cold | 0.175 |
+| fast_hot | 0.158 |
 
 Where the model and the transistors were both run, the largest difference of each figure is:
 
 | Figure | Corner | Sample | Model | Transistors | Difference | Unit |
 |---|---|---|---|---|---|---|
-| gain_db | tt | 5 | 70.1 | 70.2 | -0.0644 | dB |
-| gain_db | slow_cold | 5 | 68.9 | 69 | -0.121 | dB |
-| gain_db | fast_hot | 5 | 71.2 | 71.3 | -0.0425 | dB |
-| ugb_mhz | tt | 3 | 8.7 | 8.66 | 0.044 | MHz |
-| ugb_mhz | slow_cold | 5 | 5.25 | 5.48 | -0.222 | MHz |
-| ugb_mhz | fast_hot | 3 | 12.2 | 11.9 | 0.267 | MHz |
-| pm_deg | tt | 5 | 68.4 | 72.1 | -3.69 | deg |
-| pm_deg | slow_cold | 5 | 67 | 72.6 | -5.59 | deg |
-| pm_deg | fast_hot | 5 | 64.5 | 66.7 | -2.27 | deg |
-| lsb_mv | tt | 1 | 0.506 | 0.513 | -0.00638 | mV |
-| lsb_mv | slow_cold | 1 | 0.55 | 0.559 | -0.00893 | mV |
-| lsb_mv | fast_hot | 1 | 0.517 | 0.522 | -0.00569 | mV |
-| residual_mv | tt | 1 | -0.195 | 0.277 | -0.472 | mV |
-| residual_mv | slow_cold | 1 | -0.0656 | -0.0657 | 5.9e-06 | mV |
-| residual_mv | fast_hot | 3 | -0.157 | 0.353 | -0.51 | mV |
-| residual_sigma_mv | tt |  | 0.154 | 0.11 | 0.0441 | mV |
-| residual_sigma_mv | slow_cold |  | 0.173 | 0.186 | -0.0131 | mV |
-| residual_sigma_mv | fast_hot |  | 0.157 | 0.17 | -0.0134 | mV |
+| gain_db | tt | 5 | 70.1 | 70.2 | -0.0637 | dB |
+| gain_db | slow_cold | 5 | 68.9 | 69 | -0.118 | dB |
+| gain_db | fast_hot | 5 | 71.3 | 71.3 | -0.0421 | dB |
+| ugb_mhz | tt | 2 | 8.6 | 8.55 | 0.0443 | MHz |
+| ugb_mhz | slow_cold | 5 | 5.25 | 5.47 | -0.221 | MHz |
+| ugb_mhz | fast_hot | 2 | 12 | 11.8 | 0.263 | MHz |
+| pm_deg | tt | 5 | 67.8 | 71.5 | -3.71 | deg |
+| pm_deg | slow_cold | 5 | 66.4 | 72 | -5.56 | deg |
+| pm_deg | fast_hot | 5 | 64 | 66.2 | -2.19 | deg |
+| lsb_mv | tt | 1 | 0.514 | 0.521 | -0.00621 | mV |
+| lsb_mv | slow_cold | 1 | 0.559 | 0.567 | -0.00875 | mV |
+| lsb_mv | fast_hot | 1 | 0.523 | 0.529 | -0.0055 | mV |
+| residual_mv | tt | 4 | -0.162 | 0.319 | -0.48 | mV |
+| residual_mv | slow_cold | 2 | 0.137 | 0.137 | 2e-06 | mV |
+| residual_mv | fast_hot | 1 | 0.267 | 0.267 | 0 | mV |
+| residual_sigma_mv | tt |  | 0.157 | 0.202 | -0.0454 | mV |
+| residual_sigma_mv | slow_cold |  | 0.175 | 0.121 | 0.0543 | mV |
+| residual_sigma_mv | fast_hot |  | 0.158 | 0.205 | -0.0464 | mV |
 
 ![Residual offset over 1000 model draws](model_residual.png)
 
@@ -241,8 +241,8 @@ The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn. Its DRC, LVS and 
 
 The figures on this page come from these runs:
 
-- `signoff run signoff/rajamp.toml` on revision 50b4008056d0, with no uncommitted change to its inputs, with results in build/signoff/rajamp, ending in `SIGNOFF PASS rajamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
-- `signoff run signoff/rajamp_core.toml` on revision 50b4008056d0, with no uncommitted change to its inputs, with results in build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 6 passed; not applicable: lef, rebuilt, goals`
-- `make crossings` on revision 3a11be6c9fce, with no uncommitted change
-- `make calsweep` on revision 3a11be6c9fce, with no uncommitted change
-- `make model` on revision e5bc59ffd0a6, with no uncommitted change
+- `signoff run signoff/rajamp.toml` on revision 89b3081a40e9, with no uncommitted change to its inputs, with results in build/signoff/rajamp, ending in `SIGNOFF PASS rajamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
+- `signoff run signoff/rajamp_core.toml` on revision 89b3081a40e9, with no uncommitted change to its inputs, with results in build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 6 passed; not applicable: lef, rebuilt, goals`
+- `make crossings` on revision 6e7e079df818, with uncommitted changes to doc/model.rst, doc/model_residual.png
+- `make calsweep` on revision 6e7e079df818, with uncommitted changes to README.md, doc/crossings.rst, doc/design_review.rst, doc/model.rst, doc/model_residual.png
+- `make model` on revision 6e7e079df818, with no uncommitted change
