@@ -14,7 +14,7 @@ xm8 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm9 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends rajamp_bias_unit_row
 
-.subckt rajamp_bias vdda vssa pd pd_n vbp vbn vbn_trim vg6r vrz
+.subckt rajamp_bias vdda vssa pd pd_n vbp vbn vbn_trim vg6r vrz vfn vfp vbn_ab
 
 
 * beta multiplier
@@ -51,6 +51,34 @@ xmp_stack stack_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1.5 ad=
 xmp_stack_sw stack_mid pd stack_drain vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV, taken from the headroom
 xmp_stack_hold vrz start stack_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV, taken from the headroom
 xmn_stack vrz vrz vg6r vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; quarter of M6 density, L as Mz
+
+* class-AB sink reference
+* A half-size copy of the Ib source and its switch, its drain held at the quiescent g7 by a copy of
+* Mfp, so this branch carries Ib/2 at the operating point. The sink and both reference stacks
+* are mirrored from it, so any corner moves them together.
+xmp_ab_sw ab_top pd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the source's switch
+xmp_ab_feed ab_g7 vbp ab_top vdda sky130_fd_pr__pfet_01v8_lvt w=72 l=4.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; half a vbp unit
+xmp_ab_level vbn_ab ab_gate ab_g7 ab_g7 sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; Mfp
+xmn_ab_diode vbn_ab vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one sink finger of two
+
+* gate of the level device
+* A quarter-size vfp stack fed from vbn sets it. Taken from vfp itself, the branch and the vfp
+* stack would hold each other off at power-up and after power-down.
+xmp_ag_m7 ag_mid ag_mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter M7 finger
+xmp_ag_fp ab_gate ab_gate ag_mid ag_mid sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; quarter Mfp
+xmn_ag_sink ab_gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a tenth of the vbn diode, 1 uA
+
+* class-AB references
+* Each stack holds one output finger under a copy of its control device at Ib/2, so the output
+* stage runs at the replicas' density and its quiescent current is a device ratio times Ib.
+xmn_fn_pull fn_top vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; Ib/2
+xmp_fn_diode fn_top fn_top vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; long, so vfn's drop moves it little
+xmp_fn_feed vfn fn_top vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn_fn_replica vfn vfn fn_mid vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; Mfn
+xmn_fn_m6 fn_mid fn_mid vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; one M6 finger
+xmp_fp_m7 fp_mid fp_mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one M7 finger
+xmp_fp_replica vfp vfp fp_mid fp_mid sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; Mfp
+xmn_fp_sink vfp vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; Ib/2
 
 * VGS/R current
 xmp_vgs_feed vgs_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 0.8 uA
@@ -90,5 +118,8 @@ cw_vbn vbn vssa 10f ; wire estimate
 cw_vbn_trim vbn_trim vssa 40f ; wire estimate, runs along the 63 units
 cw_vg6r vg6r vssa 20f ; wire estimate
 cw_vrz vrz vssa 15f ; wire estimate
+cw_vfn vfn vssa 15f ; wire estimate
+cw_vfp vfp vssa 15f ; wire estimate
+cw_vbn_ab vbn_ab vssa 15f ; wire estimate
 
 .ends rajamp_bias

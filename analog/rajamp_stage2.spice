@@ -1,50 +1,72 @@
-* rajamp second stage
+* rajamp second stage, class-AB
 
-.subckt rajamp_stage2 vddsw vssa vbp o1 out vrz_sw
+.subckt rajamp_stage2 vdda vddsw vssa vbp vbn_ab vfn vfp pd_a o1 g7 out vrz_sw
 
-* M6, 20 lvt fingers near gm/Id = 15, gm6 about 1.3 mS at 100 uA
+* M6, 14 lvt fingers at the replica's 5 uA each, 70 uA quiescent
 * lvt puts o1 about 80 mV lower than a regular device, which the pair needs at a low input.
-* rajamp_bias replicates one finger at 5 uA, so change the finger there too
-xm6_1 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_2 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_3 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_4 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_5 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_6 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_7 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_8 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_9 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_10 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_11 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_12 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_13 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_14 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_15 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_16 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_17 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_18 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_19 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xm6_20 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
+* rajamp_bias replicates one finger in vg6r and in vfn, so change the finger there too
+xm6_1 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_2 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_3 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_4 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_5 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_6 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_7 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_8 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_9 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_10 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_11 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_12 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_13 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_14 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_15 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_16 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_17 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm6_18 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
-* M7 load, ten vbp units for 100 uA, on the switched supply
-* L = 1.5 for output resistance; a longer L would slow the recharge of vbp on wake
-xm7_1 out vbp vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xm7_2 out vbp vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xm7_3 out vbp vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xm7_4 out vbp vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xm7_5 out vbp vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xm7_6 out vbp vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xm7_7 out vbp vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xm7_8 out vbp vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xm7_9 out vbp vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xm7_10 out vbp vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* M7, 14 lvt fingers driven from g7, on the switched supply
+* L = 0.5 keeps the gate near 0.6 pF, so the pole at g7 stays above 4 GB
+* rajamp_bias replicates one finger in vfp
+xm7_1 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_2 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_3 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_4 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_5 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_6 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_7 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_8 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_9 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_10 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_11 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_12 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_13 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_14 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_15 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_16 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_17 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7_18 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* floating class-AB control between g7 and o1
+* Each device carries Ib/2 at quiescence, as its replica in rajamp_bias does.
+* Only Mfp's source holds g7, so gms,fp/C_g7 is the pole there.
+xmfn g7 vfn o1 vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmfp o1 vfp g7 g7 sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* Ib source from vdda with its own switch
+* On vdda, not vddsw, because the header's drop grows with the load current and would move Ib.
+xib_sw ib_mid pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular Vt, off in power-down
+xib g7 vbp ib_mid vdda sky130_fd_pr__pfet_01v8_lvt w=144 l=4.5 ad=41.76 as=41.76 pd=288.58 ps=288.58 ; one vbp unit, 10 uA
+
+* Ib sink on o1, long for low flicker and high output resistance
+xsink_1 o1 vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink_2 o1 vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nulling resistor
-* Triode lvt device, its gate a stacked diode above the replica, so Rz tracks 1/gm6
-* Sized for Rz = (Cc + C_II)/(Cc gm6), about 2.4 kOhm with gm6 near 1.6 mS and C_II near 5.5 pF
-xmz z vrz_sw o1 vssa sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Triode lvt device, its gate a stacked diode above the replica, so Rz tracks the output stage.
+* Sized for Rz = (Cc + C_II)/(Cc (gm6 + gm7)) with C_II near 6.4 pF, about 1.6 kOhm
+xmz z vrz_sw o1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Miller capacitor, about 2 pF, bottom plate (c1) on out
-xcc z out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcc z out sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 .ends rajamp_stage2

@@ -1,6 +1,6 @@
 * rajamp power-down and calibration switches
 
-.subckt rajamp_switches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 pd_a pd_an
+.subckt rajamp_switches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 g7 vfn vfp vbn_ab pd_a pd_an
 
 * buffer pd onto vdda
 * Local gates use L = 0.5, because at L = 0.15 each one leaks about 30 nA at fast_hot in power-down
@@ -21,12 +21,22 @@ xpdtrm vbn_trim pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xpdg6r vg6r pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdvrz vrz pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdo1 o1 pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdfn vfn pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdab vbn_ab pd_a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdfp vfp pd_an vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdg7 g7 pd_an vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * M7 supply switch
-* M7 is lvt and 480 um wide, so with vbp at vdda it still leaks through M6 (about 85 nA at fast_hot, 70 C).
-* The regular-Vt header cuts that path. It is wide because M7 runs near gm/Id = 15, so every
-* millivolt dropped here costs M7 about 1.5 uA.
-xhead vddsw pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* M7 is lvt, so with g7 at vdda it still leaks through M6 at fast_hot, 70 C. The regular-Vt header
+* cuts that path. It is wide because it carries the output's source current.
+xhead vddsw head_off vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* header gate, slow to open
+* A weak pull-up holds the header on until g7 has reached vdda. If the header opens first,
+* g7 rising through M7's gate capacitance pumps the floating vddsw above vdda. Wake is fast,
+* because the pull-down is strong.
+xhdp head_off pd_an vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhdn head_off pd_an vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input gates, lvt to stay under 3 kOhm at 0.9 V on slow_cold
 xinpn inp cal_n inp_i vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

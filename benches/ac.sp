@@ -33,7 +33,10 @@ vt0 t0_src 0 0
 rt0 t0_src trim0 1k
 
 xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n rajamp
-cload out 0 5p
+
+* load, 5 pF unless a row sets another
+.param cload=5p
+cload out 0 {cload}
 
 * loop broken at inn by a series source, closed at DC
 * inn is a gate behind a transmission gate and out a low-impedance node, so the voltage ratio is the return ratio

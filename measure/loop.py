@@ -1,6 +1,7 @@
 # Loop gain figures
 
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -64,7 +65,10 @@ def main(argv=None):
                     "frequency and log magnitude, and pm_deg is 180 + arg L there, with the phase "
                     "unwrapped from the low-frequency end.")
     parser.add_argument("file", help="wrdata file of one complex vector: frequency, real, imaginary")
+    parser.add_argument("--prefix", default="", help="put before each figure name, e.g. drive_")
     args = parser.parse_args(argv)
+    if args.prefix and not re.fullmatch(r"[A-Za-z_]\w*", args.prefix):
+        parser.error(f"prefix {args.prefix!r} is not a plain identifier")
 
     try:
         table = read_table(args.file, columns=3)
@@ -73,7 +77,7 @@ def main(argv=None):
         sys.exit(f"measure.loop: {args.file}: {error}")
 
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{args.prefix}{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
