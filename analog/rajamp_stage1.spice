@@ -42,4 +42,16 @@ xm3b a a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5.3 l=2 ad=1.54 as=1.54 pd=11.1
 xm4a o1 a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
 xm4b o1 a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
 
+* row-end dummies
+* Each shares the end diffusion of its row, which keeps the end fingers of the mirror, the pair
+* and the tail away from the diffusion edge. LVS extracts them as devices. The gate is on the
+* rail and both sides are on one node, so they carry no current.
+xmd1a cs vdda cs vdda sky130_fd_pr__pfet_01v8_lvt w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xmd1b cs vdda cs vdda sky130_fd_pr__pfet_01v8_lvt w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xmd1c cs vdda cs vdda sky130_fd_pr__pfet_01v8_lvt w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xmd1d cs vdda cs vdda sky130_fd_pr__pfet_01v8_lvt w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xmd3a a vssa a vssa sky130_fd_pr__nfet_01v8_lvt w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
+xmd3b a vssa a vssa sky130_fd_pr__nfet_01v8_lvt w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
+xmd5a cs vdda cs vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
 .ends rajamp_stage1

@@ -121,11 +121,12 @@ def arrange(order, dummies=1):
         if best is None or tokens.count("|") < best.count("|"):
             best = tokens
 
-    # Add shorted dummies, sharing the end diffusion where it is already on the rail
+    # Add dummies on the row's own diffusion, gates on the rail
+    # Both sides of a dummy take the net at the row end, which keeps it free of current. The end
+    # fingers then sit between gates at the inner pitch, away from the diffusion edge (LOD).
     rail = DEVICES[order[0]][7]
     for _ in range(dummies):
-        best = ([rail, rail] if best[0] == rail else [rail, rail, rail, "|"]) + best
-        best = best + ([rail, rail] if best[-1] == rail else ["|", rail, rail, rail])
+        best = [best[0], rail] + best + [rail, best[-1]]
     return best
 
 
