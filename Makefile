@@ -12,6 +12,12 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
+# Make exports command-line variables to every recipe, and iverilog takes TEMP
+# as its temporary folder, so the run conditions are kept from the tools and
+# from the makes that they start.
+unexport CORNER VDD TEMP SEEDS JOBS
+MAKEOVERRIDES := $(filter-out CORNER=% VDD=% TEMP=% SEEDS=% JOBS=%,$(MAKEOVERRIDES))
+
 # Post scripts of the benches run python3 from PATH
 export PATH := $(VENV)/bin:$(PATH)
 export PYTHONPATH := $(ROOT)
@@ -22,7 +28,7 @@ include mk/sweeps.mk
 include mk/datasheet.mk
 include mk/model.mk
 
-.PHONY: all setup build netlists test pytest signoff typ corners mc check-seeds wake calsweep crossings layout model datasheet clean tools
+.PHONY: all setup build netlists test pytest signoff typ corners mc check-seeds check-conditions wake calsweep crossings layout model datasheet clean tools
 
 all: build
 
@@ -110,9 +116,27 @@ check-seeds:
 mc: check-seeds .WAIT build
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt,slow_cold,fast_hot --samples $(SEEDS) -j $(JOBS) --out build/mc
 
-wake: build
-	@case "$(CORNER)" in tt) name=tt ;; ss) name=slow_cold ;; ff) name=fast_hot ;; \
-	  *) echo "make wake: unknown corner '$(CORNER)' (tt, ss or ff)" >&2; exit 1 ;; esac; \
+# Refuse a bad corner, supply or temperature before anything is built
+# A supply or temperature outside the specification still runs, with a note.
+check-conditions: export CORNER := $(CORNER)
+check-conditions: export VDD := $(VDD)
+check-conditions: export TEMP := $(TEMP)
+check-conditions:
+	@case "$$CORNER" in tt|ss|ff) ;; \
+	  *) echo "make wake: CORNER must be tt, ss or ff (got '$$CORNER')" >&2; exit 1 ;; esac
+	@number='^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$$'; \
+	[[ -z $$VDD || $$VDD =~ $$number ]] || \
+	  { echo "make wake: VDD must be a number in volts, such as 1.62, or empty for the corner's own (got '$$VDD')" >&2; exit 1; }; \
+	[[ -z $$TEMP || $$TEMP =~ $$number ]] || \
+	  { echo "make wake: TEMP must be a number in degrees C, such as 27, or empty for the corner's own (got '$$TEMP')" >&2; exit 1; }
+	@outside() { awk -v value="$$1" -v low="$$2" -v high="$$3" 'BEGIN { exit !(value + 0 < low + 0 || value + 0 > high + 0) }'; }; \
+	if [ -n "$$VDD" ] && outside "$$VDD" 1.62 1.98; then \
+	  echo "make wake: note that VDD=$$VDD V is outside the specified supply range of 1.62 to 1.98 V" >&2; fi; \
+	if [ -n "$$TEMP" ] && outside "$$TEMP" 0 70; then \
+	  echo "make wake: note that TEMP=$$TEMP C is outside the specified temperature range of 0 to 70 C" >&2; fi
+
+wake: check-conditions .WAIT build
+	@case "$(CORNER)" in tt) name=tt ;; ss) name=slow_cold ;; ff) name=fast_hot ;; esac; \
 	at=""; [ -n "$(VDD)" ] && at="--at vdd=$(VDD) --at vccd=$(VDD)"; \
 	[ -n "$(TEMP)" ] && at="$$at --at temp=$(TEMP)"; \
 	$(SIGNOFF) sim $(CONFIG) wake --corner $$name $$at --out build/wake
