@@ -57,7 +57,7 @@ xmn_stack vrz vrz vg6r vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=
 * Mfp, so this branch carries Ib/2 at the operating point. The sink and both reference stacks
 * are mirrored from it, so any corner moves them together.
 xmp_ab_sw ab_top pd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the source's switch
-xmp_ab_feed ab_g7 vbp ab_top vdda sky130_fd_pr__pfet_01v8_lvt w=72 l=4.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; half a vbp unit
+xmp_ab_feed ab_g7 vbp ab_top vdda sky130_fd_pr__pfet_01v8_lvt w=72 l=4.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; half the Ib source
 xmp_ab_level vbn_ab ab_gate ab_g7 ab_g7 sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; Mfp
 xmn_ab_diode vbn_ab vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one sink finger of two
 

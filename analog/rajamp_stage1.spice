@@ -35,8 +35,8 @@ xm2h o1 inp_i cs vdda sky130_fd_pr__pfet_01v8_lvt w=33 l=2 ad=9.57 as=9.57 pd=66
 
 * mirror load
 * lvt and W/L = 5.3 a side keep a near VGS6, about 25 mV below it, so the pair keeps its
-* drain headroom with the input at 0.35 V. L = 2 for output resistance, and the pole stays
-* near 4 GB.
+* drain headroom with the input at 0.35 V. L = 4 for output resistance, which the gain into
+* 2 kOhm needs, and the pole stays above 3 GB.
 xm3a a a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10.6 l=4 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xm3b a a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10.6 l=4 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xm4a o1 a vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10.6 l=4 ad=3.074 as=3.074 pd=21.78 ps=21.78

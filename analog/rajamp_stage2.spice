@@ -2,7 +2,7 @@
 
 .subckt rajamp_stage2 vdda vddsw vssa vbp vbn_ab vfn vfp pd_a o1 g7 out vrz_sw
 
-* M6, 14 lvt fingers at the replica's 5 uA each, 70 uA quiescent
+* M6, 18 lvt fingers at Ib/2 each, 79 uA quiescent at tt
 * lvt puts o1 about 80 mV lower than a regular device, which the pair needs at a low input.
 * rajamp_bias replicates one finger in vg6r and in vfn, so change the finger there too
 xm6_1 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
@@ -24,8 +24,9 @@ xm6_16 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 
 xm6_17 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xm6_18 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
-* M7, 14 lvt fingers driven from g7, on the switched supply
-* L = 0.5 keeps the gate near 0.6 pF, so the pole at g7 stays above 4 GB
+* M7, 18 lvt fingers driven from g7, on the switched supply
+* L = 1 because at L = 0.5 the drain's pull on the current moves the quiescent point with the
+* supply and costs 6 dB of gain. The gate then holds the pole at g7 near GB.
 * rajamp_bias replicates one finger in vfp
 xm7_1 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm7_2 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -47,26 +48,29 @@ xm7_17 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd
 xm7_18 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * floating class-AB control between g7 and o1
-* Each device carries Ib/2 at quiescence, as its replica in rajamp_bias does.
-* Only Mfp's source holds g7, so gms,fp/C_g7 is the pole there.
+* Each device carries Ib/2 at quiescence, as its copy in rajamp_bias does. Only Mfp's source holds
+* g7, so gms,fp/C_g7 is the pole there. Mfp's well is on its source to keep the body effect out
+* of the 1.62 V stack, and Mfn is long because its drain swings with the supply.
 xmfn g7 vfn o1 vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmfp o1 vfp g7 g7 sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Ib source from vdda with its own switch
 * On vdda, not vddsw, because the header's drop grows with the load current and would move Ib.
+* L = 4.5, because g7 follows o1 and this source's conductance loads the first stage.
 xib_sw ib_mid pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular Vt, off in power-down
-xib g7 vbp ib_mid vdda sky130_fd_pr__pfet_01v8_lvt w=144 l=4.5 ad=41.76 as=41.76 pd=288.58 ps=288.58 ; one vbp unit, 10 uA
+xib g7 vbp ib_mid vdda sky130_fd_pr__pfet_01v8_lvt w=144 l=4.5 ad=41.76 as=41.76 pd=288.58 ps=288.58 ; W/L of a vbp unit, 8.2 uA at tt
 
 * Ib sink on o1, long for low flicker and high output resistance
 xsink_1 o1 vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsink_2 o1 vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nulling resistor
-* Triode lvt device, its gate a stacked diode above the replica, so Rz tracks the output stage.
-* Sized for Rz = (Cc + C_II)/(Cc (gm6 + gm7)) with C_II near 6.4 pF, about 1.6 kOhm
+* Triode lvt device, its gate a stacked diode above the replica, so Rz tracks 1/gm6.
+* About 5.9 kOhm at tt, above (Cc + C_II)/(Cc (gm6 + gm7)) = 1.7 kOhm, because M7's share of the
+* output transconductance is gone above the pole at g7. The zero then sits near 2 GB.
 xmz z vrz_sw o1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Miller capacitor, about 2 pF, bottom plate (c1) on out
+* Miller capacitor, about 2.3 pF, bottom plate (c1) on out
 xcc z out sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 .ends rajamp_stage2

@@ -38,12 +38,13 @@ vpd_on pd_on_src 0 0
 rpd_on pd_on_src pd_on 1k
 
 * inverting gain of -1 around 0.9 V, out driven to 0.2 V and to vdda - 0.2 V
-* Both inputs stay at 0.9 V, where the pair has its headroom at every supply.
+* Both inputs stay at 0.9 V, where the pair has its headroom at every supply. The source
+* swings 5% further for its 1 kOhm beside the 20 kOhm input resistor.
 .param side=0
-vinv inv_src 0 {1.6 + side * (0.4 - vdd)}
+vinv inv_src 0 {0.9 + 1.05 * (0.7 - side * (vdd - 0.4))}
 rinv inv_src inv_in 1k
-xrin inv_in inv_sum vssa sky130_fd_pr__res_high_po w=1 l=60
-xrfb inv_out inv_sum vssa sky130_fd_pr__res_high_po w=1 l=60
+xrin inv_in inv_sum vssa sky130_fd_pr__res_high_po w=1 l=70
+xrfb inv_out inv_sum vssa sky130_fd_pr__res_high_po w=1 l=70
 vssa vssa 0 0
 xinv vdda 0 vccd ref inv_sum inv_out vcm pd_on clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_inv rajamp
 rload_inv inv_out load_ref 2k
@@ -63,7 +64,7 @@ cload_fol fol_out 0 5p
 
 * output forced 0.2 V from a rail, inputs overdriven by 0.1 V
 .param high=0
-vover over_src 0 {0.8 + 0.2 * high}
+vover over_src 0 {1.0 - 0.2 * high}
 rover over_src over_inn 1k
 xforce vdda 0 vccd ref over_inn force_out vcm pd_on clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_force rajamp
 vforce force_out 0 {0.2 + high * (vdd - 0.4)}
@@ -79,12 +80,12 @@ print iq_ua
 
 * peak sink at 0.2 V and source at vdda - 0.2 V
 op
-let sink_peak_ma = 1000 * vforce#branch
+let sink_peak_ma = -1000 * vforce#branch
 print sink_peak_ma
 alterparam high=1
 reset
 op
-let source_peak_ma = -1000 * vforce#branch
+let source_peak_ma = 1000 * vforce#branch
 let header_drop_mv = 1000 * (v(vdda) - v(xforce.vddsw))
 print source_peak_ma header_drop_mv
 alterparam high=0
