@@ -54,14 +54,15 @@ xrzpull vrz_sw rz_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 
 * preset pulse after each rising clock edge
 * dly is precharged while clk is low and discharged by a sink mirrored from vbn once clk rises,
-* so the clamp below opens about 0.15 us after the edge and o1 is free for the rest of the cycle.
+* so the clamp below opens about 0.11 us after the edge at tt (65 to 200 ns over the corners)
+* and o1 is free for the rest of the cycle.
 * The sink runs in calibration only, because its switching kicks vbn and so the tail current at
 * every clock edge while the follower is in use.
 xdlyp dly clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdlyn dly clk dlyc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdlyc dlyc cal dlys vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdlyi dlys vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA, a twentieth of the vbn diode
-xcdly dly vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pF
+xcdly dly vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF at tt, 29 to 40 fF over the corners
 
 * o1 clamp to vg6r, from each rising edge while dly is high
 * A decision starts from the replica's VGS6, not from the last saturated state. The clamp is kept

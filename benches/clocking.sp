@@ -1,4 +1,4 @@
-* rajamp calibration with a 1 us and a 4 us clock
+* rajamp calibration with a 1 us, a 4 us and a 0.8 us clock
 
 .include ../analog/rajamp.spice
 .include cal_logic.spice
@@ -9,16 +9,18 @@
 vdda vdda 0 pwl(0 0 0.5u {vdd})
 vccd vccd 0 pwl(0 0 0.5u {vccd})
 
-* clock, 1 us period to 11.2 us, then 4 us from 13 us
-* The second calibration runs in the same transient, because the logic's
+* clock, 1 us period to 11.2 us, 4 us from 13 us to 43.2 us, then 0.8 us from 44.5 us
+* The later calibrations run in the same transient, because the logic's
 * co-simulation cannot be restarted after a reset.
 vclk1 clk1 0 pulse(0 {vccd} 0.5u 2n 2n 0.498u 1u)
 vclk4 clk4 0 pulse(0 {vccd} 13u 2n 2n 1.998u 4u)
-bclk clk_src 0 v = time < 11.2u ? v(clk1) : v(clk4)
+vclk0p8 clk0p8 0 pulse(0 {vccd} 44.5u 2n 2n 0.398u 0.8u)
+bclk clk_src 0 v = time < 11.2u ? v(clk1) : (time < 43.2u ? v(clk4) : v(clk0p8))
 rclk clk_src clk 1k
 
-* reset released at 1 us, asserted again from 10 us to 12 us
-vrst rst_src 0 pwl(0 0 1u 0 1.002u {vccd} 10u {vccd} 10.002u 0 12u 0 12.002u {vccd})
+* reset released at 1 us, asserted again from 10 us to 12 us and from 42.2 us to 44 us
+vrst rst_src 0 pwl(0 0 1u 0 1.002u {vccd} 10u {vccd} 10.002u 0 12u 0 12.002u {vccd}
++ 42.2u {vccd} 42.202u 0 44u 0 44.002u {vccd})
 rrst rst_src rst_n 1k
 
 vpd pd_src 0 0
@@ -38,9 +40,10 @@ cload out 0 5p
 
 .control
 set num_threads=1
-save v(cmp_n) v(vccd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(cmp_n) v(vccd) v(vdda) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(xdut.xswitches.clamp)
 
-tran 5n 42u 0 5n
+tran 5n 51u 0 5n
 
 * 1 us clock, decisions on the rising edges at 3.5 us to 8.5 us
 meas tran vccd_end find v(vccd) at=9.9u
@@ -87,8 +90,46 @@ foreach bit 0 1 2 3 4 5
   let weight = 2 * weight
 end
 
+* 0.8 us clock, decisions on the rising edges at 46.1 us to 50.1 us
+meas tran done_0p8us when v(done)=$half rise=3
+let code_0p8us = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  meas tran level find v(trim$bit) at=50.8u
+  if level > half
+    let code_0p8us = code_0p8us + weight
+  end
+  let weight = 2 * weight
+end
+
+* longest o1 preset in the 1 us calibration
+* The six pulses are those ahead of a decision. A failed measure keeps the
+* value set before it, so each one starts from -1, and a pulse that was not
+* found whole after its edge stops the run.
+meas tran vdda_end find v(vdda) at=9.9u
+let clamp_half = vdda_end / 2
+set clamp_half = "$&clamp_half"
+let preset_ns = 0
+foreach edge 2.5u 3.5u 4.5u 5.5u 6.5u 7.5u
+  let edge_time = $edge
+  let clamp_on = -1
+  let clamp_off = -1
+  meas tran clamp_on when v(xdut.xswitches.clamp)=$clamp_half rise=1 td=$edge
+  meas tran clamp_off when v(xdut.xswitches.clamp)=$clamp_half fall=1 td=$edge
+  if clamp_on < edge_time or clamp_on > edge_time + 0.1u or clamp_off < clamp_on or clamp_off > edge_time + 1u
+    echo "Error: no whole o1 preset pulse after the clock edge at $edge"
+    quit 1
+  end
+  let width_ns = 1e9 * (clamp_off - clamp_on)
+  if width_ns > preset_ns
+    let preset_ns = width_ns
+  end
+end
+
 let code_difference = code_4us - code_1us
+let code_difference_fast = code_0p8us - code_1us
 print code_1us code_4us code_difference cmp_margin_v cmp_rail1_v cmp_rail2_v cmp_rail3_v cmp_rail4_v cmp_rail5_v cmp_rail6_v
+print code_0p8us code_difference_fast preset_ns
 .endc
 
 .end
