@@ -73,6 +73,24 @@ def test_cli_prints_figures():
     check_figures({name: float(value) for name, value in printed.items()}, EXPECTED["loop_p2_3p6gb"])
 
 
+def test_cli_prefixes_figures():
+    result = run(CASES / "loop_p2_3p6gb.txt", "--prefix", "drive_")
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(printed) == ["drive_gain_db", "drive_ugb_mhz", "drive_pm_deg"]
+    check_figures({name.removeprefix("drive_"): float(value) for name, value in printed.items()},
+                  EXPECTED["loop_p2_3p6gb"])
+
+
+@pytest.mark.parametrize("prefix", ["2x_", "drive-", "a b"])
+def test_cli_refuses_bad_prefix(prefix):
+    result = run(CASES / "loop_p2_3p6gb.txt", "--prefix", prefix)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not a plain identifier" in result.stderr
+
+
 def test_cli_reads_vector_names(tmp_path):
     lines = (CASES / "loop_p2_2gb.txt").read_text().splitlines()[1:]
     path = tmp_path / "named.txt"
