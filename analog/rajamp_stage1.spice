@@ -50,8 +50,10 @@ xmd1a cs vdda cs vdda sky130_fd_pr__pfet_01v8_lvt w=33 l=2 ad=9.57 as=9.57 pd=66
 xmd1b cs vdda cs vdda sky130_fd_pr__pfet_01v8_lvt w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58
 xmd1c cs vdda cs vdda sky130_fd_pr__pfet_01v8_lvt w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58
 xmd1d cs vdda cs vdda sky130_fd_pr__pfet_01v8_lvt w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58
-xmd3a a vssa a vssa sky130_fd_pr__nfet_01v8_lvt w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
-xmd3b a vssa a vssa sky130_fd_pr__nfet_01v8_lvt w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
+xmd3a a vssa a vssa sky130_fd_pr__nfet_01v8_lvt w=10.6 l=4 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xmd3b a vssa a vssa sky130_fd_pr__nfet_01v8_lvt w=10.6 l=4 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xmd3c a vssa a vssa sky130_fd_pr__nfet_01v8_lvt w=10.6 l=4 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xmd3d a vssa a vssa sky130_fd_pr__nfet_01v8_lvt w=10.6 l=4 ad=3.074 as=3.074 pd=21.78 ps=21.78
 xmd5a cs vdda cs vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 .ends rajamp_stage1

@@ -49,13 +49,26 @@ xm7_18 out g7 vddsw vddsw sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd
 * floating class-AB control between g7 and o1
 * Each device carries Ib/2 at quiescence, as its replica in rajamp_bias does.
 * Only Mfp's source holds g7, so gms,fp/C_g7 is the pole there.
-xmfn g7 vfn o1 vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmfp o1 vfp g7 g7 sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Mfn and Mfp as four fingers each, 32 um in all
+xmfn_1 g7 vfn o1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfn_2 g7 vfn o1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfn_3 g7 vfn o1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfn_4 g7 vfn o1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfp_1 o1 vfp g7 g7 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfp_2 o1 vfp g7 g7 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfp_3 o1 vfp g7 g7 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfp_4 o1 vfp g7 g7 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Ib source from vdda with its own switch
 * On vdda, not vddsw, because the header's drop grows with the load current and would move Ib.
 xib_sw ib_mid pd_a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; regular Vt, off in power-down
-xib g7 vbp ib_mid vdda sky130_fd_pr__pfet_01v8_lvt w=144 l=4.5 ad=41.76 as=41.76 pd=288.58 ps=288.58 ; one vbp unit, 10 uA
+* one vbp unit for 10 uA, six fingers of 24 um
+xib_1 g7 vbp ib_mid vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=4.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xib_2 g7 vbp ib_mid vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=4.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xib_3 g7 vbp ib_mid vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=4.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xib_4 g7 vbp ib_mid vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=4.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xib_5 g7 vbp ib_mid vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=4.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xib_6 g7 vbp ib_mid vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=4.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Ib sink on o1, long for low flicker and high output resistance
 xsink_1 o1 vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

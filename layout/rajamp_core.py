@@ -10,17 +10,25 @@ DEVICES = {
     "m5": ("pfet_01v8_lvt", 24.0, 1.5, 3, "cs", "vbp", "vdda", "vdda"),
     "m1": ("pfet_01v8_lvt", 33.0, 2.0, 8, "a", "inn_i", "cs", "vdda"),
     "m2": ("pfet_01v8_lvt", 33.0, 2.0, 8, "o1", "inp_i", "cs", "vdda"),
-    "m3": ("nfet_01v8_lvt", 5.3, 2.0, 2, "a", "a", "vssa", "vssa"),
-    "m4": ("nfet_01v8_lvt", 5.3, 2.0, 2, "o1", "a", "vssa", "vssa"),
-    "m6": ("nfet_01v8_lvt", 3.6, 1.0, 20, "out", "o1", "vssa", "vssa"),
-    "m7": ("pfet_01v8_lvt", 48.0, 1.5, 10, "out", "vbp", "vddsw", "vddsw"),
-    "mz": ("nfet_01v8_lvt", 24.0, 0.5, 1, "z", "vrz_sw", "o1", "vssa"),
+    "m3": ("nfet_01v8_lvt", 10.6, 4.0, 2, "a", "a", "vssa", "vssa"),
+    "m4": ("nfet_01v8_lvt", 10.6, 4.0, 2, "o1", "a", "vssa", "vssa"),
+    "m6": ("nfet_01v8_lvt", 3.6, 1.0, 18, "out", "o1", "vssa", "vssa"),
+    "m7": ("pfet_01v8_lvt", 8.0, 1.0, 18, "out", "g7", "vddsw", "vddsw"),
+    "mfn": ("nfet_01v8_lvt", 8.0, 4.0, 4, "g7", "vfn", "o1", "vssa"),
+    "mfp": ("pfet_01v8_lvt", 8.0, 1.0, 4, "o1", "vfp", "g7", "g7"),
+    "ib_sw": ("pfet_01v8", 4.0, 0.15, 1, "ib_mid", "pd_a", "vdda", "vdda"),
+    "ib": ("pfet_01v8_lvt", 24.0, 4.5, 6, "g7", "vbp", "ib_mid", "vdda"),
+    "sink": ("nfet_01v8_lvt", 8.0, 8.0, 2, "o1", "vbn_ab", "vssa", "vssa"),
+    "mz": ("nfet_01v8_lvt", 8.0, 0.5, 1, "z", "vrz_sw", "o1", "vssa"),
 }
-MIM = {"cc": (32.0, 32.0, "z", "out")}   # W, L (um), top plate, bottom plate
+MIM = {"cc": (34.0, 34.0, "z", "out")}   # W, L (um), top plate, bottom plate
+
+# Dummies at each end of the mirror row
+MIRROR_DUMMIES = 2
 
 PORTS = {
     "rajamp_stage1": "vdda vssa vbp inp_i inn_i o1 a",
-    "rajamp_stage2": "vddsw vssa vbp o1 out vrz_sw",
+    "rajamp_stage2": "vdda vddsw vssa vbp vbn_ab vfn vfp pd_a o1 g7 out vrz_sw",
 }
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -185,6 +193,10 @@ def finger_row(canvas, tokens, device, x0, y0):
     contact_y = top + HEAD + CUT / 2
     canvas.rect(NPC, gates[0][1] - 0.185, contact_y - 0.185, gates[-1][1] + 0.185, contact_y + 0.185)
     for _, gx in gates:
+        if length < CUT + 0.1:
+            # Widen a short gate into a pad that encloses its licon
+            canvas.rect(POLY, gx - CUT / 2 - 0.05, contact_y - CUT / 2 - 0.08,
+                        gx + CUT / 2 + 0.05, contact_y + CUT / 2 + 0.08)
         canvas.square(LICON, gx, contact_y, CUT)
         canvas.rect(LI, gx - CUT / 2, contact_y - 0.185, gx + CUT / 2, contact_y + 0.185)
         canvas.square(MCON, gx, contact_y, CUT)
@@ -256,15 +268,23 @@ def mim(canvas, x, y, width, length):
 
 # Spines and labels
 def finish(canvas, spines, ports):
-    """Draw the tracks out to their spines, the spines and the port labels."""
-    for net, sx in spines.items():
-        ys = [t["y"] for t in canvas.tracks if t["net"] == net]
-        canvas.rect(MET3, sx - SPINE / 2, min(ys) - 0.5, sx + SPINE / 2, max(ys) + 0.5)
-        if net in ports:
-            label = db.DText(net, db.DTrans(snap(sx), snap((min(ys) + max(ys)) / 2)))
-            canvas.cell.shapes(canvas.layout.layer(*MET3_LABEL)).insert(label)
+    """Draw the tracks out to their nearest spine, the spines and the port labels."""
+    spines = {net: xs if isinstance(xs, list) else [xs] for net, xs in spines.items()}
     for track in canvas.tracks:
-        ends = track["ends"] + ([spines[track["net"]]] if track["net"] in spines else [])
+        if track["net"] in spines:
+            centre = sum(track["vias"]) / len(track["vias"]) if track["vias"] else track["ends"][0]
+            track["spine"] = min(spines[track["net"]], key=lambda sx: abs(sx - centre))
+    for net, xs in spines.items():
+        for n, sx in enumerate(xs):
+            ys = [t["y"] for t in canvas.tracks if t.get("spine") == sx and t["net"] == net]
+            if not ys:
+                sys.exit("layout: the %s spine at x = %g um has no track" % (net, sx))
+            canvas.rect(MET3, sx - SPINE / 2, min(ys) - 0.5, sx + SPINE / 2, max(ys) + 0.5)
+            if net in ports and n == 0:
+                label = db.DText(net, db.DTrans(snap(sx), snap((min(ys) + max(ys)) / 2)))
+                canvas.cell.shapes(canvas.layout.layer(*MET3_LABEL)).insert(label)
+    for track in canvas.tracks:
+        ends = track["ends"] + ([track["spine"]] if "spine" in track else [])
         xs = track["vias"] + ends
         canvas.rect(MET2, min(xs) - 0.3, track["y"] - TRACK / 2, max(xs) + 0.3, track["y"] + TRACK / 2)
         for ex in ends:
@@ -275,9 +295,9 @@ def spine_positions(nets, right_edge):
     return {net: snap(right_edge - SPINE / 2 - i * SPINE_PITCH) for i, net in enumerate(nets)}
 
 
-def connect_ring(canvas, box, net, corner_y):
-    """Track from a ring's left side to its spine."""
-    x = box.left + RING / 2
+def connect_ring(canvas, box, net, corner_y, side="left"):
+    """Track from one side of a ring to its spine."""
+    x = box.left + RING / 2 if side == "left" else box.right - RING / 2
     y = corner_y
     via1(canvas, x, y)
     canvas.track(net, y, [x])
@@ -325,7 +345,7 @@ def stage1(layout):
     centre = snap(pair_width / 2)
 
     # Mirror below the n-well
-    mirror = stack(canvas, [("m3", arrange(mirror_order()))], centre, 0.0)[0]
+    mirror = stack(canvas, [("m3", arrange(mirror_order(), MIRROR_DUMMIES))], centre, 0.0)[0]
 
     # Pair and tail in the n-well, with its tap ring
     well_y = mirror.top + 2.0
@@ -350,39 +370,86 @@ def stage1(layout):
 # Stage 2
 def stage2(layout):
     canvas = Canvas(layout, "rajamp_stage2")
-    m6_order = arrange(["m6"] * DEVICES["m6"][3])
-    m7_order = arrange(["m7"] * DEVICES["m7"][3])
-    inner = max(row_width(m6_order, DEVICES["m6"][2]), row_width(m7_order, DEVICES["m7"][2]))
+
+    def tokens(name, dummies=0):
+        return arrange([name] * DEVICES[name][3], dummies)
+
+    def width(name, row):
+        return row_width(row, DEVICES[name][2])
+
+    m6_tokens, m7_tokens = tokens("m6", 1), tokens("m7", 1)
+    switch_tokens, source_tokens = tokens("ib_sw"), tokens("ib")
+    # Leave room between the switch and the lvt source for the ib_mid spine
+    split = 2.6
+    bias_width = width("ib_sw", switch_tokens) + split + width("ib", source_tokens)
+    inner = max(width("m6", m6_tokens), width("m7", m7_tokens), bias_width)
     centre = snap(inner / 2)
 
-    # Mz at the bottom right, next to Cc; M6 above it
-    mz_tokens = arrange(["mz"], dummies=0)
-    mz_x = snap(inner - row_width(mz_tokens, DEVICES["mz"][2]))
-    mz = finger_row(canvas, mz_tokens, "mz", mz_x, POLY_OVER)
-    m6 = stack(canvas, [("m6", m6_order)], centre, mz.top + 1.2)[0]
+    # M6 at the bottom, its out track running on to Cc
+    m6 = stack(canvas, [("m6", m6_tokens)], centre, 0.0)[0]
 
     # M7 in its own n-well on the switched supply, the well no wider than the row for latch-up
     bar_y = m6.top + 0.8
-    well_y = bar_y + RING + 1.5
-    m7 = stack(canvas, [("m7", m7_order)], centre, well_y + RING + 1.2)[0]
-    well = db.DBox(m7.left - 1.5, well_y, m7.right + 1.5, m7.top + 1.0 + RING)
-    tie_ring(canvas, well, ntap=True)
+    m7_well_y = bar_y + RING + 1.5
+    m7 = stack(canvas, [("m7", m7_tokens)], centre, m7_well_y + RING + 1.2)[0]
+    m7_well = db.DBox(m7.left - 1.5, m7_well_y, m7.right + 1.5, m7.top + 1.0 + RING)
+    tie_ring(canvas, m7_well, ntap=True)
 
-    # Substrate ring, with a bar across it between M6 and the well
-    ring = db.DBox(min(m6.left, well.left) - 1.8, mz.bottom - 1.0 - RING,
-                   max(m6.right, mz.right, well.right) + 1.8, well.top + 1.8)
+    # Ib switch and source in an n-well on vdda, right above the M7 gates
+    bar2_y = m7_well.top + 1.5
+    bias_well_y = bar2_y + RING + 1.5
+    row_y = snap(bias_well_y + RING + 1.2 + POLY_OVER)
+    switch_x = snap(centre - bias_width / 2)
+    switch = finger_row(canvas, switch_tokens, "ib_sw", switch_x, row_y)
+    source = finger_row(canvas, source_tokens, "ib", snap(switch.right + split), row_y)
+    bias_well = db.DBox(switch.left - 1.5, bias_well_y, source.right + 1.5, source.top + 1.0 + RING)
+    tie_ring(canvas, bias_well, ntap=True)
+    ib_mid_x = snap(switch.right + split / 2)
+
+    # Spines for g7 and o1 between the columns
+    column_a = max(m6.right, m7_well.right, bias_well.right) + 0.3
+    g7_x = snap(column_a + 1.0 + SPINE / 2)
+    o1_x = snap(g7_x + SPINE_PITCH)
+    column_x = snap(o1_x + SPINE / 2 + 3.0)
+
+    # Mz, Mfn, Mfp in its n-well on g7, then the sinks
+    # Mfn and Mfp sit level with the M7 gate track, which keeps every g7 track short.
+    mz = finger_row(canvas, tokens("mz"), "mz", column_x, snap(m6.top + 1.2 + POLY_OVER))
+    mfn = finger_row(canvas, tokens("mfn"), "mfn", column_x, snap(mz.top + 1.2 + POLY_OVER))
+    fp_well_y = mfn.top + 1.5
+    mfp = finger_row(canvas, tokens("mfp"), "mfp", column_x, snap(fp_well_y + RING + 1.2 + POLY_OVER))
+    fp_well = db.DBox(mfp.left - 1.5, fp_well_y, mfp.right + 1.5, mfp.top + 1.0 + RING)
+    tie_ring(canvas, fp_well, ntap=True)
+    sink = finger_row(canvas, tokens("sink"), "sink", column_x, snap(fp_well.top + 1.5 + POLY_OVER))
+
+    # Substrate ring round both columns, with bars below and above the M7 well
+    parts = [m6, m7_well, bias_well, mz, mfn, fp_well, sink]
+    ring = db.DBox(min(b.left for b in parts) - 1.8, m6.bottom - 1.0 - RING,
+                   max(b.right for b in parts) + 1.8, max(b.top for b in parts) + 1.8)
     tie_ring(canvas, ring, ntap=False)
-    tap_strip(canvas, ring.left + RING, bar_y, ring.right - RING, bar_y + RING, ntap=False)
-    connect_ring(canvas, well, "vddsw", well.top - RING / 2)
+    for y in (bar_y, bar2_y):
+        tap_strip(canvas, ring.left + RING, y, column_a, y + RING, ntap=False)
+    connect_ring(canvas, m7_well, "vddsw", m7_well.top - RING / 2)
+    connect_ring(canvas, bias_well, "vdda", bias_well.top - RING / 2)
+    connect_ring(canvas, fp_well, "g7", fp_well.top - RING / 2)
     connect_ring(canvas, ring, "vssa", ring.bottom + RING / 2)
+    connect_ring(canvas, ring, "vssa", ring.bottom + RING / 2, side="right")
 
-    # Cc right of the ring, bottom plate tab reached by the M6 out track
+    # Spines left of the ring, between the columns and right of the ring
+    spines = spine_positions(["vssa", "out", "vddsw", "vdda", "vbp", "pd_a"], ring.left - 1.0)
+    spines.update({"g7": g7_x, "o1": o1_x, "ib_mid": ib_mid_x})
+    right_nets = ["vssa", "vrz_sw", "vfn", "vfp", "vbn_ab"]
+    right = {net: snap(ring.right + 1.0 + SPINE / 2 + i * SPINE_PITCH) for i, net in enumerate(right_nets)}
+    spines["vssa"] = [spines["vssa"], right.pop("vssa")]
+    spines.update(right)
+
+    # Cc right of the spines, bottom plate tab reached by the M6 out track
     # Other met3 must keep 1.2 um from the bottom plate and 1.34 um from capm, so the z pad sits 1.6 um off.
-    width, length, top_net, bottom_net = MIM["cc"]
-    pad_x = ring.right + 1.5
+    width_cc, length, top_net, bottom_net = MIM["cc"]
+    pad_x = snap(max(right.values()) + SPINE / 2 + 1.4)
     cap_x = snap(pad_x + 0.8 + 2.0 + 1.5)
-    cap_y = snap(min(mz.bottom, m6.top - length))
-    mim(canvas, cap_x, cap_y, width, length)
+    cap_y = snap(m6.bottom)
+    mim(canvas, cap_x, cap_y, width_cc, length)
     for track in canvas.tracks:
         if track["net"] == bottom_net and m6.bottom < track["y"] < m6.top:
             track["ends"].append(cap_x - 0.75)
@@ -395,8 +462,7 @@ def stage2(layout):
     canvas.square(VIA3, pad_x + 0.8, zy, 0.2)
     canvas.rect(MET4, pad_x + 0.4, zy - 0.4, cap_x + 1.0, zy + 0.4)
 
-    nets = ["vssa", "out", "o1", "vrz_sw", "vddsw", "vbp"]
-    finish(canvas, spine_positions(nets, ring.left - 1.0), PORTS["rajamp_stage2"].split())
+    finish(canvas, spines, PORTS["rajamp_stage2"].split())
     return canvas.cell
 
 
