@@ -44,13 +44,16 @@ xmn_start_kick vbp start kick_mid vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=
 xmn_start_kick_sw kick_mid pd_n vbn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; power-down cut
 
 * replica of M6 and the Rz gate stack
-xmp_replica replica_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=11.5 l=1.5 ad=3.335 as=3.335 pd=23.58 ps=23.58 ; 2.5 uA, the stack adds the rest
+* The replica runs a little under M6's quiescent density, because M6's drain sits at 0.9 V and
+* draws more current at the same VGS. vg6r then lies within 4 mV of o1's quiescent level, which
+* the calibration preset needs: a few millivolts there swing the class-AB output rail to rail.
+xmp_replica replica_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6.2 l=1.5 ad=1.798 as=1.798 pd=12.98 ps=12.98 ; 1.4 uA at tt, the stack adds the rest
 xmn_replica_sw vg6r pd_n replica_drain vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 mV on slow_cold, where an NMOS has little overdrive
-xmn_replica vg6r vg6r vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; one M6 finger at M6 density, 5 uA, the o1 clamp level in calibration
-xmp_stack stack_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 ; 2.6 uA, returns through the replica, so 24 um of the 48 um unit in all
+xmn_replica vg6r vg6r vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; one M6 finger at 4 uA, the o1 preset level in calibration
+xmp_stack stack_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 ; 2.6 uA, returns through the replica
 xmp_stack_sw stack_mid pd stack_drain vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV, taken from the headroom
 xmp_stack_hold vrz start stack_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV, taken from the headroom
-xmn_stack vrz vrz vg6r vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; quarter of M6 density, L as Mz
+xmn_stack vrz vrz vg6r vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; about a third of M6 density, L as Mz
 
 * class-AB sink reference
 * A half-size copy of the Ib source and its switch, its drain held at the quiescent g7 by a copy of

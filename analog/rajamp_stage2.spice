@@ -78,9 +78,9 @@ xsink_2 o1 vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 
 
 * nulling resistor
 * Triode lvt device, its gate a stacked diode above the replica, so Rz tracks 1/gm6.
-* About 5.9 kOhm at tt, above (Cc + C_II)/(Cc (gm6 + gm7)) = 1.7 kOhm, because M7's share of the
+* About 5.6 kOhm at tt, above (Cc + C_II)/(Cc (gm6 + gm7)) = 1.7 kOhm, because M7's share of the
 * output transconductance is gone above the pole at g7. The zero then sits near 2 GB.
-xmz z vrz_sw o1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmz z vrz_sw o1 vssa sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * Miller capacitor, about 2.3 pF, bottom plate (c1) on out
 xcc z out sky130_fd_pr__cap_mim_m3_1 w=34 l=34

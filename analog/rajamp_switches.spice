@@ -1,6 +1,6 @@
 * rajamp power-down and calibration switches
 
-.subckt rajamp_switches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 g7 vfn vfp vbn_ab pd_a pd_an
+.subckt rajamp_switches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 g7 out vfn vfp vbn_ab pd_a pd_an
 
 * buffer pd onto vdda
 * Local gates use L = 0.5, because at L = 0.15 each one leaks about 30 nA at fast_hot in power-down
@@ -86,6 +86,11 @@ xclk4n clampz dly vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 xclk3p clamp clampx vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclk3n clamp clampx vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xclamp o1 clamp vg6r vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* out preset to vcm with o1
+* Without it out starts each decision from the last one's rail, and a small residue takes longer
+* than a cycle to carry it across the sampling gate's threshold, so the code followed the clock.
+xclampout out clamp vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt to pass 0.9 V at 1.62 V
 
 * wire estimates
 cw_inp_i inp_i vssa 10f
