@@ -54,7 +54,7 @@ def main():
     step("loop gain and stage fits")
     response = runs.loop_gain(folder, env)
     stages, fit = loop.fit_stages(response["frequency"], response["vd"], response["o1"], response["a"],
-                                  response["out"], gm1, LOAD)
+                                  response["out"], response["g7"], gm1, LOAD)
     model_loop = loop.margins(loop.loop_gain(stages))
     try:
         measured_loop = loop_figures(response["frequency"], response["loop"])
@@ -119,6 +119,9 @@ def main():
     show("a1", stages.a1)
     show("a2", stages.a2)
     show("gm6_us", 1e6 * stages.gm6)
+    show("gm7_us", 1e6 * stages.gm7)
+    show("g7_gain", stages.g7_gain)
+    show("g7_pole_mhz", stages.g7_hz / 1e6)
     show("cc_pf", 1e12 * stages.cc)
     show("c1_pf", 1e12 * stages.c1)
     show("c2_pf", 1e12 * stages.c2)

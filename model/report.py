@@ -27,7 +27,7 @@ COMPARED = [
 ]
 NEEDED = sorted({name for _, model, transistor, _ in COMPARED for name in (model, transistor) if name}
                 | {"model_code", "transistor_code", "residual_error_mv", "model_seconds",
-                   "a1", "a2", "gm1_us", "gm6_us", "cc_pf", "c1_pf", "c2_pf", "rz_kohm", "gb_mhz",
+                   "a1", "a2", "gm1_us", "gm6_us", "gm7_us", "g7_gain", "g7_pole_mhz", "cc_pf", "c1_pf", "c2_pf", "rz_kohm", "gb_mhz",
                    "output_pole_mhz", "rz_zero_mhz", "mirror_pole_mhz", "unit_na",
                    "trip_distance_mv", "trip_shift_mv", "comparator_gain", "recovery_left_fraction",
                    "comparator_noise_mv", "offset_sigma_mv", "unit_sigma_pct"})
@@ -194,6 +194,8 @@ def write_doc(runs, path, image, command, tree, fault=""):
                                       "model_pm_deg", "pm_deg", "model_lsb_mv", "lsb_mv")])
     parameters = [["Parameter"] + corners]
     for label, name in [("A1", "a1"), ("A2", "a2"), ("gm1 (uS)", "gm1_us"), ("gm6 (uS)", "gm6_us"),
+                        ("gm7 (uS)", "gm7_us"), ("v(g7)/v(o1) at DC", "g7_gain"),
+                        ("Pole at g7 (MHz)", "g7_pole_mhz"),
                         ("Cc (pF)", "cc_pf"), ("C1 (pF)", "c1_pf"), ("C2 (pF)", "c2_pf"),
                         ("Rz (kOhm)", "rz_kohm"), ("gm1/Cc (MHz)", "gb_mhz"),
                         ("Output pole (MHz)", "output_pole_mhz"), ("Rz zero (MHz, negative in the LHP)",
@@ -243,29 +245,38 @@ The follower's loop gain is built with ``control`` from the two stages' small-si
 
 .. math::
 
-   T(s) = \\frac{{g_{{m1}} M(s) \\left(g_{{m6}} - s C_c (1 - g_{{m6}} R_z)\\right)}}
-               {{(G_1 + s C_1)(G_2 + s C_2)(1 + s R_z C_c) + s C_c (G_1 + G_2 + g_{{m6}} + s (C_1 + C_2))}},
-   \\qquad M(s) = \\frac{{1 + s / 2 p_m}}{{1 + s / p_m}}
+   T(s) = \\frac{{g_{{m1}} M(s) \\left(G_m(s) - s C_c (1 - G_m(s) R_z)\\right)}}
+               {{(G_1 + s C_1)(G_2 + s C_2)(1 + s R_z C_c) + s C_c (G_1 + G_2 + G_m(s) + s (C_1 + C_2))}}
 
-Its DC gain is :math:`A_1 A_2` with :math:`A_1 = g_{{m1}}/G_1` and :math:`A_2 = g_{{m6}}/G_2`. Its
+   M(s) = \\frac{{1 + s / 2 p_m}}{{1 + s / p_m}}, \\qquad
+   G_m(s) = g_{{m6}} + \\frac{{g_{{m7}} k_7}}{{1 + s / p_7}}
+
+The output stage is class AB. o1 drives M6 directly and M7 through the floating control (Mfn and Mfp),
+which moves g7 by :math:`k_7` times o1 at low frequency and lags above the pole :math:`p_7`, about
+:math:`g_{{ms,fp}}/C_{{g7}}`. Its transconductance :math:`G_m(s)` is therefore
+:math:`g_{{m6}} + g_{{m7}} k_7` at DC and falls towards :math:`g_{{m6}}` above :math:`p_7`.
+
+Its DC gain is :math:`A_1 A_2` with :math:`A_1 = g_{{m1}}/G_1` and :math:`A_2 = G_m(0)/G_2`. Its
 denominator factors approximately into the dominant pole :math:`g_{{m1}} / (C_c A_1 A_2)`, the output
-pole :math:`g_{{m6}} C_c / (C_1 C_2 + C_c (C_1 + C_2))` and the pole of the Rz branch near
-:math:`1 / (R_z C_1)`, and the Rz zero is :math:`1 / (C_c (1/g_{{m6}} - R_z))`, which lies in the
-left half plane while :math:`R_z > 1/g_{{m6}}`. The mirror adds the doublet :math:`M(s)`, a pole
-:math:`p_m` with a zero at :math:`2 p_m`.
+pole :math:`G_m(0) C_c / (C_1 C_2 + C_c (C_1 + C_2))`, the pole of the Rz branch near
+:math:`1 / (R_z C_1)` and a pole near :math:`p_7`, and the Rz zero is
+:math:`1 / (C_c (1/G_m(0) - R_z))`, which lies in the left half plane while :math:`R_z > 1/G_m(0)`.
+The mirror adds the doublet :math:`M(s)`, a pole :math:`p_m` with a zero at :math:`2 p_m`.
 
 The parameters come from an AC run of the follower with its loop broken at inn (as the loop-gain bench
-does), which records the pair's differential input and the voltages of a, o1 and out. The mirror pole
-and :math:`g_{{m1}}/(2 g_{{m3}})` are fitted to a/vd above 100 kHz. The other seven parameters are fitted
-to o1 and out between 10 Hz and 30 MHz as the two-node circuit driven by the recorded input.
+does), which records the pair's differential input and the voltages of a, o1, g7 and out. The mirror pole
+and :math:`g_{{m1}}/(2 g_{{m3}})` are fitted to a/vd above 100 kHz, and :math:`k_7` and :math:`p_7`
+to g7/o1 below 10 MHz. Above that the control devices' own capacitances add phase that one pole does
+not follow. The other eight parameters are fitted to o1 and out between 10 Hz and 30 MHz as the
+two-node circuit driven by the recorded input, with M7's current taken from the fitted g7.
 Node voltages leave the admittances' scale open, so it is fixed by :math:`g_{{m1}}`, taken from the
 follower's offset moved by a 50 nA test current into o1, and by the bench's 5 pF load.
 The model's gain, GB and phase margin are read from :math:`T(s)` with ``control``, and the transistors'
 by ``measure.loop`` from the same AC run. The fit puts no capacitance on out beyond the load (its
 bound, 5 to 6 pF, holds the admittances' scale), and the two-node circuit leaves out the poles of the
-input gates and of the pair's common source, so the model's phase margin reads 2 to 5 deg below the
-transistors'. The fit's rms error over both nodes is printed as ``fit_rms_pct`` (about 2.5% at fast_hot,
-4% at tt and 8% at slow_cold).
+input gates and of the pair's common source and g7's second pole, so the model's phase margin reads
+up to 3 deg below the transistors'. The fit's rms error over both nodes is printed as ``fit_rms_pct``
+(about 2% at fast_hot, 3% at tt and 7% at slow_cold on the schematic).
 
 Trim DAC and comparator
 -----------------------

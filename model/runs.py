@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.wrdata import read_table, read_transient
+from measure.wrdata import MeasureError, read_table, read_transient
 from model import spice
 
 CODES = range(64)
@@ -105,10 +105,13 @@ def loop_gain(folder, env):
     deck = spice.write_deck(folder, "loop", "rajamp model: loop gain and stage responses",
                             spice.template("loop"), env)
     spice.run(deck)
-    table = read_table(Path(folder) / "loop.txt", columns=15)
+    try:
+        table = read_table(Path(folder) / "loop.txt", columns=18)
+    except MeasureError as error:
+        raise spice.SimulationError(f"{deck.name}: {error}") from None
     frequency = table[:, 0]
-    complex_columns = [table[:, 1 + 3 * index] + 1j * table[:, 2 + 3 * index] for index in range(5)]
-    names = ["loop", "vd", "o1", "a", "out"]
+    complex_columns = [table[:, 1 + 3 * index] + 1j * table[:, 2 + 3 * index] for index in range(6)]
+    names = ["loop", "vd", "o1", "a", "out", "g7"]
     response = dict(zip(names, complex_columns))
     response["frequency"] = frequency
     return response

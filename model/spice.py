@@ -28,7 +28,7 @@ def environment():
 def flat_top(path=TOP):
     """Return the body of the rajamp subcircuit as top-level lines, vssa on ground.
 
-    The inner nets (o1, a, inp_i, inn_i, vbn_trim, vg6r) become top-level nets
+    The inner nets (o1, g7, a, inp_i, inn_i, vbn_trim, vg6r) become top-level nets
     that the decks can probe and drive. Every deck keeps the same order of
     instances, so each device gets the same mismatch draw in every deck.
     """

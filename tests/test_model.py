@@ -51,9 +51,41 @@ def test_recovery_shift_moves_a_close_decision():
 
 
 # Loop gain
-def test_loop_gain_matches_measure_loop():
-    print("model: loop gain of known stages against measure.loop")
-    stages = loop.read_stages(CASES / "model_stages.par")
+def nodal_response(stages, frequency):
+    """Solve o1, g7 and out of the stages as a three-node circuit driven by vd = 1.
+
+    g7 follows o1 as k7 / (1 + s / p7), M7 draws gm7 v(g7) from out as M6
+    draws gm6 v(o1), and Rz and Cc are in series between o1 and out.
+    """
+    nodes = []
+    for f in frequency:
+        s = 2j * np.pi * f
+        pm = 2 * np.pi * stages.mirror_hz
+        mirror = (1 + s / (2 * pm)) / (1 + s / pm)
+        branch = s * stages.cc / (1 + s * stages.rz * stages.cc)
+        admittance = np.array([
+            [stages.g1 + s * stages.c1 + branch, 0, -branch],
+            [-stages.g7_gain, 1 + s / (2 * np.pi * stages.g7_hz), 0],
+            [stages.gm6 - branch, stages.gm7, stages.g2 + s * stages.c2 + branch],
+        ])
+        nodes.append(np.linalg.solve(admittance, [-stages.gm1 * mirror, 0, 0]))
+    return np.array(nodes).T
+
+
+@pytest.mark.parametrize("case", ["model_stages", "model_stages_slow_gate"])
+def test_loop_gain_matches_nodal_circuit(case):
+    print(f"model: T(s) of {case} against the three-node circuit")
+    stages = loop.read_stages(CASES / f"{case}.par")
+    frequency = np.logspace(0, 9, 91)
+    _, _, out = nodal_response(stages, frequency)
+    model = loop.response(loop.loop_gain(stages), frequency)
+    assert np.max(np.abs(model / out - 1)) < 1e-6
+
+
+@pytest.mark.parametrize("case", ["model_stages", "model_stages_slow_gate"])
+def test_loop_gain_matches_measure_loop(case):
+    print(f"model: loop gain of {case} against measure.loop")
+    stages = loop.read_stages(CASES / f"{case}.par")
     transfer = loop.loop_gain(stages)
     frequency = np.logspace(0, 9, 361)
     measured = loop_figures(frequency, loop.response(transfer, frequency))
@@ -64,36 +96,52 @@ def test_loop_gain_matches_measure_loop():
     assert model["pm_deg"] == pytest.approx(measured["pm_deg"], abs=0.2)
 
 
-def test_loop_gain_of_known_stages():
-    print("model: gain, GB and phase margin of the tt sample 1 stages")
-    figures = loop.margins(loop.loop_gain(loop.read_stages(CASES / "model_stages.par")))
-    assert figures["gain_db"] == pytest.approx(70.28, abs=0.01)
-    assert figures["ugb_mhz"] == pytest.approx(8.78, abs=0.01)
-    assert figures["pm_deg"] == pytest.approx(66.7, abs=0.1)
+@pytest.mark.parametrize("case, gain_db, ugb_mhz, pm_deg", [
+    ("model_stages", 73.98, 10.52, 77.31),
+    ("model_stages_slow_gate", 73.98, 10.17, 71.74),
+])
+def test_loop_gain_of_known_stages(case, gain_db, ugb_mhz, pm_deg):
+    print(f"model: gain, GB and phase margin of {case}")
+    figures = loop.margins(loop.loop_gain(loop.read_stages(CASES / f"{case}.par")))
+    assert figures["gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert figures["ugb_mhz"] == pytest.approx(ugb_mhz, abs=0.01)
+    assert figures["pm_deg"] == pytest.approx(pm_deg, abs=0.1)
+
+
+def test_g7_pole_is_felt():
+    print("model: the pole at g7 moved from the tt fit down to 4 MHz")
+    fitted = loop.margins(loop.loop_gain(loop.read_stages(CASES / "model_stages.par")))
+    slow = loop.margins(loop.loop_gain(loop.read_stages(CASES / "model_stages_slow_gate.par")))
+    assert fitted["pm_deg"] - slow["pm_deg"] > 5
+
+
+def synthetic_run(stages):
+    frequency = np.logspace(0, 9, 181)
+    s = 2j * np.pi * frequency
+    o1, g7, out = nodal_response(stages, frequency)
+    pm = 2 * np.pi * stages.mirror_hz
+    vd = np.ones_like(s)
+    a = 0.63 * vd / (1 + s / pm)
+    return frequency, vd, o1, a, out, g7
 
 
 def test_fit_recovers_known_stages():
     print("model: stage fit of a response made from known stages")
     stages = loop.read_stages(CASES / "model_stages.par")
-    frequency = np.logspace(0, 9, 181)
-    s = 2j * np.pi * frequency
-    pm = 2 * np.pi * stages.mirror_hz
-    mirror = (1 + s / (2 * pm)) / (1 + s / pm)
-    branch = s * stages.cc / (1 + s * stages.rz * stages.cc)
-    y11 = stages.g1 + s * stages.c1 + branch
-    y21 = stages.gm6 - branch
-    y22 = stages.g2 + s * stages.c2 + branch
-    vd = np.ones_like(s)
-    drive = -stages.gm1 * mirror * vd
-    determinant = y11 * y22 + branch * y21
-    o1 = drive * y22 / determinant
-    out = -drive * y21 / determinant
-    a = 0.63 * vd / (1 + s / pm)
-    fitted, extra = loop.fit_stages(frequency, vd, o1, a, out, stages.gm1, 4.8e-12)
-    for name in ("g1", "c1", "gm6", "g2", "cc", "rz"):
+    frequency, vd, o1, a, out, g7 = synthetic_run(stages)
+    fitted, extra = loop.fit_stages(frequency, vd, o1, a, out, g7, stages.gm1, 4.8e-12)
+    for name in ("g1", "c1", "gm6", "gm7", "g7_gain", "g7_hz", "g2", "cc", "rz"):
         assert getattr(fitted, name) == pytest.approx(getattr(stages, name), rel=0.01), name
     assert fitted.c2 == pytest.approx(stages.c2, rel=0.01)
     assert extra["mirror_gain"] == pytest.approx(0.63, rel=0.01)
+
+
+def test_fit_refuses_g7_against_o1():
+    print("model: stage fit with v(g7) of the wrong sign")
+    stages = loop.read_stages(CASES / "model_stages.par")
+    frequency, vd, o1, a, out, g7 = synthetic_run(stages)
+    with pytest.raises(loop.ParameterError, match="M7 works against M6"):
+        loop.fit_stages(frequency, vd, o1, a, out, -g7, stages.gm1, 4.8e-12)
 
 
 # Bad parameters
@@ -103,9 +151,15 @@ def test_missing_parameter_is_named():
         loop.read_stages(CASES / "model_stages_missing.par")
 
 
+def test_stages_without_g7_path_are_refused():
+    print("model: a stage file from before the class-AB output stage")
+    with pytest.raises(loop.ParameterError, match="gm7, g7_gain, g7_hz missing"):
+        loop.read_stages(CASES / "model_stages_without_g7.par")
+
+
 def test_garbled_parameter_is_named():
     print("model: a stage file with a unit in a number")
-    with pytest.raises(loop.ParameterError, match=r"cc is '2.17 pF', not a number"):
+    with pytest.raises(loop.ParameterError, match=r"cc is '2.37 pF', not a number"):
         loop.read_stages(CASES / "model_stages_garbled.par")
 
 

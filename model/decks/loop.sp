@@ -32,5 +32,6 @@ let vd = v(inp_i) - v(inn_i)
 let vo1 = v(o1)
 let va = v(a)
 let vout = v(out)
-wrdata loop.txt tloop vd vo1 va vout
+let vg7 = v(g7)
+wrdata loop.txt tloop vd vo1 va vout vg7
 .endc
