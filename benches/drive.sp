@@ -122,6 +122,12 @@ print drive_error_mv
 alterparam side=0
 reset
 
+* settled error across the output range, for the datasheet
+dc vinv 0 1.8 0.02
+let ideal_out = 2 * v(ref) - v(inv_in)
+let error_out_mv = 1000 * (v(inv_out) - ideal_out)
+wrdata drivesweep.txt ideal_out error_out_mv
+
 * follower slew
 tran 2n 3.5u 0 2n
 meas tran fall_start when v(fol_out)=0.8 fall=1
