@@ -200,3 +200,156 @@ transistor calibration of the same seed. Its findings are listed here with their
      - model bench on a faulted DAC
      - The unit is read from the bit-5 group.
      - make model (planted fault section)
+
+Review of the second-phase plan
+-------------------------------
+
+The plan for the class-AB output stage and the stretch rows was reviewed before it was built. Its
+findings R17 to R21 follow with the fix that was built and the run that now covers each. The figures
+come from the drive bench on the extracted core of this revision (tt, slow_cold, fast_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 28 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - With gm6 + gm7 near 2 mS the second stage's gain into 2 kOhm is about 4, so the loaded gain is
+       43 to 49 dB, and a loaded-gain row of 60 dB would need 0.45 to 0.9 mA of quiescent current.
+     - planned rows out of reach within 190 uA
+     - The rows follow the budget (drive_gain at least 45 dB, drive_error at most 10 mV). The Ib source
+       is 4.5 um long and the mirror 4 um long, because both load o1, and the output stage runs 18
+       fingers a side. The loaded gain is 47.6, 45.4 and 48.9 dB, the error 5.9, 6.9 and 5.1 mV, and
+       the sink and source currents 0.2 V from the rails are 2.2 to 3.1 mA and 1.1 to 1.6 mA.
+     - drive at every corner (drive_gain, drive_error, sink_peak, source_peak)
+   * - R18
+     - Ib's source on the switched supply moves Ib with the header's drop, so the output moves 20 to
+       36 mV with the load at slow_cold.
+     - load-dependent offset
+     - The Ib source and its own regular-Vt switch sit on vdda. The sink reference is a half-size copy
+       of that source and switch whose drain is held at the quiescent g7, so the sink matches the
+       source within 0.1 uA. The header drops 78 to 82 mV at the peak source current. The planted
+       fault that moves the switch to vddsw breaks drive_error (39 to 52 mV, and the loop turns over).
+     - drive_error; the planted class-AB fault; header_drop
+   * - R19
+     - The kit's flicker model grows with the inversion charge, so a longer mirror alone reaches
+       about 62 nV/rtHz, and the class-AB sink on o1 adds its own noise.
+     - stretch row out of reach as planned
+     - Open. The sink is 2 fingers of 8/8 um and the mirror is now 10.6/4 um a side. The noise row
+       stays unmet at 78 to 87 nV/rtHz and stands in signoff/pending with its breakdown.
+     - noise at every corner (stretch)
+   * - R20
+     - Only Mfp's source holds g7, so with 3 uA in Mfp and 1 pF on g7 the pole at g7 is near 20 MHz,
+       below 4 GB at slow_cold.
+     - phase margin and settling
+     - Not met as planned. Mfp is 4 fingers of 8/1 um with its well on its source. M7 is 18 fingers of
+       8/1 um, because at L = 0.5 the gain fell below 65 dB. Its gate holds the pole at g7 at 5.9 to
+       7.7 MHz, near GB. Above that pole the output stage is M6 alone, so Mz is sized for gm6 and sits
+       above the (Cc + C_II)/(Cc (gm6 + gm7)) of the plan. The phase margin is 71 to 81 deg, at least
+       69.7 deg under mismatch and 63.2 deg at fast_hot with 1.62 V and 6 pF.
+     - g7_pole, pm_mismatch, pm_heavy_low_supply, drive_pm
+   * - R21
+     - In power-down the output is high impedance, so a load returned to 0.9 V pulls it to 0.9 V and a
+       wake bench that steps to 0.9 V ends with no load current. The bench's vcm line is fed through
+       1 kOhm.
+     - a row that cannot fail
+     - The drive bench steps the input from 0.9 V to 0.4 V at release, and the load returns to its
+       own stiff 0.9 V source. drive_wake is 1.36, 1.51 and 1.23 us.
+     - drive_wake at every corner
+
+Review of the drawn core and the model
+--------------------------------------
+
+The signed-off core of the first phase was read as netlists, layout and waveforms and run on its
+extraction. Findings R22 to R27 follow. The figures are those of this revision on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 28 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - vddsw was pumped 0.41 to 0.48 V above vdda at every entry into power-down, because the header
+       opened while M7's gate was still rising to vdda.
+     - a forward-biased junction at every power-down
+     - The header has its own gate driver with a weak pull-up (0.42/4 um), so it opens after g7 has
+       reached vdda, and a strong pull-down for a fast wake. With the class-AB stage M7's gate is much
+       smaller, and the same bench with the header on pd_a, as before, gives 53 to 57 mV. vddsw_peak
+       is 11.6, 11.3 and 7.4 mV.
+     - pdentry at every corner (vddsw_peak)
+   * - R23
+     - PSRR rested on two cancelling paths through the tail and through M7, and the upper input limit
+       was not stated.
+     - stretch row, documents
+     - The class-AB stage takes M7's gate off vbp, which removes one path. PSRR is 69.3, 75.0 and
+       69.7 dB at tt, slow_cold and fast_hot. Open for the supply and upper input rows of the next
+       phase.
+     - psrr at every corner (stretch)
+   * - R24
+     - Rz sat 9 to 27% below its cancelling value, because C_II is 6.3 to 6.5 pF, and the phase margin
+       had never been run with mismatch.
+     - phase margin at fast_hot, 1.62 V, 6 pF
+     - Mz is resized for the class-AB stage (11/0.5 um, see R20), and vg6r now sits within 4 mV of o1's
+       quiescent level, which sets Mz's gate drive. pm_mismatch is at least 76.6, 76.6 and 69.7 deg
+       over 10 samples, and pm_heavy_low_supply 63.2 deg.
+     - ac with 10 samples at every corner (pm_mismatch); ac at fast_hot, 1.62 V, 6 pF (pm_heavy_low_supply)
+   * - R25
+     - The noise row's analysis in signoff/pending named the mirror and the pair only, with a wrong
+       figure for the pair.
+     - analysis of a stretch row
+     - The pending row now gives the breakdown by block from .noise. The noise plan is the next phase.
+     - noise at every corner (stretch)
+   * - R26
+     - The o1 preset lasted 0.45 to 0.49 us at slow_cold, where the documents said 0.15 us, and a nominal
+       part moved its code with a 0.8 or 0.9 us clock.
+     - a false timing figure, and a code that follows the clock
+     - The delay capacitor is 4 x 4 um, so the preset lasts 124, 202 and 77 ns. In calibration out is
+       now also preset to vcm, and vg6r sits at o1's quiescent level, so each decision starts from a
+       defined state. The clocking bench prints the preset length and also calibrates with a 0.8 us
+       clock. clock_independence_fast is 0 at every corner. clock_independence is -1 at slow_cold,
+       where the nominal part lies within 20 uV of the boundary between codes 32 and 33 (see
+       doc/failures.rst), and stands in signoff/pending.
+     - clocking at every corner (clock_independence, clock_independence_fast, preset_length)
+   * - R27
+     - The dummies of the mirror and the pair sat on separate diffusion, so with the kit's sa and sb
+       the systematic offset moved.
+     - a systematic offset that no extraction shows
+     - The dummies abut the end fingers on the rows' own diffusion, two a side for the mirror. The LOD
+       run is in doc/failures.rst.
+     - LVS of signoff/rajamp_core.toml; the LOD run on the schematic
+
+The make targets tried as a new user would
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 28 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - make wake CORNER=ss VDD=1.62 TEMP=0 on a fresh clone stopped in iverilog, because make exported
+       TEMP=0 to every recipe and iverilog takes TEMP as its temporary folder.
+     - the wake command failed on first use
+     - The Makefile no longer exports CORNER, VDD, TEMP, SEEDS or JOBS, and drops them from the
+       overrides that sub-makes inherit. The temperature reaches signoff only.
+     - tests/test_targets.py (the build step of the wake command in a fresh copy)
+   * - R29
+     - VDD=abc, TEMP=x and CORNER=nokit were refused only after a minute of building, or ended in a
+       simulator failure.
+     - unclear errors after a build
+     - CORNER, VDD and TEMP are checked before anything is built, with one message that names the value
+       and the allowed form. A supply outside 1.62 to 1.98 V or a temperature outside 0 to 70 C runs
+       with a note.
+     - tests/test_targets.py (refusals and notes)

@@ -134,3 +134,75 @@ follower was in use with the clock running. Each edge kicked vbn and so the tail
 settled error of the macro bench at tt showed a glitch of about 0.05 mV at every clock edge. The sink
 now has a series switch on cal, so it runs in calibration only, and the glitches are gone from the
 macro bench's settled error.
+
+Preset longer than documented
+-----------------------------
+
+The o1 preset lasted 0.28 to 0.49 us, where the documents said 0.15 us, because the 7 x 7 um delay
+capacitor (about 0.1 pF) is discharged by a sink of about 0.5 uA. At slow_cold a nominal part then
+ended on code 33 with a 0.9 us clock and on code 32 with a 0.8 us clock. The capacitor is now 4 x 4 um,
+and the clocking bench prints the preset length, 124, 202 and 77 ns at tt, slow_cold and fast_hot on
+the extracted core.
+
+Dummies on separate diffusion
+-----------------------------
+
+In stage 1 the dummies of the mirror and the pair sat on separate diffusion islands, so each M3 finger
+ended the mirror's diffusion 0.295 um from its gate. With the kit's LOD parameters (sa, sb), which the
+extraction does not pass, the follower's offset at code 32 moved by +2.4 to +2.8 mV at tt, slow_cold
+and fast_hot in the offset bench on the schematic with each finger's drawn sa and sb. The dummies now
+abut the end fingers on the rows' own diffusion. With one dummy a side the same run gave +0.47 to
++0.54 mV, because the M3 fingers still sit nearer the diffusion ends than the M4 fingers. The mirror
+(now 10.6/4 um a side) has two dummies at each end, and the run with its drawn sa and sb gives +0.12
+to +0.14 mV at the three corners. The common centroid of the pair cancelled its own LOD shift in the
+earlier layouts, and the pair rows were not changed since.
+
+Class-AB quiescent current followed the supply
+----------------------------------------------
+
+In the first class-AB cut each reference stack was fed from its own bias line, and the Ib source ran
+at a different drain voltage from the stacks' feeds. The output stage's quiescent current was 96 uA at
+tt, 55 uA at slow_cold and 161 uA at fast_hot, and Ib's source and sink differed by 2 uA, which put
+16 mV of systematic offset on the pair. The sink reference is now a half-size copy of the Ib source and
+its switch, with its drain held at the quiescent g7 by a copy of Mfp, and the sink and both reference
+stacks are mirrored from it. The quiescent current is 79, 57 and 110 uA and source and sink agree
+within 0.1 uA. The spread that is left is the bias current's own (-18% and +27% in Ib) and the drain
+voltage of M7 (vdda - 0.9 V), which its diode replica does not see.
+
+Mfp's body effect at 1.62 V
+---------------------------
+
+With Mfp's well on vdda, vfp fell to 0.17 V at slow_cold, so the sink of the vfp stack ran near the edge
+of saturation. Mfp and its copies now have their wells on their sources, and vfp is 0.32 V there.
+
+Class-AB references held each other off
+---------------------------------------
+
+The sink reference conducts only once vfp is low, and vfp is pulled low by a sink mirrored from that
+reference. The supply bench at slow_cold found the zero-current state (37.8 uA in place of 103 uA).
+A trickle of 0.1 uA from vbn into vfp broke the state but left the wake bench at 3.08 us at
+slow_cold, because the trickle slewed vfp down from vdda. The gate of the copy of Mfp now comes from a
+quarter-size vfp stack fed from vbn, which starts with the bias. Wake is 0.93 us at slow_cold.
+
+Loaded gain short of 45 dB
+--------------------------
+
+The first class-AB cut gave 41.7 dB at tt and 38.9 dB at slow_cold into 2 kOhm. o1 saw 4.4 uS, of
+which the Ib source gave 1.3 uS (and more, because g7 moves 1.5 times as far as o1), the pair 1.1 uS
+and the mirror 0.8 uS. The Ib source went from L = 1.5 to L = 4.5 at the same W/L, the mirror from
+L = 2 to L = 4, and the output stage from 14 to 18 fingers. The loaded gain is 47.6, 45.4 and 48.9 dB.
+The first drive bench also compared the output with the source ahead of its 1 kOhm series resistor,
+which added 33 mV of apparent error. It now takes the input at the resistor.
+
+Calibration code followed the clock with the class-AB stage
+-----------------------------------------------------------
+
+With the class-AB stage a few millivolts at o1 swing the output from rail to rail. vg6r sat 14 to
+16 mV above o1's quiescent level, because the replica ran above M6's density and at a lower drain
+voltage. After each preset out moved towards a rail before o1 had integrated the residue, and the
+code found with a 1 us clock was one below the code found with a 4 us clock at tt and fast_hot. The
+replica's feed was cut from 11.5 to 6.2 um, which puts vg6r within 4 mV of o1's quiescent level, and out
+is preset to vcm together with o1. A nominal part at slow_cold still ends on code 33 with a 1 us clock
+and on code 32 with a 4 us clock on the extracted core. On the schematic, an input offset of 20 uV
+forced either way gives the same code with the 0.8, 1 and 4 us clocks, so the nominal part lies within
+20 uV of the trip between the two codes, about 1.5 times the comparator noise of one decision.

@@ -2,7 +2,7 @@
 
 rajamp is a duty-cycled, self-calibrating two-stage CMOS amplifier hard macro on SKY130 (sky130A). It is the general-purpose op amp of a low-power microcontroller, and it buffers ADC inputs and DAC outputs into 5 pF. The microcontroller powers it down between conversions, and it wakes and settles within 2 us. At power-on a successive-approximation search sets a 6-bit trim code that holds the offset within 1.5 mV, and the code is kept in an always-on register through power-down.
 
-A PMOS input pair with an NMOS mirror load drives an NMOS common-source second stage. The Miller capacitor (cap_mim_m3_1, about 2 pF) is in series with a triode nfet_01v8_lvt whose gate comes from a replica of the second stage, so its resistance tracks 1/gm6 and the zero stays on the output pole: Rz = (Cc + C_II)/(Cc gm6), where C_II is the whole output-node capacitance. During the search the inputs are shorted to vcm, Mz is off, and the two stages act as an open-loop comparator whose output a kit NAND gate samples.
+A PMOS input pair with an NMOS mirror load drives a class-AB second stage. The NMOS output device M6 takes its gate from the first stage's output o1, and the PMOS output device M7 takes its gate from g7, which a floating class-AB control (Mfn and Mfp between g7 and o1, fed by a current Ib from vdda and a matched sink on o1) couples to o1. Replicas of the control devices over one output finger set the quiescent current of the output stage as a device ratio times Ib. The Miller capacitor (cap_mim_m3_1, about 2.3 pF) is in series with a triode nfet_01v8_lvt whose gate comes from a replica of the second stage, so its resistance tracks 1/gm6. During the search the inputs are shorted to vcm, Mz is off, and the two stages act as an open-loop comparator whose output a kit NAND gate samples.
 
 ## Block diagram
 
@@ -12,14 +12,15 @@ A PMOS input pair with an NMOS mirror load drives an NMOS common-source second s
   +----------+-----------+      vbp                                +----+-----------------+
   | rajamp_bias          |----------------------+                  | rajamp_cal (SV)      |
   | beta multiplier      |      vbn_trim        |                  | SAR, code register   |
-  | start-up, replica    |------------+         |                  +--+-------+-------+---+
-  +----------+-----------+  vrz, vg6r |         |              cmp_n ^   cal |  trim | done
-             |                        v         v                    |       v       v
-  inp ---+   |   +--------------+  +--------------+  +------------+  |   (to switches, DAC)
+  | start-up, replicas,  |------------+         |                  +--+-------+-------+---+
+  | class-AB references  |  vrz, vg6r |         |              cmp_n ^   cal |  trim | done
+  +----------+-----------+  vfn, vfp  |         |                    |       v       v
+             |              vbn_ab    v         v                    |   (to switches, DAC)
+  inp ---+   |   +--------------+  +--------------+  +------------+  |
   inn -+ |   +-->| rajamp_      |  | rajamp_      |  | rajamp_    |  |
   vcm -+-+------>| switches     |->| stage1       |->| stage2     |--+-- out --> 5 pF
-  pd, clk ------>| pd, cal, Rz  |  | PMOS pair,   |o1| CS, load,  |  |
-                 | o1 clamp     |  | NMOS mirror  |  | Cc + Rz    |  +-- nand2 (kit cell, gated by cal)
+  pd, clk ------>| pd, cal, Rz  |  | PMOS pair,   |o1| class AB,  |  |
+                 | presets      |  | NMOS mirror  |  | Cc + Rz    |  +-- nand2 (kit cell, gated by cal)
                  +--------------+  +------+-------+  +------------+
                                           ^ a, o1
                                    +------+-------+
