@@ -29,7 +29,8 @@ NEEDED = sorted({name for _, model, transistor, _ in COMPARED for name in (model
                 | {"model_code", "transistor_code", "residual_error_mv", "model_seconds",
                    "a1", "a2", "gm1_us", "gm6_us", "gm7_us", "g7_gain", "g7_pole_mhz", "cc_pf", "c1_pf", "c2_pf", "rz_kohm", "gb_mhz",
                    "output_pole_mhz", "rz_zero_mhz", "mirror_pole_mhz", "unit_na",
-                   "trip_distance_mv", "trip_shift_mv", "comparator_gain", "recovery_left_fraction",
+                   "trip_distance_mv", "trip_shift_mv", "comparator_gain", "decision_gain",
+                   "decision_gain_share",
                    "comparator_noise_mv", "offset_sigma_mv", "unit_sigma_pct"})
 
 
@@ -204,7 +205,8 @@ def write_doc(runs, path, image, command, tree, fault=""):
                         ("Trip less follower offset (mV)", "trip_distance_mv"),
                         ("Recovery shift s (mV)", "trip_shift_mv"),
                         ("Comparator gain", "comparator_gain"),
-                        ("Preset error left at the decision (share)", "recovery_left_fraction"),
+                        ("o1's gain at the decision", "decision_gain"),
+                        ("Gain at the decision over A1,cal", "decision_gain_share"),
                         ("Comparator noise a decision (mV rms)", "comparator_noise_mv"),
                         ("Input offset sigma (mV)", "offset_sigma_mv"),
                         ("Trim unit sigma (%)", "unit_sigma_pct")]:
@@ -218,9 +220,9 @@ def write_doc(runs, path, image, command, tree, fault=""):
                   "the least distance of W(c) - s from zero over the model's six trials. Where the codes "
                   f"differ it is at most {closest:.3f} mV, against a comparator noise of up to {noise:.3f} mV "
                   "rms a decision, so the two searches part at a decision that the model takes within its "
-                  "own uncertainty. The recovery shift s is taken with the comparator resting at its trip, "
-                  "while in the search out starts each cycle from the rail of the previous decision, which "
-                  "the model does not carry.")
+                  "own uncertainty. The shift s is measured from a comparator that rests at its trip before "
+                  "the first preset, while in the search each preset starts from the previous decision, "
+                  "which the model does not carry.")
     else:
         differ = f"The model and the transistors find the same code at all {len(runs)} samples."
     seconds = max(run["model_seconds"] for run in runs)
@@ -289,18 +291,30 @@ In calibration the two stages are a comparator. A DC run in calibration mode at 
 current :math:`I_{{trip}}(c)` into o1 that holds cmp_n at vccd/2, the flop's threshold, so the sampling
 gate's own threshold is part of the trip. The comparator's input-referred trip is
 :math:`W(c) = I_{{trip}}(c)/g_{{m1}}`, and out is high with no current where :math:`W(c) > 0`.
-A transient at the trip with Mz off and the clock running gives the recovery of o1 from its preset to
-vg6r, which at fast_hot comes in a fast step and a slow creep. The part :math:`r` of the preset's
-error still on o1 at the next edge must be overcome by the signal, which moves the decision by
+
+During the search o1 is held at vg6r and out at vcm for 65 to 200 ns after each rising clock edge, and
+o1 is free for the rest of the cycle until the next edge samples out. vg6r lies within a few mV of
+o1's trip level, so o1 can end the cycle on either side of its trip, or drift away from it after the
+release, and what it keeps of the preset's error is not a useful measure. The model therefore measures
+the decision directly. A transient at the trip with Mz off and the clock running follows o1 through the
+preset and the next cycle, and a second one adds :math:`\Delta I` = 3 nA into o1 (a tenth of a trim unit,
+small enough for o1 to stay linear). At the decision instant :math:`t_d`, 5 ns before the sampling edge,
+o1 is left at :math:`r = v_{{o1}}(t_d) - v_{{o1,trip}}`, and its gain referred to the pair's input is
 
 .. math::
 
-   s = \\frac{{r}}{{A_{{1,cal}} (1 - r / (v_{{g6r}} - v_{{o1,trip}}))}}
+   A_d = g_{{m1}} \frac{{v_{{o1}}(t_d; I_{{trip}} + \Delta I) - v_{{o1}}(t_d; I_{{trip}})}}{{\Delta I}}
 
-where :math:`A_{{1,cal}}` is the first stage's gain in calibration from an AC run at the trip. The
-comparator's gain is :math:`A_{{1,cal}} A_{{2,cal}}`. A bit is kept when
-:math:`W(c) - s + n > 0`, with :math:`n` the comparator noise, and the search decides one bit a
-cycle from 100000 exactly as rtl/rajamp_cal.sv does. The residual offset is :math:`V(c)` at the code found.
+A signal must bring o1 back to its trip level at :math:`t_d`, which moves the decision by
+:math:`s = r / A_d`. :math:`A_d` must be positive and cannot exceed :math:`A_{{1,cal}}`, the first
+stage's gain in calibration from an AC run at the trip, and a run that breaks either bound stops the
+bench. For a one-pole o1 that keeps a share :math:`f` of a large preset error, :math:`A_d` equals
+:math:`A_{{1,cal}} (1 - f)`, so :math:`A_d / A_{{1,cal}}` is the share of the settled gain that the
+decision sees.
+
+The comparator's gain is :math:`A_{{1,cal}} A_{{2,cal}}`. A bit is kept when :math:`W(c) - s + n > 0`,
+with :math:`n` the comparator noise, and the search decides one bit a cycle from 100000 exactly as
+rtl/rajamp_cal.sv does. The residual offset is :math:`V(c)` at the code found.
 
 Draws
 -----
@@ -375,7 +389,8 @@ To run one corner while you work:
    signoff sim signoff/rajamp.toml model --corner tt --samples 2 --out build/model/try
 
 Each run folder holds the decks (follower, trip, comparator, recovery, loop, unit and calibration),
-their logs, and draws.txt, the 1000 residuals in mV.
+their logs, recovery.txt and recovery_step.txt (o1, the clock, vg6r and out at the trip current and
+3 nA above it), and draws.txt, the 1000 residuals in mV.
 """
     Path(path).write_text(text)
 

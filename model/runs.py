@@ -12,6 +12,9 @@ PROBE_CURRENT = 50e-9
 SERVO_GAIN = 1e-4
 NOISE_LOW_HZ = 100e3
 
+# Step into o1 for its gain at the decision, a tenth of a trim unit, so o1 stays linear
+STEP_CURRENT = 3e-9
+
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
@@ -91,13 +94,29 @@ def comparator_small_signal(folder, env, code, itrip, vccd):
 
 
 def comparator_recovery(folder, env, code, itrip, vccd):
-    """o1 after the clamp opens, with Mz off,, at the trip current of one code."""
-    body = spice.template("recovery", itrip=f"{itrip:.6e}", **_fixed_code(code, vccd))
-    deck = spice.write_deck(folder, "recovery", "rajamp model: comparator recovery from the clamp",
+    """o1 through the preset and the next cycle, with Mz off, at the trip current and a step above it."""
+    body = spice.template("recovery", itrip=f"{itrip:.6e}", itrip_stepped=f"{itrip + STEP_CURRENT:.6e}",
+                          **_fixed_code(code, vccd))
+    deck = spice.write_deck(folder, "recovery", "rajamp model: comparator recovery from the preset",
                             body, env)
+
+    # Clear the files of an earlier run, so a run that writes nothing fails
+    for name in ("recovery", "recovery_step"):
+        (Path(folder) / f"{name}.txt").unlink(missing_ok=True)
     spice.run(deck)
-    time, vectors = read_transient(Path(folder) / "recovery.txt")
-    return {"time": time, "o1": vectors[0], "clk": vectors[1], "vg6r": vectors[2]}
+
+    # Read both runs
+    runs = {"step_a": STEP_CURRENT}
+    for name in ("recovery", "recovery_step"):
+        try:
+            time, vectors = read_transient(Path(folder) / f"{name}.txt")
+        except MeasureError as error:
+            raise spice.SimulationError(f"{deck.name}: {name}.txt: {error}") from None
+        if len(vectors) != 4:
+            raise spice.SimulationError(f"{deck.name}: {name}.txt holds {len(vectors)} vectors, not 4")
+        runs["trip" if name == "recovery" else "stepped"] = {
+            "time": time, "o1": vectors[0], "clk": vectors[1], "vg6r": vectors[2], "out": vectors[3]}
+    return runs
 
 
 def loop_gain(folder, env):

@@ -7,7 +7,8 @@ import pytest
 
 from measure.loop import loop_figures
 from model import loop
-from model.comparator import Comparator
+from model.comparator import (Comparator, ComparatorError, at_decision, decision_gain, decision_shift,
+                              first_rising_edge, from_runs)
 from model.search import search
 from model.trimdac import TrimDac
 
@@ -19,7 +20,7 @@ def trip_table():
 
 
 def comparator(trips, shift=0.0):
-    return Comparator(trip=trips, shift=shift, noise=0.0, gain=3000.0, settle=0.3e-6)
+    return Comparator(trip=trips, shift=shift, noise=0.0, gain=3000.0)
 
 
 # Search
@@ -48,6 +49,179 @@ def test_recovery_shift_moves_a_close_decision():
     print("model: a shift larger than the trip at code 36 drops its bit")
     code, _ = search(comparator(trip_table(), shift=0.05).out_high)
     assert code == 35
+
+
+# Comparator recovery
+GM1 = 130e-6
+R1 = 370e3
+O1_TRIP = 0.556
+SMALL_SIGNAL = {"r1_ohm": R1, "a2": 60.0, "o1_noise_v": 0.5e-3, "o1_trip": O1_TRIP}
+RELEASE = 0.11e-6
+TAU = 0.9e-6
+STEP = 3e-9
+
+
+def recovery_run(preset, current, drift=0.0, period=1e-6, points=1501):
+    """o1 as one pole, clamped to preset for RELEASE after each rising edge.
+
+    current is the current into o1 above the trip, and drift a move of o1 per
+    second after the release that the current does not change.
+    """
+    time = np.linspace(0, 3e-6, points)
+    since = time - 1e-6
+    phase = np.mod(since, period)
+    clock = np.where(since < 0, 0.0, np.clip(phase / 2e-9, 0, 1) * np.where(phase < period / 2, 1.8, 0))
+    free = np.clip(phase - RELEASE, 0, None)
+    level = O1_TRIP + R1 * current
+    o1 = level + (preset - level) * np.exp(-free / TAU) + drift * free
+    o1 = np.where(since < 0, O1_TRIP, o1)
+    return {"time": time, "o1": o1, "clk": clock}
+
+
+def recovery(preset, drift=0.0, step=STEP):
+    return {"trip": recovery_run(preset, 0.0, drift), "stepped": recovery_run(preset, step, drift),
+            "step_a": step}
+
+
+def expected(preset, drift=0.0):
+    """Left, input-referred gain and shift of the one-pole o1 at the decision."""
+    decision = 1.001e-6 + 1e-6 - 5e-9
+    free = decision - 1e-6 - RELEASE
+    kept = np.exp(-free / TAU)
+    left = (preset - O1_TRIP) * kept + drift * free
+    gain = GM1 * R1 * (1 - kept)
+    return left, gain, left / gain
+
+
+def build(preset, drift=0.0):
+    return from_runs(np.linspace(1e-6, -1e-6, 64), GM1, dict(SMALL_SIGNAL, vg6r=preset),
+                     recovery(preset, drift))
+
+
+def test_clock_edge_is_read_at_half_level():
+    print("model: first rising edge of a 2 ns clock ramp from 1 us")
+    run = recovery_run(O1_TRIP, 0.0)
+    assert first_rising_edge(run["time"], run["clk"]) == pytest.approx(1.001e-6, abs=1e-12)
+
+
+def test_decision_level_of_a_ramp():
+    print("model: o1 read 5 ns before the next edge")
+    time = np.linspace(0, 3e-6, 3001)
+    assert at_decision(time, 2 * time, 1e-6, 1e-6) == pytest.approx(2 * 1.995e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("left, gain, shift", [(1e-3, 20.0, 50e-6), (-1e-3, 20.0, -50e-6), (0.0, 20.0, 0.0)])
+def test_decision_shift_sign(left, gain, shift):
+    print(f"model: shift of o1 left {1e3 * left:g} mV from its trip with a gain of {gain:g}")
+    assert decision_shift(left, gain) == pytest.approx(shift, abs=1e-12)
+
+
+def test_decision_gain_of_known_step():
+    print("model: o1 0.5 mV higher for 3 nA more")
+    assert decision_gain(0.5560, 0.5565, 3e-9, GM1, 50.0) == pytest.approx(GM1 * 0.5e-3 / 3e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("preset", [O1_TRIP + 2e-3, O1_TRIP - 3e-3])
+def test_recovery_of_one_pole(preset):
+    print(f"model: one-pole o1 preset {1e3 * (preset - O1_TRIP):+g} mV from its trip")
+    comparator, figures = build(preset)
+    left, gain, shift = expected(preset)
+    assert figures["left_v"] == pytest.approx(left, rel=1e-3)
+    assert figures["decision_gain"] == pytest.approx(gain, rel=1e-3)
+    assert comparator.shift == pytest.approx(shift, rel=1e-3)
+
+    # The shift of a one-pole o1 is the share f of the preset error left, over A1 (1 - f)
+    kept = left / (preset - O1_TRIP)
+    assert comparator.shift == pytest.approx(left / (GM1 * R1 * (1 - kept)), rel=1e-3)
+
+
+def test_recovery_with_tiny_preset_error_and_drift():
+    print("model: o1 preset 0.5 uV from its trip, drifting 0.4 mV below it by the decision")
+    preset = O1_TRIP + 0.5e-6
+    drift = -0.4e-3 / 0.885e-6
+    comparator, figures = build(preset, drift)
+    left, gain, shift = expected(preset, drift)
+    assert left < -0.39e-3
+    assert figures["left_v"] == pytest.approx(left, rel=1e-3)
+    assert figures["decision_gain"] == pytest.approx(gain, rel=1e-3)
+    assert comparator.shift == pytest.approx(shift, rel=1e-3)
+    assert comparator.shift < 0
+    assert figures["preset_error_v"] == pytest.approx(0.5e-6, abs=1e-12)
+
+
+def test_recovery_shift_is_felt_by_a_decision():
+    print("model: o1 drifting below its trip keeps out high at a code just below its trip")
+    comparator, _ = build(O1_TRIP, drift=-2e-3 / 0.885e-6)
+    assert comparator.shift < 0
+    comparator.trip[5] = comparator.shift / 2
+    assert comparator.out_high(5)
+    assert not Comparator(comparator.trip, 0.0, 0.0, 1.0).out_high(5)
+
+
+def test_gain_against_the_current_fails():
+    print("model: o1 falls at the decision for more current")
+    runs = recovery(O1_TRIP, step=-STEP)
+    runs["step_a"] = STEP
+    with pytest.raises(ComparatorError, match="not positive"):
+        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+
+
+def test_gain_without_a_move_fails():
+    print("model: o1 the same at the decision in both runs")
+    runs = recovery(O1_TRIP)
+    runs["stepped"] = runs["trip"]
+    with pytest.raises(ComparatorError, match="not positive"):
+        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+
+
+def test_gain_above_dc_gain_fails():
+    print("model: o1 gains more at the decision than the first stage at DC")
+    runs = recovery(O1_TRIP, step=10 * STEP)
+    runs["step_a"] = STEP
+    with pytest.raises(ComparatorError, match="above the first stage's DC gain"):
+        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+
+
+def test_short_recovery_run_fails():
+    print("model: a recovery run with 20 points over 3 us")
+    runs = {"trip": recovery_run(O1_TRIP, 0.0, points=20), "stepped": recovery_run(O1_TRIP, STEP, points=20),
+            "step_a": STEP}
+    with pytest.raises(ComparatorError, match="points of o1 between two clock edges"):
+        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+
+
+def test_missing_vector_fails():
+    print("model: a stepped run without o1")
+    runs = recovery(O1_TRIP)
+    del runs["stepped"]["o1"]
+    with pytest.raises(ComparatorError, match="stepped run has no o1"):
+        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+
+
+def test_missing_run_fails():
+    print("model: a recovery with the trip run alone")
+    runs = recovery(O1_TRIP)
+    del runs["stepped"]
+    with pytest.raises(ComparatorError, match="no stepped run"):
+        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+
+
+def test_garbled_level_fails():
+    print("model: a trip run with a value of o1 that is not a number")
+    runs = recovery(O1_TRIP)
+    runs["trip"]["o1"][700] = np.nan
+    with pytest.raises(ComparatorError, match="not a number"):
+        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+
+
+def test_single_clock_edge_fails():
+    print("model: a recovery run that ends before the second clock edge")
+    runs = recovery(O1_TRIP)
+    for run in (runs["trip"], runs["stepped"]):
+        for name in run:
+            run[name] = run[name][:900]
+    with pytest.raises(ComparatorError, match="fewer than two rising clock edges"):
+        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
 
 
 # Loop gain

@@ -30,5 +30,10 @@ iinj 0 o1 dc {{itrip}}
 set num_threads=1
 save v(o1) v(out) v(clk) v(vg6r)
 tran 2n 3u 0 2n
-wrdata recovery.txt v(o1) v(clk) v(vg6r)
+wrdata recovery.txt v(o1) v(clk) v(vg6r) v(out)
+
+* again with a small step added to the trip current
+alter iinj dc = {{itrip_stepped}}
+tran 2n 3u 0 2n
+wrdata recovery_step.txt v(o1) v(clk) v(vg6r) v(out)
 .endc
