@@ -216,13 +216,17 @@ def write_doc(runs, path, image, command, tree, fault=""):
     if apart:
         noise = max(run["comparator_noise_mv"] for run in runs)
         closest = max(run["closest_mv"] for run in apart)
+        if closest <= 3 * noise:
+            cause = "so the two searches part at a decision that the model takes within its own uncertainty"
+        else:
+            cause = "more than three times the noise, so the noise does not explain the difference"
         differ = (f"The codes differ at {len(apart)} of {len(runs)} samples. The closest decision column is "
                   "the least distance of W(c) - s from zero over the model's six trials. Where the codes "
                   f"differ it is at most {closest:.3f} mV, against a comparator noise of up to {noise:.3f} mV "
-                  "rms a decision, so the two searches part at a decision that the model takes within its "
-                  "own uncertainty. The shift s is measured from a comparator that rests at its trip before "
-                  "the first preset, while in the search each preset starts from the previous decision, "
-                  "which the model does not carry.")
+                  f"rms a decision, {cause}. The shift s is measured from a comparator that rests at its "
+                  "trip before the first preset, while in the search each preset starts from the previous "
+                  "decision. What the preset leaves of that decision on o1 moves the next one, and the "
+                  "model does not carry it.")
     else:
         differ = f"The model and the transistors find the same code at all {len(runs)} samples."
     seconds = max(run["model_seconds"] for run in runs)
@@ -297,13 +301,13 @@ o1 is free for the rest of the cycle until the next edge samples out. vg6r lies 
 o1's trip level, so o1 can end the cycle on either side of its trip, or drift away from it after the
 release, and what it keeps of the preset's error is not a useful measure. The model therefore measures
 the decision directly. A transient at the trip with Mz off and the clock running follows o1 through the
-preset and the next cycle, and a second one adds :math:`\Delta I` = 3 nA into o1 (a tenth of a trim unit,
+preset and the next cycle, and a second one adds :math:`\\Delta I` = 3 nA into o1 (a tenth of a trim unit,
 small enough for o1 to stay linear). At the decision instant :math:`t_d`, 5 ns before the sampling edge,
 o1 is left at :math:`r = v_{{o1}}(t_d) - v_{{o1,trip}}`, and its gain referred to the pair's input is
 
 .. math::
 
-   A_d = g_{{m1}} \frac{{v_{{o1}}(t_d; I_{{trip}} + \Delta I) - v_{{o1}}(t_d; I_{{trip}})}}{{\Delta I}}
+   A_d = g_{{m1}} \\frac{{v_{{o1}}(t_d; I_{{trip}} + \\Delta I) - v_{{o1}}(t_d; I_{{trip}})}}{{\\Delta I}}
 
 A signal must bring o1 back to its trip level at :math:`t_d`, which moves the decision by
 :math:`s = r / A_d`. :math:`A_d` must be positive and cannot exceed :math:`A_{{1,cal}}`, the first
