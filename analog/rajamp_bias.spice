@@ -14,7 +14,7 @@ xm8 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm9 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends rajamp_bias_unit_row
 
-.subckt rajamp_bias vdda vssa pd pd_n vbp vbn vbn_trim vg6r vrz vfn vfp vbn_ab
+.subckt rajamp_bias vdda vssa pd pd_n vbp vbn vbn_trim vg6r vrz vfn vfp vbn_ab vg7r
 
 
 * beta multiplier
@@ -79,8 +79,8 @@ xmp_fn_diode fn_top fn_top vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.6
 xmp_fn_feed vfn fn_top vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmn_fn_replica vfn vfn fn_mid vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; Mfn
 xmn_fn_m6 fn_mid fn_mid vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; one M6 finger
-xmp_fp_m7 fp_mid fp_mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one M7 finger
-xmp_fp_replica vfp vfp fp_mid fp_mid sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; Mfp
+xmp_fp_m7 vg7r vg7r vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one M7 finger, so vg7r is g7's quiescent level
+xmp_fp_replica vfp vfp vg7r vg7r sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; Mfp
 xmn_fp_sink vfp vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; Ib/2
 
 * VGS/R current
@@ -124,5 +124,6 @@ cw_vrz vrz vssa 15f ; wire estimate
 cw_vfn vfn vssa 15f ; wire estimate
 cw_vfp vfp vssa 15f ; wire estimate
 cw_vbn_ab vbn_ab vssa 15f ; wire estimate
+cw_vg7r vg7r vssa 15f ; wire estimate, runs to the g7 preset
 
 .ends rajamp_bias

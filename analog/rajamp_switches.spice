@@ -1,6 +1,6 @@
 * rajamp power-down and calibration switches
 
-.subckt rajamp_switches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 g7 out vfn vfp vbn_ab pd_a pd_an
+.subckt rajamp_switches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 g7 out vfn vfp vbn_ab vg7r pd_a pd_an
 
 * buffer pd onto vdda
 * Local gates use L = 0.5, because at L = 0.15 each one leaks about 30 nA at fast_hot in power-down
@@ -91,6 +91,13 @@ xclamp o1 clamp vg6r vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * Without it out starts each decision from the last one's rail, and a small residue takes longer
 * than a cycle to carry it across the sampling gate's threshold, so the code followed the clock.
 xclampout out clamp vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt to pass 0.9 V at 1.62 V
+
+* g7 preset to its quiescent level with o1
+* After a decision g7 sits near a rail, and Ib alone takes it back in about a microsecond at
+* slow_cold. Until then the floating control pulls on o1, so the next decision leaned on the last
+* one and the code followed the clock. vg7r is the bias's diode-connected M7 finger, which sources
+* strongly when g7 pulls it down.
+xclampg7 g7 clampx vg7r vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS, g7 sits 0.7 V below vdda
 
 * wire estimates
 cw_inp_i inp_i vssa 10f

@@ -232,9 +232,12 @@ come from the drive bench on the extracted core of this revision (tt, slow_cold,
      - load-dependent offset
      - The Ib source and its own regular-Vt switch sit on vdda. The sink reference is a half-size copy
        of that source and switch whose drain is held at the quiescent g7, so the sink matches the
-       source within 0.1 uA. The header drops 78 to 82 mV at the peak source current. The planted
-       fault that moves the switch to vddsw breaks drive_error (39 to 52 mV, and the loop turns over).
-     - drive_error; the planted class-AB fault; header_drop
+       source within 0.1 uA. The header drops 78 to 82 mV at the peak source current. Moving the
+       switch to vddsw raised the error to 39 to 52 mV, but it also turned the loop over, so the loop
+       figures gave no value, and it was not kept as the planted fault. The planted class-AB fault
+       draws the sink on o1 with one finger in place of two; a signoff sim of the drive bench on the
+       faulted copy at tt gave a drive_error of 67 mV.
+     - drive_error; header_drop; the planted fault sink_one_finger_short
    * - R19
      - The kit's flicker model grows with the inversion charge, so a longer mirror alone reaches
        about 62 nV/rtHz, and the class-AB sink on o1 adds its own noise.
