@@ -315,8 +315,8 @@ extraction. Findings R22 to R27 follow. The figures are those of this revision o
        part moved its code with a 0.8 or 0.9 us clock.
      - a false timing figure, and a code that follows the clock
      - The delay capacitor is 4 x 4 um, so the preset lasts 124, 202 and 77 ns. In calibration out is
-       now also preset to vcm, and vg6r sits at o1's quiescent level, so each decision starts from a
-       defined state. The clocking bench prints the preset length and also calibrates with a 0.8 us
+       now also preset to vcm, g7 to its quiescent level (vg7r, the bias's M7 finger), and vg6r sits at
+       o1's quiescent level, so each decision starts from a defined state and not from the last one. The clocking bench prints the preset length and also calibrates with a 0.8 us
        clock. clock_independence_fast is 0 at every corner. clock_independence is -1 at slow_cold,
        where the nominal part lies within 20 uV of the boundary between codes 32 and 33 (see
        doc/failures.rst), and stands in signoff/pending.

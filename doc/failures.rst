@@ -206,3 +206,27 @@ is preset to vcm together with o1. A nominal part at slow_cold still ends on cod
 and on code 32 with a 4 us clock on the extracted core. On the schematic, an input offset of 20 uV
 forced either way gives the same code with the 0.8, 1 and 4 us clocks, so the nominal part lies within
 20 uV of the trip between the two codes, about 1.5 times the comparator noise of one decision.
+
+Each decision leaned on the last one through g7
+-----------------------------------------------
+
+In the model bench at slow_cold one of five mismatch samples missed the 0.6 mV model_agreement row
+(0.646 mV), and the transistors ended on another code than the model, which treats each decision as
+new. A transient at slow_cold on the schematic, with the trip current into o1 and a forced decision in
+the cycle before, showed why: after an out-high decision g7 sat at 0.48 V, and the o1 preset did not
+bring it back, because only Ib recharges M7's gate. At the next decision g7 was still 0.23 V below its
+quiescent level and o1 27 mV below the level that it reached after no previous decision; one code
+moves o1 there by about 0.5 mV. g7 is now preset with o1, through a PMOS to vg7r, the bias's
+diode-connected M7 finger that sets g7's quiescent level, which sources strongly when g7 pulls it down.
+The same transient left o1 5.6 mV low after an out-high decision, and the model bench at slow_cold then
+agreed with the transistors within 3 uV at all five samples (signoff sim of the model bench).
+
+Out preset through a transmission gate kicked vcm
+-------------------------------------------------
+
+The out preset is an NMOS to vcm, whose source sits on vcm when out is high, so at slow_cold it has
+almost no overdrive and out was still 0.3 V above vcm when the preset ended. A PMOS beside it pulled
+out to vcm within the preset, but the 5 pF charge went into vcm and raised the bench's vcm line
+(1 kOhm) by 0.22 V, and the pair's common mode with it. It left o1 no nearer its level after no
+previous decision than the NMOS alone (4.1 mV against 5.6 mV after an out-high decision), and the
+clocking bench at slow_cold gave the same codes with and without it, so it was not kept.

@@ -34,7 +34,7 @@ CORE_CONFIG = "signoff/rajamp_core.toml"
 PNG_LIMIT = 100_000
 GENERATOR = "scripts/datasheet.py"
 
-GROUPS = ["Amplifier", "Offset and calibration", "Power-down and wake", "Follower and input range",
+GROUPS = ["Amplifier", "Offset and calibration", "Power-down and wake", "Follower and input range", "Resistive load",
           "Supply current", "Noise and supply rejection", "Calibration logic"]
 
 
@@ -59,6 +59,9 @@ ROWS = {
     "trim_span": Label("Offset and calibration", "Trim span, smaller side"),
     "cal_time": Label("Offset and calibration", "Calibration done after power-on"),
     "clock_independence": Label("Offset and calibration", "Code with a 4 us clock less code with a 1 us clock"),
+    "clock_independence_fast": Label("Offset and calibration",
+                                     "Code with a 0.8 us clock less code with a 1 us clock"),
+    "preset_length": Label("Offset and calibration", "Longest o1 preset after a clock edge", "high"),
     "comparator_margin": Label("Offset and calibration", "Least distance of cmp_n from vccd/2 at a decision",
                                "low"),
     "model_agreement": Label("Offset and calibration", "Model against transistors, residual offset, worst seed",
@@ -70,6 +73,7 @@ ROWS = {
     "interrupted_offset": Label("Power-down and wake", "Offset after a search interrupted by power-down"),
     "interrupted_cal": Label("Power-down and wake", "Highest level of cal while asleep mid-search"),
     "interrupted_vccd": Label("Power-down and wake", "vccd current while asleep mid-search"),
+    "vddsw_peak": Label("Power-down and wake", "Peak of vddsw above vdda at power-down entry"),
     "function_typ": Label("Follower and input range", "Settled follower error at 0.9 V (tt row)"),
     "function": Label("Follower and input range", "Settled follower error at 0.9 V"),
     "function_low": Label("Follower and input range", "Settled follower error at 0.4 V"),
@@ -78,6 +82,19 @@ ROWS = {
     "input_range": Label("Follower and input range", "Lowest input within 1.5 mV of the error at 0.9 V"),
     "input_range_fast_low_supply": Label("Follower and input range",
                                          "Lowest input, both supplies at 1.62 V"),
+    "pm_mismatch": Label("Amplifier", "Phase margin with mismatch, worst of 10 samples"),
+    "pm_heavy_low_supply": Label("Amplifier", "Phase margin with 6 pF, both supplies at 1.62 V"),
+    "drive_error": Label("Resistive load", "Settled error, gain -1 into 2 kOhm, out at 0.2 V and vdda - 0.2 V"),
+    "drive_gain": Label("Resistive load", "Loop gain of the follower into 2 kOhm and 5 pF"),
+    "drive_pm": Label("Resistive load", "Phase margin of the follower into 2 kOhm and 5 pF"),
+    "drive_wake": Label("Resistive load", "Wake to 0.1% into 2 kOhm, input stepping from 0.9 V to 0.4 V"),
+    "output_quiescent": Label("Resistive load", "Output-stage quiescent current", "high"),
+    "g7_pole": Label("Resistive load", "Pole at M7's gate", "low"),
+    "sink_peak": Label("Resistive load", "Sink current, out at 0.2 V", "low"),
+    "source_peak": Label("Resistive load", "Source current, out at vdda - 0.2 V", "low"),
+    "header_drop": Label("Resistive load", "Header drop at the source current", "high"),
+    "slew_up": Label("Resistive load", "Rising slew into 2 kOhm and 5 pF", "low"),
+    "slew_down": Label("Resistive load", "Falling slew into 2 kOhm and 5 pF", "low"),
     "idd_active": Label("Supply current", "Active current of vdda"),
     "ipd": Label("Supply current", "Power-down current of vdda at 70 C"),
     "register_leakage": Label("Supply current", "Held register leakage of vccd at 70 C", "high"),
@@ -653,6 +670,30 @@ def plot_wake(run, corners, path, source, wake):
     save(figure, path)
 
 
+def plot_drive(run, corners, path, source, row):
+    """Settled error of the inverting gain of -1 into 2 kOhm against the ideal output."""
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for corner in corners:
+        table = read_wave(run_folder(run, "drive", corner) / "drivesweep.txt", 4)
+        ideal, error = table[:, 1], table[:, 3]
+        inside = (ideal > -0.05) & (ideal < 2.05)
+        axis.plot(ideal[inside], error[inside], color=CORNER_COLOURS.get(corner), label=corner)
+    bound = row.get("max")
+    if bound is None:
+        raise DatasheetError(f"row {row['name']} has no upper limit to draw")
+    for sign in (1, -1):
+        axis.axhline(sign * bound, color="gray", linestyle="--", linewidth=1,
+                     label=f"{limit_text(row)} at 0.2 V and vdda - 0.2 V" if sign > 0 else None)
+    axis.set_ylim(-3 * bound, 3 * bound)
+    axis.set_xlim(0, 2.0)
+    axis.set_xlabel("ideal output (V), 2 kOhm and 5 pF to 0.9 V")
+    axis.set_ylabel("out less the ideal output (mV)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.suptitle(f"rajamp settled error, inverting gain of -1, code 32, {source} ({GENERATOR})", fontsize=10)
+    save(figure, path)
+
+
 def plot_spectrum(run, corners, bench, file_name, scale, ylabel, title, path, logarithmic, row):
     figure, axis = plt.subplots(figsize=(7, 4))
     for corner in corners:
@@ -839,6 +880,22 @@ def electrical_rows(runs, config_rows, corner_names):
 
 # Document
 
+def clock_sentence(summaries):
+    """Say whether the code found depended on the clock period in the sign-off run."""
+    differences = {}
+    for name in ("clock_independence", "clock_independence_fast"):
+        if name not in summaries:
+            raise DatasheetError(f"the sign-off run has no value of {name}")
+        differences.update({(name, corner): value for corner, value in summaries[name].per_corner.items()
+                            if value != 0})
+    if not differences:
+        return "The code found with a 0.8 us or a 4 us clock is the code found with the 1 us clock at every corner."
+    misses = ", ".join(f"{number(value)} at {corner} ({'4 us' if name == 'clock_independence' else '0.8 us'} "
+                       "less 1 us)" for (name, corner), value in differences.items())
+    return (f"The code found can differ by one with the clock period: {misses}. "
+            "Such a part lies within a few tens of microvolts of the trip between two codes.")
+
+
 def write_document(args, context):
     runs = context["runs"]
     main_run, core_run = runs
@@ -862,10 +919,12 @@ def write_document(args, context):
               "inputs and DAC outputs into a 5 pF load. The microcontroller powers it down between "
               "conversions. At power-on a successive-approximation search sets a 6-bit trim code for the "
               "input offset, and the code is kept in an always-on register through power-down.")
-    paragraph("A PMOS input pair with an NMOS mirror load drives an NMOS common-source second stage. The "
-              "Miller capacitor is in series with a triode NMOS whose gate comes from a replica of the "
-              "second stage, so its resistance tracks 1/gm6 and the zero stays on the output pole over "
-              "corners and supply.")
+    paragraph("A PMOS input pair with an NMOS mirror load drives a class-AB second stage: M6 (NMOS) and M7 "
+              "(PMOS, on a switched supply) share the output, and a floating control of Mfn and Mfp between "
+              "o1 and M7's gate g7 holds their quiescent current at a device ratio times the bias current "
+              "while either side can drive milliamperes. The Miller capacitor is in series with a triode "
+              "NMOS whose gate comes from a replica of M6, so its resistance tracks 1/gm6 and the zero stays "
+              "near the output pole over corners and supply.")
 
     out += ["## Block diagram", "", "```", context["diagram"], "```", ""]
 
@@ -893,7 +952,7 @@ def write_document(args, context):
               "After the last decision the code is loaded into the register, cal falls and done rises.",
               f"With the supply ramped from 0 to 0.5 us, rst_n released at 1 us and a 1 MHz clock, done rises "
               f"at {span_text(cal_time, 'us')}.",
-              "The code found does not depend on the clock period.")
+              clock_sentence(summaries))
     out += table_lines(["Rising clock edge after rst_n", "Action"], [
         ["1", "reset synchroniser"],
         ["2", "cal = 1, trial code 100000"],
@@ -903,8 +962,8 @@ def write_document(args, context):
     ]) + [""]
     wake, startup = summaries["wake"], summaries["startup"]
     interrupted = summaries["interrupted_offset"]
-    paragraph("In power-down the bias lines go to their off rails, the supply of the output device is "
-              "switched off and o1 is pulled to vssa. pd high forces cal low at once. The code register is on "
+    paragraph("In power-down the bias lines go to their off rails, the supply of M7 is switched off, "
+              "o1 and vfn are pulled to vssa, g7 and vfp to vdda, and the class-AB current Ib is off. pd high forces cal low at once. The code register is on "
               "vccd and keeps its code, so no calibration is needed after power-down.",
               f"When pd falls the bias starts within {number(startup.maximum)} us, and the follower settles to "
               f"0.1% of a 0.5 V step within {number(wake.maximum)} us at the worst corner.",
@@ -988,6 +1047,19 @@ def write_document(args, context):
     out += table_lines(["Figure", "Corner", "Sample", "Model", "Transistors", "Difference", "Unit"],
                        difference_rows) + [""]
     out += [f"![Residual offset over 1000 model draws]({links['model_residual']})", ""]
+
+    out += ["### Resistive load", ""]
+    error, gain = summaries["drive_error"], summaries["drive_gain"]
+    sink, source_current = summaries["sink_peak"], summaries["source_peak"]
+    paragraph("The drive bench loads the output with 2 kOhm and 5 pF returned to its own stiff 0.9 V source. "
+              "An inverting gain of -1 with two 20 kOhm res_high_po resistors drives the output at code 32; "
+              f"its settled error at 0.2 V and at vdda - 0.2 V is at most {number(error.maximum)} mV, and the "
+              f"loop gain of the loaded follower is at least {number(gain.minimum)} dB.",
+              f"With the output held 0.2 V from a rail the stage sinks at least {number(sink.minimum)} mA and "
+              f"sources at least {number(source_current.minimum)} mA.",
+              "The plot is the settled error of the same circuit against the ideal output, from a DC sweep "
+              "of its input in the same runs.")
+    out += [f"![Settled error into 2 kOhm against the output]({links['drive']})", ""]
 
     out += ["### Noise and supply rejection", ""]
     paragraph("The noise is an estimate from .noise of the follower with the clock held low, because ngspice "
@@ -1117,11 +1189,12 @@ def main(argv=None):
         # Draw the plots
         main_run = runs[0]
         source = {bench: source_text(Label("", ""), extracted_cells(main_run, bench))
-                  for bench in ("ac", "wake", "noise", "psrr")}
-        for name in ("loop", "wake", "noise", "psrr"):
+                  for bench in ("ac", "wake", "noise", "psrr", "drive")}
+        for name in ("loop", "wake", "noise", "psrr", "drive"):
             images[name] = folder / f"datasheet_{name}.png"
         plot_loop(main_run, corner_names, images["loop"], source["ac"])
         plot_wake(main_run, corner_names, images["wake"], source["wake"], summaries["wake"])
+        plot_drive(main_run, corner_names, images["drive"], source["drive"], config_rows["drive_error"])
         plot_spectrum(main_run, corner_names, "noise", "noise.txt", 1e9, "input noise (nV/rtHz)",
                       f"rajamp input noise of the follower, {source['noise']}", images["noise"], True,
                       config_rows["noise"])

@@ -33,11 +33,11 @@ Each block is one hand-written SPICE subcircuit in `analog/`, except `analog/raj
 
 | Block | Contents | Current at tt |
 |---|---|---|
-| rajamp_bias | Beta multiplier with a start-up branch, replica of one M6 finger at M6's density (vg6r), stacked lvt diode for the Mz gate (vrz), trim reference summing a beta-multiplier and a VGS/R current | 10.7 uA core, half a vbp unit (5.35 uA) in the replica, 4.9 uA reference |
-| rajamp_stage1 | pfet_01v8_lvt pair (8 fingers of 33/2 um a side) with its n-well on vdda, nfet_01v8_lvt mirror (2 fingers of 5.3/2 um a side), 15 uA tail | 15 uA |
-| rajamp_stage2 | M6 (20 fingers of nfet_01v8_lvt 3.6/1 um), M7 (10 vbp units), Mz (nfet_01v8_lvt 24/0.5 um), Cc (32 x 32 um MIM) | 100 uA |
+| rajamp_bias | Beta multiplier with a start-up branch, replica of one M6 finger (vg6r, the o1 preset level), stacked lvt diode for the Mz gate (vrz), trim reference summing a beta-multiplier and a VGS/R current, and the class-AB references: a half-size copy of the Ib source whose drain a copy of Mfp holds at the quiescent g7 (vbn_ab), and one replica stack each for vfn and vfp over one output finger (the vfp stack's M7 finger gives vg7r, the g7 preset level) | 49 uA, the rest of the 150.7 uA of vdda (operating point on the schematic) |
+| rajamp_stage1 | pfet_01v8_lvt pair (8 fingers of 33/2 um a side) with its n-well on vdda, nfet_01v8_lvt mirror (10.6/4 um a side with two dummies at each end), 15 uA tail | 15 uA |
+| rajamp_stage2 | M6 (18 fingers of nfet_01v8_lvt 3.6/1 um), M7 (18 fingers of pfet_01v8_lvt 8/1 um on vddsw), Mfn (4 fingers of nfet_01v8_lvt 8/4 um) and Mfp (4 fingers of pfet_01v8_lvt 8/1 um, well on g7) between g7 and o1, Ib source (6 fingers of pfet_01v8_lvt 24/4.5 um from vdda behind a regular-Vt switch), Ib sink on o1 (2 fingers of nfet_01v8_lvt 8/8 um), Mz (nfet_01v8_lvt 11/0.5 um), Cc (34 x 34 um MIM) | 79 uA output stage, 8 uA Ib |
 | rajamp_trimdac | 63 unit sinks (nfet_01v8 3/3 um) in binary groups, steered to a or o1 by their bits, and a centring sink of 0.83 unit on o1 in calibration | 2 uA |
-| rajamp_switches | Power-down pulls, M7 supply header, lvt input and vcm gates, Mz gate switch, o1 preset to vg6r after each rising clock edge, local gates for pd, cal and clk | 0.5 uA in calibration, else 0 |
+| rajamp_switches | Power-down pulls, M7 supply header with a slow gate driver, lvt input and vcm gates, Mz gate switch, presets of o1 to vg6r, g7 to vg7r and out to vcm after each rising clock edge in calibration, local gates for pd, cal and clk | 0.5 uA in calibration, else 0 |
 
 ## Results
 
@@ -126,7 +126,7 @@ The noise and PSRR stretch rows are missed. The flicker noise of the lvt NMOS mi
 | rst_n | in | vccd | chip reset, asserted low, starts a calibration when released |
 | done | out | vccd | calibration complete |
 
-In power-down the bias lines go to their off rails, M7's supply is switched off and o1 is pulled to vssa. pd high forces cal low at once and holds an unfinished search in its start state. Two clock edges after pd falls, an unfinished search starts again from 100000, and a finished one keeps its code. The search decides one bit a clock cycle. In calibration o1 is preset to vg6r for about 0.15 us after each rising clock edge, which clears the previous decision, and is free for the rest of the cycle before the next decision. The code found does not depend on the clock period (the clocking bench compares a 1 us and a 4 us clock).
+In power-down the bias lines go to their off rails, M7's supply header opens once g7 has reached vdda, o1 and vfn are pulled to vssa, g7 and vfp to vdda, and Ib is off. pd high forces cal low at once and holds an unfinished search in its start state. Two clock edges after pd falls, an unfinished search starts again from 100000, and a finished one keeps its code. The search decides one bit a clock cycle. In calibration o1 is preset to vg6r, g7 to vg7r and out to vcm after each rising clock edge, for 80 to 210 ns over the corners (preset_length), which clears the previous decision; o1 is then free for the rest of the cycle before the next decision. The clocking bench calibrates the same part with a 1 us, a 4 us and a 0.8 us clock; the codes and the one corner where they differ are under Results.
 
 ## Using the project
 
