@@ -206,7 +206,8 @@ Review of the second-phase plan
 
 The plan for the class-AB output stage and the stretch rows was reviewed before it was built. Its
 findings R17 to R21 follow with the fix that was built and the run that now covers each. The figures
-come from the drive bench on the extracted core of this revision (tt, slow_cold, fast_hot).
+come from the drive bench on the extracted core in the sign-off run of signoff/rajamp.toml on revision
+f29564a (tt, slow_cold, fast_hot).
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +254,7 @@ come from the drive bench on the extracted core of this revision (tt, slow_cold,
        8/1 um, because at L = 0.5 the gain fell below 65 dB. Its gate holds the pole at g7 at 5.9 to
        7.7 MHz, near GB. Above that pole the output stage is M6 alone, so Mz is sized for gm6 and sits
        above the (Cc + C_II)/(Cc (gm6 + gm7)) of the plan. The phase margin is 71 to 81 deg, at least
-       69.7 deg under mismatch and 63.2 deg at fast_hot with 1.62 V and 6 pF.
+       69.0 deg under mismatch and 63.2 deg at fast_hot with 1.62 V and 6 pF.
      - g7_pole, pm_mismatch, pm_heavy_low_supply, drive_pm
    * - R21
      - In power-down the output is high impedance, so a load returned to 0.9 V pulls it to 0.9 V and a
@@ -268,7 +269,8 @@ Review of the drawn core and the model
 --------------------------------------
 
 The signed-off core of the first phase was read as netlists, layout and waveforms and run on its
-extraction. Findings R22 to R27 follow. The figures are those of this revision on the extracted core.
+extraction. Findings R22 to R27 follow. The figures are those of the sign-off run of signoff/rajamp.toml
+on revision f29564a, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +303,7 @@ extraction. Findings R22 to R27 follow. The figures are those of this revision o
        had never been run with mismatch.
      - phase margin at fast_hot, 1.62 V, 6 pF
      - Mz is resized for the class-AB stage (11/0.5 um, see R20), and vg6r now sits within 4 mV of o1's
-       quiescent level, which sets Mz's gate drive. pm_mismatch is at least 76.6, 76.6 and 69.7 deg
+       quiescent level, which sets Mz's gate drive. pm_mismatch is at least 75.9, 76.0 and 69.0 deg
        over 10 samples, and pm_heavy_low_supply 63.2 deg.
      - ac with 10 samples at every corner (pm_mismatch); ac at fast_hot, 1.62 V, 6 pF (pm_heavy_low_supply)
    * - R25
@@ -314,7 +316,7 @@ extraction. Findings R22 to R27 follow. The figures are those of this revision o
      - The o1 preset lasted 0.45 to 0.49 us at slow_cold, where the documents said 0.15 us, and a nominal
        part moved its code with a 0.8 or 0.9 us clock.
      - a false timing figure, and a code that follows the clock
-     - The delay capacitor is 4 x 4 um, so the preset lasts 124, 202 and 77 ns. In calibration out is
+     - The delay capacitor is 4 x 4 um, so the preset lasts 126, 204 and 78 ns. In calibration out is
        now also preset to vcm, g7 to its quiescent level (vg7r, the bias's M7 finger), and vg6r sits at
        o1's quiescent level, so each decision starts from a defined state and not from the last one. The clocking bench prints the preset length and also calibrates with a 0.8 us
        clock. clock_independence_fast is 0 at every corner. clock_independence is -1 at slow_cold,

@@ -141,7 +141,7 @@ Preset longer than documented
 The o1 preset lasted 0.28 to 0.49 us, where the documents said 0.15 us, because the 7 x 7 um delay
 capacitor (about 0.1 pF) is discharged by a sink of about 0.5 uA. At slow_cold a nominal part then
 ended on code 33 with a 0.9 us clock and on code 32 with a 0.8 us clock. The capacitor is now 4 x 4 um,
-and the clocking bench prints the preset length, 124, 202 and 77 ns at tt, slow_cold and fast_hot on
+and the clocking bench prints the preset length, 126, 204 and 78 ns at tt, slow_cold and fast_hot on
 the extracted core.
 
 Dummies on separate diffusion
@@ -215,8 +215,8 @@ In the model bench at slow_cold one of five mismatch samples missed the 0.6 mV m
 new. A transient at slow_cold on the schematic, with the trip current into o1 and a forced decision in
 the cycle before, showed why: after an out-high decision g7 sat at 0.48 V, and the o1 preset did not
 bring it back, because only Ib recharges M7's gate. At the next decision g7 was still 0.23 V below its
-quiescent level and o1 27 mV below the level that it reached after no previous decision; one code
-moves o1 there by about 0.5 mV. g7 is now preset with o1, through a PMOS to vg7r, the bias's
+quiescent level and o1 27 mV below the level that it reached after no previous decision, where
+3 nA more into o1, about an eighteenth of one code, moves it by 0.55 mV. g7 is now preset with o1, through a PMOS to vg7r, the bias's
 diode-connected M7 finger that sets g7's quiescent level, which sources strongly when g7 pulls it down.
 The same transient left o1 5.6 mV low after an out-high decision, and the model bench at slow_cold then
 agreed with the transistors within 3 uV at all five samples (signoff sim of the model bench).

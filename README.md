@@ -41,73 +41,100 @@ Each block is one hand-written SPICE subcircuit in `analog/`, except `analog/raj
 
 ## Results
 
-The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the table come from one `signoff run signoff/rajamp.toml -j 8` of this revision, which ended in SIGNOFF PASS (its table is build/signoff/rajamp/spec/values.csv). The noise and PSRR rows are stretch rows, printed and not gating, and both are missed. The datasheet for integration, built by `make datasheet` from the same runs, is [doc/datasheet.md](doc/datasheet.md). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, and the other figures are nominal. Note that a fixed seed gives each device its draw in netlist order, so a device added to any block redraws every sample. When the preset's cal switch was added, the worst raw offset moved from 2.2 to 4.0 mV and the worst calibrated offset from 0.35 to 0.34 mV.
+The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the tables come from one `signoff run signoff/rajamp.toml -j 6` of revision f29564a (its table is build/signoff/rajamp/spec/values.csv), which ended in SIGNOFF OPEN: every row is met except clock_independence at slow_cold, which stands in `signoff/pending` (see Open items). The noise and PSRR rows are stretch rows, printed and not gating; noise is missed and PSRR met. The datasheet for integration, built by `make datasheet` from the same runs, is [doc/datasheet.md](doc/datasheet.md). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, the model's of 5, and the other figures are nominal. Note that a fixed seed gives each device its draw in netlist order, so a device added to any block redraws every sample.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| DC open-loop gain (dB) | at least 65 | extracted core | 70.3 | 69.1 | 71.3 |
-| Unity-gain bandwidth (MHz) | at least 5 | extracted core | 8.42 | 5.64 | 11.7 |
-| Phase margin, unity-gain follower (deg) | at least 55 | extracted core | 71.9 | 72.5 | 66.6 |
-| Offset after calibration, worst sample (mV) | at most 1.5 | extracted core | 0.285 | 0.340 | 0.185 |
-| Offset before trim, worst sample (mV) | reported | extracted core | 3.88 | 4.02 | 3.72 |
-| Trim span, smaller side (mV) | at least 15 at slow | extracted core | | 17.6 | |
-| Wake from a settled power-down to 0.1% of a 0.5 V step, codes 16 and 48 (us) | at most 2 | extracted core | 0.699 | 1.105 | 0.527 |
-| Bias start-up (us) | at most 2 | extracted core | 0.698 | 0.874 | 0.557 |
+| DC open-loop gain (dB) | at least 65 | extracted core | 73.8 | 72.7 | 74.2 |
+| Unity-gain bandwidth (MHz) | at least 5 | extracted core | 9.32 | 5.85 | 12.9 |
+| Phase margin, unity-gain follower (deg) | at least 55 | extracted core | 79.7 | 80.8 | 71.3 |
+| Phase margin with mismatch, worst of 10 samples (deg) | at least 55 (own row) | extracted core | 75.9 | 76.0 | 69.0 |
+| Phase margin with 6 pF, both supplies at 1.62 V (deg) | at least 55 (own row) | extracted core | | | 63.2 |
+| Offset after calibration, worst sample (mV) | at most 1.5 | extracted core | 0.247 | 0.371 | 0.342 |
+| Offset before trim, worst sample (mV) | reported | extracted core | 3.50 | 4.27 | 2.93 |
+| Trim span, smaller side (mV) | at least 15 at slow | extracted core | | 17.5 | |
+| Wake from a settled power-down to 0.1% of a 0.5 V step, codes 16 and 48 (us) | at most 2 | extracted core | 0.716 | 0.930 | 0.556 |
+| Bias start-up (us) | at most 2 | extracted core | 0.726 | 0.924 | 0.573 |
+| Peak of vddsw above vdda at power-down entry (mV) | at most 50 (own row) | extracted core | 11.6 | 11.3 | 7.4 |
 | Calibration done after power-on (us) | at most 12 | extracted core | 8.50 | 8.50 | 8.50 |
-| Code with a 4 us clock less code with a 1 us clock | exactly 0 (own row) | extracted core | 0 | 0 | 0 |
-| Least distance of cmp_n from vccd/2 at a decision (V) | reported | extracted core | 0.899 | 0.661 | 0.988 |
-| Model against transistors, residual offset, worst of 5 samples (mV) | at most 0.6 | model | 0.480 | 0.000 | 0.000 |
-| Residual offset spread over 1000 model draws, largest of 5 samples (mV) | reported | model | 0.157 | 0.175 | 0.158 |
-| Settled follower error at 0.9 V after calibration and step (mV) | at most 1.5 | extracted core | 0.230 | 0.167 | 0.129 |
-| Settled follower error at 0.4 V, foot of the step (mV) | at most 1.5 (own row) | extracted core | 0.370 | 0.011 | 0.284 |
-| Lowest input within 1.5 mV of the error at 0.9 V (V) | at most 0.35 (own row) | extracted core | 0.10 | 0.10 | 0.15 |
-| Active supply current (uA) | at most 190 at tt | extracted core | 144.9 | | |
-| Power-down current at 70 C (nA) | at most 100 | extracted core | 7.7 | 5.4 | 24.9 |
-| Held register leakage at 70 C (nA) | reported | schematic | 0.87 | 0.58 | 3.34 |
-| Offset after a search interrupted by power-down (mV) | at most 1.5 (own row) | extracted core | 0.230 | 0.167 | 0.129 |
-| Input noise at 1 kHz (nV/rtHz) | stretch, below 60 | extracted core | 80.4 | 77.8 | 84.8 |
-| PSRR at 1 kHz (dB) | stretch, at least 60 | extracted core | 99.9 | 59.4 | 92.3 |
+| Code with a 4 us clock less code with a 1 us clock | exactly 0 (own row) | extracted core | 0 | -1 (open) | 0 |
+| Code with a 0.8 us clock less code with a 1 us clock | exactly 0 (own row) | extracted core | 0 | 0 | 0 |
+| Longest o1 preset after a clock edge (ns) | reported | extracted core | 126 | 204 | 78 |
+| Least distance of cmp_n from vccd/2 at a decision (V) | reported | extracted core | 0.899 | 0.796 | 0.833 |
+| Model against transistors, residual offset, worst seed (mV) | at most 0.6 | model and block runs | 0.000 | 0.000 | 0.000 |
+| Settled follower error at 0.9 V after calibration and step (mV) | at most 1.5 | extracted core | 0.103 | 0.300 | 0.085 |
+| Settled follower error at 0.4 V, foot of the step (mV) | at most 1.5 (own row) | extracted core | 0.231 | 0.140 | 0.077 |
+| Lowest input within 1.5 mV of the error at 0.9 V (V) | at most 0.35 (own row) | extracted core | 0.10 | 0.10 | 0.14 |
+| Active supply current (uA) | at most 190 at tt | extracted core | 150.7 | | |
+| Power-down current at 70 C (nA) | at most 100 | extracted core | 8.9 | 4.6 | 44.1 |
+| Held register leakage at 70 C (nA) | reported | schematic | 0.87 | 0.56 | 3.34 |
+| Offset after a search interrupted by power-down (mV) | at most 1.5 (own row) | extracted core | 0.103 | 0.300 | 0.085 |
+| Input noise at 1 kHz (nV/rtHz) | stretch, below 60 | extracted core | 79.3 | 87.2 | 77.8 |
+| PSRR at 1 kHz (dB) | stretch, at least 60 | extracted core | 69.3 | 75.0 | 69.7 |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The calibration logic passes its Icarus testbench and reset test with no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, 497.6 ns of setup slack and 0.138 ns of hold slack at the slow and fast corners with a 5% derate. Four planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the checks can fail:
+The model row's largest difference was 2.2 uV (slow_cold, sample 3); every sample ends on the same code in the model and the transistors. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The calibration logic passes its Icarus testbench and reset test with no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, 497.6 ns of setup slack and 0.138 ns of hold slack at the slow and fast corners with a 5% derate. Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the checks can fail; the four of signoff/rajamp.toml were each caught in the run above:
 
 | Fault | Where | Row or check that catches it |
 |---|---|---|
 | vcm gates driven by the wrong phase of cal | rajamp_switches | function |
-| every trim DAC group one unit short (57 units in place of 63) | trim DAC generator | trim_span (one code also shrinks from 0.574 to 0.518 mV at slow_cold) |
-| stage 1 n-well tap ring without its strap to vdda | layout script | LVS of signoff/rajamp_core.toml |
+| every trim DAC group one unit short (57 units in place of 63) | trim DAC generator | trim_span |
+| class-AB sink on o1 drawn with one finger in place of two | rajamp_stage2 and the layout script | drive_error |
 | bit under test dropped on the wrong comparator level | rtl/rajamp_cal.sv | logic_bench |
+| stage 1 n-well tap ring without its strap to vdda | layout script | LVS of signoff/rajamp_core.toml |
 
-The supply current at every corner comes from one `make corners` of this revision (build/corners/values.csv). The active current is bound at tt alone.
+The supply currents below come from the supply bench runs of the same sign-off run. The active current is bound at tt alone.
 
 | Supply current | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Active, at the corner's temperature (uA) | 144.9 | 111.3 | 194.0 |
-| Power-down, at the corner's temperature (nA) | 4.7 | 3.4 | 24.9 |
-| Power-down at 70 C (nA) | 7.7 | 5.4 | 24.9 |
-| One trim code (mV) | 0.524 | 0.574 | 0.530 |
+| Active at 27 C (uA) | 150.7 | | |
+| Active at 70 C (uA) | 166.8 | 137.9 | 204.4 |
+| Power-down at 27 C (nA) | 3.5 | | |
+| Power-down at 70 C (nA) | 8.9 | 4.6 | 44.1 |
 
-The input range was measured by the range bench, which calibrates, then steps the follower's input down from 0.9 V in 10 mV steps and reports the lowest input from which the error stays within 1.5 mV of its value at 0.9 V. The follower holds from 0.10 V at tt and slow_cold and from 0.15 V at fast_hot up to 0.9 V, the calibration common mode. The worst crossing is fs (fast PMOS) at 1.62 V and 70 C, where it holds from 0.31 V (doc/crossings.rst). Inputs above 0.9 V were not swept, and at 1.62 V the pair's tail has about 0.13 V left at 0.9 V on slow_cold.
+The input range was measured by the range bench, which calibrates, then steps the follower's input down from 0.9 V in 10 mV steps and reports the lowest input from which the error stays within 1.5 mV of its value at 0.9 V. The follower holds from 0.10 V at tt and slow_cold and from 0.14 V at fast_hot up to 0.9 V, the calibration common mode (0.18 V at fast_hot with both supplies at 1.62 V). The worst crossing of `make crossings` is in doc/crossings.rst. Inputs above 0.9 V were not swept, and at 1.62 V the pair's tail has about 0.13 V left at 0.9 V on slow_cold.
 
-The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and sf and fs at both supplies and temperatures) were run once by `make crossings` and met every row (doc/crossings.rst). Before the input range was mended, ff at 1.62 V and 70 C missed the range and function_low rows, so that case is kept as two rows of signoff/rajamp.toml (fast_hot with both supplies at 1.62 V). The sf and fs crossings stay in `make crossings`, because the configuration holds only the three sign-off corners and a fourth would run every row. `make calsweep` forced input offsets from -15 mV to +15 mV into the pair at tt and slow_cold on the schematic. The code rose monotonically, and the residual stayed within half a code plus 0.1 mV at every point (doc/calsweep.rst).
+The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and sf and fs at both supplies and temperatures) are run by `make crossings`, whose last record is doc/crossings.rst. Before the input range was mended, ff at 1.62 V and 70 C missed the range and function_low rows, so that case is kept as two rows of signoff/rajamp.toml (fast_hot with both supplies at 1.62 V). The sf and fs crossings stay in `make crossings`, because the configuration holds only the three sign-off corners and a fourth would run every row. `make calsweep` forces input offsets from -15 mV to +15 mV into the pair at tt and slow_cold on the schematic; its last record is doc/calsweep.rst.
 
-The noise and PSRR stretch rows are missed. The flicker noise of the lvt NMOS mirror dominates, and its area is bounded by its pole. The PSRR fell below 60 dB at slow_cold with the open-loop gain when the mirror and M6 became lvt for the input range. The held register's leakage comes from kit flip-flops and buffers that stand in for the synthesised register, because d_cosim models the logic without leakage.
+The noise stretch row is missed, and signoff/pending gives its breakdown by block: the class-AB sink reference and sink give the most, then the mirror. The held register's leakage comes from kit flip-flops and buffers that stand in for the synthesised register, because d_cosim models the logic without leakage.
+
+### Resistive load
+
+The class-AB output stage drives resistive loads, which the first phase left as later work. The drive bench loads the output with 2 kOhm and 5 pF returned to its own stiff 0.9 V source and runs, in the same sign-off run:
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Settled error, inverting gain of -1 with 20 kOhm res_high_po, out at 0.2 V and at vdda - 0.2 V, code 32 (mV) | at most 10 (own row) | 5.85 | 6.95 | 5.13 |
+| Loop gain of the loaded follower (dB) | at least 45 (own row) | 47.6 | 45.4 | 48.9 |
+| Phase margin of the loaded follower (deg) | at least 55 (own row) | 83.9 | 82.5 | 79.9 |
+| Wake to 0.1% with the input stepping from 0.9 V to 0.4 V at release (us) | at most 2 (own row) | 1.36 | 1.51 | 1.23 |
+| Output-stage quiescent current (uA) | reported | 78.8 | 56.8 | 109.8 |
+| Pole at M7's gate g7 (MHz) | reported | 6.81 | 5.91 | 7.73 |
+| Sink current, out held at 0.2 V (mA) | reported | 2.78 | 3.07 | 2.21 |
+| Source current, out held at vdda - 0.2 V (mA) | reported | 1.43 | 1.13 | 1.63 |
+| Header drop at that source current (mV) | reported | 80.9 | 82.1 | 78.4 |
+| Slew up, 0.5 V to 0.8 V (V/us) | reported | 9.29 | 7.22 | 10.85 |
+| Slew down, 0.8 V to 0.5 V (V/us) | reported | 4.35 | 2.97 | 6.58 |
+
+In the tt drive run of that sign-off run the settled error rises almost linearly with the distance of the output from 0.9 V, about 8 mV/V while the stage sinks the load current and 3.5 mV/V while it sources it (the loaded loop gain differs between M6 and M7), and turns up steeply within about 0.15 V of each rail, where M6 or M7 leaves saturation. The plot is the settled error of the inverting circuit against its ideal output, from a DC sweep of its input in the same drive runs (drawn by `make datasheet`). The quiescent current of the output stage stays within -28% and +39% of its tt value over the corners, and the pole at g7 sits near the unity-gain bandwidth, not above 4 GB as the plan's budget asked; that budget stands in signoff/pending.
+
+![Settled error into 2 kOhm against the output voltage](doc/datasheet_drive.png)
 
 ![Power-up, calibration and a follower step at tt](doc/macro_tt.png)
 
 ## Model
 
-`model/` holds a Python model of the amplifier and its calibration: the loop gain as a transfer function of the stages' small-signal parameters, the trim DAC as the offset at each code, the comparator in calibration with its recovery from the preset and its noise, and the search exactly as `rtl/rajamp_cal.sv` runs it. The model bench fits it to block simulations at the same corner and seed and compares its residual offset with a transistor calibration of that seed. In `make model` of this revision the largest difference was 0.48 mV against the 0.6 mV row (14 of the 15 samples end on the same code), and the spread of the residual over 1000 model draws was 0.15 to 0.18 mV. The comparator noise in the draws is an estimate from .noise, because ngspice's devices are silent in a transient. The equations, the parameters and the comparison are in `doc/model.rst`.
+`model/` holds a Python model of the amplifier and its calibration: the loop gain as a transfer function of the stages' small-signal parameters, the trim DAC as the offset at each code, the comparator in calibration with its recovery from the preset and its noise, and the search exactly as `rtl/rajamp_cal.sv` runs it. The model bench fits it to block simulations at the same corner and seed and compares its residual offset with a transistor calibration of that seed. The loop carries gm6 + gm7 and the pole at g7, and the comparator the shift of o1 at the decision. In `make model` of revision f29564a every one of the 15 samples ended on the same code in the model and the transistors, the largest difference was 2.2 uV against the 0.6 mV row, and the spread of the residual over 1000 model draws was 0.15 to 0.18 mV. The comparator noise in the draws is an estimate from .noise, because ngspice's devices are silent in a transient. The equations, the parameters and the comparison are in `doc/model.rst`.
 
 ![Residual offset, model draws and transistor samples](doc/model_residual.png)
 
 ## Layout
 
-`layout/rajamp_core.py` draws the two stages with klayout.db into build/layout/ (never committed) and renders the pictures below. `signoff run signoff/rajamp_core.toml` checks them with Magic's and KLayout's DRC and netgen's LVS, extracts them, and holds the phase margin of the follower on the extracted core (71.9, 72.5 and 66.6 deg at tt, slow_cold and fast_hot, at least 55). It ended in SIGNOFF PASS on this revision. A planted layout fault (the stage 1 n-well tap ring without its strap to vdda) fails LVS.
+`layout/rajamp_core.py` draws the two stages with klayout.db into build/layout/ (never committed) from a table of their devices and renders the pictures below. `signoff run signoff/rajamp_core.toml` checks them with Magic's and KLayout's DRC and netgen's LVS, extracts them, and holds the phase margin of the follower on the extracted core (79.7, 80.8 and 71.3 deg at tt, slow_cold and fast_hot, at least 55). It ended in SIGNOFF PASS on revision f29564a. A planted layout fault (the stage 1 n-well tap ring without its strap to vdda) fails LVS.
 
 | Cell | Size (um) | Area (um2) | Contents |
 |---|---|---|---|
-| rajamp_stage1 | 42.8 x 115.4 | 4,938 | mirror interdigitated with dummies, pair as a two-row common centroid (AABBBBAA over BBAAAABB) with dummies, tail row, n-tap ring on vdda and p-tap ring |
-| rajamp_stage2 | 79.2 x 91.6 | 7,256 | M7 (10 fingers) in its own n-well on vddsw, M6 (20 fingers) with dummies, Mz beside Cc (32 x 32 um MIM, bottom plate on out), tap rings |
+| rajamp_stage1 | 49.4 x 120.7 | 5,963 | mirror interdigitated with two dummies at each end on its own diffusion, pair as a two-row common centroid (AABBBBAA over BBAAAABB) with dummies on its own diffusion, tail row, n-tap ring on vdda and p-tap ring |
+| rajamp_stage2 | 119.1 x 58.0 | 6,903 | M7 (18 fingers) in its own n-well on vddsw, M6 (18 fingers) with dummies, Mfp in an n-well on g7, Mfn, the Ib source and its switch in an n-well on vdda, the Ib sink, Mz beside Cc (34 x 34 um MIM, bottom plate on out), tap rings |
 
 ![rajamp_stage1](doc/layout_stage1.png) ![rajamp_stage2](doc/layout_stage2.png)
 
@@ -178,4 +205,9 @@ The design review of the plan is in `doc/design_review.rst`, and the design fail
 
 ## Open items
 
-`signoff/pending` lists what is not met: the noise and PSRR stretch rows, and one 'tool:' row on how `signoff sim` judges rows held to fewer corners.
+`signoff/pending` lists what is not met, each with its best figure:
+
+- clock_independence at slow_cold: the nominal part ends on code 33 with the 1 us clock and on code 32 with the 4 us clock. It lies within 20 uV of the trip between the two codes, and four recorded attempts did not move it off the trip (the row gives them). This row keeps the sign-off run of signoff/rajamp.toml at SIGNOFF OPEN.
+- the noise stretch row, 77.8 to 87.2 nV/rtHz against 60, with its breakdown by block.
+- the class-AB stage's budget for the pole at g7 (above 4 GB at slow_cold), which sits near GB.
+- one 'tool:' row on how `signoff sim` judges rows held to fewer corners.
