@@ -78,9 +78,12 @@ xsink_2 o1 vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 
 
 * nulling resistor
 * Triode lvt device, its gate a stacked diode above the replica, so Rz tracks 1/gm6.
-* About 5.6 kOhm at tt, above (Cc + C_II)/(Cc (gm6 + gm7)) = 1.7 kOhm, because M7's share of the
-* output transconductance is gone above the pole at g7. The zero then sits near 2 GB.
-xmz z vrz_sw o1 vssa sky130_fd_pr__nfet_01v8_lvt w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
+* About 3.9 kOhm at tt, above (Cc + C_II)/(Cc (gm6 + gm7)) = 1.7 kOhm, because M7's share of the
+* output transconductance is gone above the pole at g7. The zero then sits near 2.5 GB.
+* Narrow, with about 0.35 V of gate drive: o1 rises about 0.1 V when M6 sinks the current of a
+* 2 kOhm load, and the first cut (11/0.5 um near its threshold) then went nearly off, so the
+* loaded follower oscillated at 0.4 V (sf, 1.62 V, 70 C). Now Rz rises to 12.5 kOhm there at tt.
+xmz z vrz_sw o1 vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Miller capacitor, about 2.3 pF, bottom plate (c1) on out
 xcc z out sky130_fd_pr__cap_mim_m3_1 w=34 l=34

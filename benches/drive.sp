@@ -53,7 +53,10 @@ cload_inv inv_out 0 5p
 * follower: loop gain, slew and wake
 * The loop is broken at inn by a series source, closed at DC. In the wake run the input steps
 * from 0.9 V to 0.4 V as power-down is released, so the load draws current at the end.
-vfol fol_src 0 pwl(0 0.9 0.5u 0.9 0.501u 0.4 2u 0.4 2.001u 0.9)
+* The loop is also taken with the input at 0.4 V (folstart), where M6 sinks the load's
+* 0.25 mA, o1 sits about 0.1 V higher and Mz has that much less gate drive.
+.param folstart=0.9
+vfol fol_src 0 pwl(0 {folstart} 0.5u {folstart} 0.501u 0.4 2u 0.4 2.001u 0.9)
 rfol fol_src fol_in 1k
 vpd pd_src 0 pwl(0 {vccd * release} 1u {vccd * release} 1.001u 0)
 rpd pd_src pd 1k
@@ -101,6 +104,15 @@ let g7_drop = g7_ratio - g7_dc
 meas ac g7_pole when g7_drop=-3 fall=1
 let g7_pole_mhz = g7_pole / 1e6
 print g7_pole_mhz
+
+* loop gain of the loaded follower at 0.4 V
+alterparam folstart=0.4
+reset
+ac dec 40 1 1g
+let tloop = -v(fol_out) / v(fol_inn)
+wrdata driveloop_low.txt tloop
+alterparam folstart=0.9
+reset
 
 * inverting error at 0.2 V, then at vdda - 0.2 V
 * Each op starts a plot of its own, so the larger error is carried in a variable.

@@ -19,7 +19,7 @@ DEVICES = {
     "ib_sw": ("pfet_01v8", 4.0, 0.15, 1, "ib_mid", "pd_a", "vdda", "vdda"),
     "ib": ("pfet_01v8_lvt", 24.0, 4.5, 6, "g7", "vbp", "ib_mid", "vdda"),
     "sink": ("nfet_01v8_lvt", 8.0, 8.0, 2, "o1", "vbn_ab", "vssa", "vssa"),
-    "mz": ("nfet_01v8_lvt", 11.0, 0.5, 1, "z", "vrz_sw", "o1", "vssa"),
+    "mz": ("nfet_01v8_lvt", 3.0, 0.5, 1, "z", "vrz_sw", "o1", "vssa"),
 }
 MIM = {"cc": (34.0, 34.0, "z", "out")}   # W, L (um), top plate, bottom plate
 

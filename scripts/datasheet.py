@@ -87,6 +87,7 @@ ROWS = {
     "drive_error": Label("Resistive load", "Settled error, gain -1 into 2 kOhm, out at 0.2 V and vdda - 0.2 V"),
     "drive_gain": Label("Resistive load", "Loop gain of the follower into 2 kOhm and 5 pF"),
     "drive_pm": Label("Resistive load", "Phase margin of the follower into 2 kOhm and 5 pF"),
+    "drive_pm_low": Label("Resistive load", "Phase margin of the follower into 2 kOhm and 5 pF, input at 0.4 V"),
     "drive_wake": Label("Resistive load", "Wake to 0.1% into 2 kOhm, input stepping from 0.9 V to 0.4 V"),
     "output_quiescent": Label("Resistive load", "Output-stage quiescent current", "high"),
     "g7_pole": Label("Resistive load", "Pole at M7's gate", "low"),
