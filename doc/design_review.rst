@@ -302,7 +302,8 @@ on revision f29564a, on the extracted core.
      - Rz sat 9 to 27% below its cancelling value, because C_II is 6.3 to 6.5 pF, and the phase margin
        had never been run with mismatch.
      - phase margin at fast_hot, 1.62 V, 6 pF
-     - Mz is resized for the class-AB stage (11/0.5 um, see R20), and vg6r now sits within 4 mV of o1's
+     - Mz is resized for the class-AB stage (3/0.5 um under a 0.42/1 um gate diode, see R20 and the
+       failure of the loaded follower at 0.4 V in doc/failures.rst), and vg6r now sits within 4 mV of o1's
        quiescent level, which sets Mz's gate drive. pm_mismatch is at least 75.9, 76.0 and 69.0 deg
        over 10 samples, and pm_heavy_low_supply 63.2 deg.
      - ac with 10 samples at every corner (pm_mismatch); ac at fast_hot, 1.62 V, 6 pF (pm_heavy_low_supply)

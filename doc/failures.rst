@@ -230,3 +230,19 @@ out to vcm within the preset, but the 5 pF charge went into vcm and raised the b
 (1 kOhm) by 0.22 V, and the pair's common mode with it. It left o1 no nearer its level after no
 previous decision than the NMOS alone (4.1 mV against 5.6 mV after an out-high decision), and the
 clocking bench at slow_cold gave the same codes with and without it, so it was not kept.
+
+Loaded follower oscillated at the foot of its range
+---------------------------------------------------
+
+make crossings stopped on the drive bench at sf, 1.62 V and 70 C: the follower into 2 kOhm grew an
+oscillation near 10 MHz while its input sat at 0.4 V, so the slew measure found no edge. The loop gain
+there had a second crossing at 33 MHz and -9 deg of phase margin, against 81 deg with the input at
+0.9 V. With the output at 0.4 V, M6 sinks the load's 0.25 mA and o1 rises by 0.12 V, and Mz
+(11/0.5 um), whose gate stack gave it 0.55 V of gate-source voltage, lost most of its gate drive. Its
+resistance rose many times, and the zero fell to about 1 MHz, where it flattened the loop gain. The
+stack diode is now 0.42/1 um in place of 3.6/0.5 um, so Mz has about 0.35 V of overdrive, and Mz is
+3/0.5 um for a similar Rz at 0.9 V (3.9 kOhm at tt). At 0.4 V Rz now rises to 12.5 kOhm at tt and
+19 kOhm at slow_cold on the schematic, and the loop at sf, 1.62 V, 70 C has 87 deg of phase margin.
+The drive bench now also takes the loop with the input at 0.4 V, under its own row drive_pm_low. Mz at
+4/0.5 um gave more margin there but cut the phase margin without load at fast_hot to 62.6 deg and the
+bandwidth at slow_cold to 5.21 MHz.

@@ -33,9 +33,9 @@ Each block is one hand-written SPICE subcircuit in `analog/`, except `analog/raj
 
 | Block | Contents | Current at tt |
 |---|---|---|
-| rajamp_bias | Beta multiplier with a start-up branch, replica of one M6 finger (vg6r, the o1 preset level), stacked lvt diode for the Mz gate (vrz), trim reference summing a beta-multiplier and a VGS/R current, and the class-AB references: a half-size copy of the Ib source whose drain a copy of Mfp holds at the quiescent g7 (vbn_ab), and one replica stack each for vfn and vfp over one output finger (the vfp stack's M7 finger gives vg7r, the g7 preset level) | 49 uA, the rest of the 150.7 uA of vdda (operating point on the schematic) |
+| rajamp_bias | Beta multiplier with a start-up branch, replica of one M6 finger (vg6r, the o1 preset level), stacked lvt diode (0.42/1 um) for the Mz gate (vrz), trim reference summing a beta-multiplier and a VGS/R current, and the class-AB references: a half-size copy of the Ib source whose drain a copy of Mfp holds at the quiescent g7 (vbn_ab), and one replica stack each for vfn and vfp over one output finger (the vfp stack's M7 finger gives vg7r, the g7 preset level) | 49 uA, the rest of the 150.7 uA of vdda (operating point on the schematic) |
 | rajamp_stage1 | pfet_01v8_lvt pair (8 fingers of 33/2 um a side) with its n-well on vdda, nfet_01v8_lvt mirror (10.6/4 um a side with two dummies at each end), 15 uA tail | 15 uA |
-| rajamp_stage2 | M6 (18 fingers of nfet_01v8_lvt 3.6/1 um), M7 (18 fingers of pfet_01v8_lvt 8/1 um on vddsw), Mfn (4 fingers of nfet_01v8_lvt 8/4 um) and Mfp (4 fingers of pfet_01v8_lvt 8/1 um, well on g7) between g7 and o1, Ib source (6 fingers of pfet_01v8_lvt 24/4.5 um from vdda behind a regular-Vt switch), Ib sink on o1 (2 fingers of nfet_01v8_lvt 8/8 um), Mz (nfet_01v8_lvt 11/0.5 um), Cc (34 x 34 um MIM) | 79 uA output stage, 8 uA Ib |
+| rajamp_stage2 | M6 (18 fingers of nfet_01v8_lvt 3.6/1 um), M7 (18 fingers of pfet_01v8_lvt 8/1 um on vddsw), Mfn (4 fingers of nfet_01v8_lvt 8/4 um) and Mfp (4 fingers of pfet_01v8_lvt 8/1 um, well on g7) between g7 and o1, Ib source (6 fingers of pfet_01v8_lvt 24/4.5 um from vdda behind a regular-Vt switch), Ib sink on o1 (2 fingers of nfet_01v8_lvt 8/8 um), Mz (nfet_01v8_lvt 3/0.5 um, its gate 0.35 V above threshold), Cc (34 x 34 um MIM) | 79 uA output stage, 8 uA Ib |
 | rajamp_trimdac | 63 unit sinks (nfet_01v8 3/3 um) in binary groups, steered to a or o1 by their bits, and a centring sink of 0.83 unit on o1 in calibration | 2 uA |
 | rajamp_switches | Power-down pulls, M7 supply header with a slow gate driver, lvt input and vcm gates, Mz gate switch, presets of o1 to vg6r, g7 to vg7r and out to vcm after each rising clock edge in calibration, local gates for pd, cal and clk | 0.5 uA in calibration, else 0 |
 
