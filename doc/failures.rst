@@ -246,3 +246,14 @@ stack diode is now 0.42/1 um in place of 3.6/0.5 um, so Mz has about 0.35 V of o
 The drive bench now also takes the loop with the input at 0.4 V, under its own row drive_pm_low. Mz at
 4/0.5 um gave more margin there but cut the phase margin without load at fast_hot to 62.6 deg and the
 bandwidth at slow_cold to 5.21 MHz.
+
+Calibration sweep missed after the Mz gate stack moved
+------------------------------------------------------
+
+With the 0.42/1 um gate diode vrz sits 0.15 V higher, and at slow_cold the stack's feed has 0.25 V
+left, where it gave 1.89 uA in place of 1.96 uA. That current returns through the replica, so vg6r,
+the o1 preset level, fell by 1.3 mV at slow_cold and 0.9 mV at tt and fast_hot (operating point on
+the schematic). make calsweep then missed its bound of half a code plus 0.1 mV at slow_cold at two
+points (-0.417 mV at 6 mV and -0.467 mV at 9 mV against 0.386 mV). The replica's feed is now 6.7 um
+in place of 6.2 um, which puts vg6r within 0.2 mV of its earlier level at slow_cold and tt and
+0.6 mV above it at fast_hot.
