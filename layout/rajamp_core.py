@@ -420,7 +420,9 @@ def stage2(layout):
     mfp = finger_row(canvas, tokens("mfp"), "mfp", column_x, snap(fp_well_y + RING + 1.2 + POLY_OVER))
     fp_well = db.DBox(mfp.left - 1.5, fp_well_y, mfp.right + 1.5, mfp.top + 1.0 + RING)
     tie_ring(canvas, fp_well, ntap=True)
-    sink = finger_row(canvas, tokens("sink"), "sink", column_x, snap(fp_well.top + 1.5 + POLY_OVER))
+    # The sink sits above a substrate bar, which keeps its diffusion within 15 um of a p-tap (LU.2)
+    sub_bar_y = snap(fp_well.top + 0.9)
+    sink = finger_row(canvas, tokens("sink"), "sink", column_x, snap(sub_bar_y + RING + 1.5 + POLY_OVER))
 
     # Substrate ring round both columns, with bars below and above the M7 well
     parts = [m6, m7_well, bias_well, mz, mfn, fp_well, sink]
@@ -429,6 +431,7 @@ def stage2(layout):
     tie_ring(canvas, ring, ntap=False)
     for y in (bar_y, bar2_y):
         tap_strip(canvas, ring.left + RING, y, column_a, y + RING, ntap=False)
+    tap_strip(canvas, fp_well.left, sub_bar_y, ring.right - RING, sub_bar_y + RING, ntap=False)
     connect_ring(canvas, m7_well, "vddsw", m7_well.top - RING / 2)
     connect_ring(canvas, bias_well, "vdda", bias_well.top - RING / 2)
     connect_ring(canvas, fp_well, "g7", fp_well.top - RING / 2)
