@@ -257,3 +257,11 @@ the schematic). make calsweep then missed its bound of half a code plus 0.1 mV a
 points (-0.417 mV at 6 mV and -0.467 mV at 9 mV against 0.386 mV). The replica's feed is now 6.7 um
 in place of 6.2 um, which puts vg6r within 0.2 mV of its earlier level at slow_cold and tt and
 0.6 mV above it at fast_hot.
+
+Latch-up spacing lost with the narrower Mz
+------------------------------------------
+
+With Mz at 3/0.5 um the right column of stage 2 became 8 um shorter, and the class-AB sink's
+diffusion ended 17 um from the nearest p-tap, so Magic's DRC in the sign-off run of
+signoff/rajamp_core.toml failed LU.2 (N-diff within 15 um of a p-tap). A substrate bar now runs under
+the sink, joined to the ring, and the run passes DRC and LVS again.

@@ -134,7 +134,7 @@ In the tt drive run of that sign-off run the settled error rises almost linearly
 | Cell | Size (um) | Area (um2) | Contents |
 |---|---|---|---|
 | rajamp_stage1 | 49.4 x 120.7 | 5,963 | mirror interdigitated with two dummies at each end on its own diffusion, pair as a two-row common centroid (AABBBBAA over BBAAAABB) with dummies on its own diffusion, tail row, n-tap ring on vdda and p-tap ring |
-| rajamp_stage2 | 119.1 x 58.0 | 6,903 | M7 (18 fingers) in its own n-well on vddsw, M6 (18 fingers) with dummies, Mfp in an n-well on g7, Mfn, the Ib source and its switch in an n-well on vdda, the Ib sink, Mz beside Cc (34 x 34 um MIM, bottom plate on out), tap rings |
+| rajamp_stage2 | 119.1 x 57.1 | 6,795 | M7 (18 fingers) in its own n-well on vddsw, M6 (18 fingers) with dummies, Mfp in an n-well on g7, Mfn, the Ib source and its switch in an n-well on vdda, the Ib sink over a substrate bar, Mz beside Cc (34 x 34 um MIM, bottom plate on out), tap rings |
 
 ![rajamp_stage1](doc/layout_stage1.png) ![rajamp_stage2](doc/layout_stage2.png)
 
