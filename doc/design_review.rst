@@ -207,7 +207,7 @@ Review of the second-phase plan
 The plan for the class-AB output stage and the stretch rows was reviewed before it was built. Its
 findings R17 to R21 follow with the fix that was built and the run that now covers each. The figures
 come from the drive bench on the extracted core in the sign-off run of signoff/rajamp.toml on revision
-f29564a (tt, slow_cold, fast_hot).
+1ce0f1b (tt, slow_cold, fast_hot).
 
 .. list-table::
    :header-rows: 1
@@ -253,16 +253,16 @@ f29564a (tt, slow_cold, fast_hot).
      - Not met as planned. Mfp is 4 fingers of 8/1 um with its well on its source. M7 is 18 fingers of
        8/1 um, because at L = 0.5 the gain fell below 65 dB. Its gate holds the pole at g7 at 5.9 to
        7.7 MHz, near GB. Above that pole the output stage is M6 alone, so Mz is sized for gm6 and sits
-       above the (Cc + C_II)/(Cc (gm6 + gm7)) of the plan. The phase margin is 71 to 81 deg, at least
-       69.0 deg under mismatch and 63.2 deg at fast_hot with 1.62 V and 6 pF.
-     - g7_pole, pm_mismatch, pm_heavy_low_supply, drive_pm
+       above the (Cc + C_II)/(Cc (gm6 + gm7)) of the plan. The phase margin is 67 to 74 deg, at least
+       65.7 deg under mismatch and 60.5 deg at fast_hot with 1.62 V and 6 pF.
+     - g7_pole, pm_mismatch, pm_heavy_low_supply, drive_pm, drive_pm_low
    * - R21
      - In power-down the output is high impedance, so a load returned to 0.9 V pulls it to 0.9 V and a
        wake bench that steps to 0.9 V ends with no load current. The bench's vcm line is fed through
        1 kOhm.
      - a row that cannot fail
      - The drive bench steps the input from 0.9 V to 0.4 V at release, and the load returns to its
-       own stiff 0.9 V source. drive_wake is 1.36, 1.51 and 1.23 us.
+       own stiff 0.9 V source. drive_wake is 1.24, 1.35 and 1.16 us.
      - drive_wake at every corner
 
 Review of the drawn core and the model
@@ -270,7 +270,7 @@ Review of the drawn core and the model
 
 The signed-off core of the first phase was read as netlists, layout and waveforms and run on its
 extraction. Findings R22 to R27 follow. The figures are those of the sign-off run of signoff/rajamp.toml
-on revision f29564a, on the extracted core.
+on revision 1ce0f1b, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -304,8 +304,8 @@ on revision f29564a, on the extracted core.
      - phase margin at fast_hot, 1.62 V, 6 pF
      - Mz is resized for the class-AB stage (3/0.5 um under a 0.42/1 um gate diode, see R20 and the
        failure of the loaded follower at 0.4 V in doc/failures.rst), and vg6r now sits within 4 mV of o1's
-       quiescent level, which sets Mz's gate drive. pm_mismatch is at least 75.9, 76.0 and 69.0 deg
-       over 10 samples, and pm_heavy_low_supply 63.2 deg.
+       quiescent level, which sets Mz's gate drive. pm_mismatch is at least 71.4, 71.5 and 65.7 deg
+       over 10 samples, and pm_heavy_low_supply 60.5 deg.
      - ac with 10 samples at every corner (pm_mismatch); ac at fast_hot, 1.62 V, 6 pF (pm_heavy_low_supply)
    * - R25
      - The noise row's analysis in signoff/pending named the mirror and the pair only, with a wrong

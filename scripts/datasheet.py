@@ -387,6 +387,20 @@ class SweepRecord:
     lines: list
 
 
+MISSED_ROW = re.compile(r"^row \w+, missed ")
+UNJUDGED_ROW = re.compile(r"^row \w+, not measured")
+
+
+def only_misses(status, lines):
+    """True when signoff sim exited 1 because rows missed, each run having given its figures.
+
+    Such a log is a complete record whose misses the crossings table prints as missed. Any row
+    not measured, or another exit status, leaves the record incomplete.
+    """
+    return (status == 1 and any(MISSED_ROW.match(line) for line in lines)
+            and not any(UNJUDGED_ROW.match(line) for line in lines))
+
+
 def read_sweep(folder, name):
     logs = sorted(Path(folder).glob("*.log"))
     if not logs:
@@ -397,7 +411,7 @@ def read_sweep(folder, name):
             _, tree, status, log_lines, _ = record.read_log(log)
         except SystemExit as error:
             raise DatasheetError(f"make {name}: {error.code}") from None
-        if status:
+        if status and not only_misses(status, log_lines):
             raise DatasheetError(f"{log}: the last make {name} exited with {status}; run it again")
         if tree not in revisions:
             revisions.append(tree)
@@ -414,6 +428,9 @@ def crossing_worsts(sweep, rows):
         raise DatasheetError(f"make crossings: {error}") from None
     if not runs:
         raise DatasheetError("make crossings: its logs print no run")
+    # A sampled row's summary over its samples ("CORNER mismatch: name=least..greatest(sigma s)")
+    # is not one run, and the table takes each figure from the runs without mismatch.
+    runs = {key: run for key, run in runs.items() if not run.where.endswith(" mismatch")}
     failed = [run for run in runs.values() if run.error is not None]
     if failed:
         raise DatasheetError(f"make crossings: {failed[0].bench} {failed[0].where} failed ({failed[0].error})")

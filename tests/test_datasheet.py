@@ -142,3 +142,29 @@ def test_verdict_must_match_the_report(tmp_path):
     log.write_text("SIGNOFF OPEN rajamp (not signed off): 2 passed\n")
     with pytest.raises(DatasheetError, match="not the verdict"):
         datasheet.read_signoff_run(tmp_path, log, "rajamp")
+
+
+def sweep_log(folder, status, rows):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["$ signoff sim sweeps/crossings.toml drive --corner x", "# revision 0123456789ab, with no uncommitted change",
+             "drive x: drive_low_pm_deg=52.1", *rows, f"# exit {status} after 3 s"]
+    (folder / "drive.log").write_text("\n".join(lines) + "\n")
+
+
+def test_sweep_with_a_missed_row_is_a_record(tmp_path):
+    sweep_log(tmp_path, 1, ["row drive_pm_low, missed on the schematic: 52.1 deg (at least 55) at x"])
+    record = datasheet.read_sweep(tmp_path, "crossings")
+    assert record.revisions == ["0123456789ab, with no uncommitted change"]
+
+
+@pytest.mark.parametrize("status, rows", [
+    (1, ["row drive_pm_low, not measured: 1 of 1 runs gave no value: at x, run failed"]),
+    (1, ["row drive_pm_low, missed on the schematic: 52.1 deg (at least 55) at x",
+         "row drive_gain, not measured: 1 of 1 runs gave no value: at x, run failed"]),
+    (1, ["row drive_pm_low, met on the schematic: 66.4 deg (at least 55) at x"]),
+    (2, ["row drive_pm_low, missed on the schematic: 52.1 deg (at least 55) at x"]),
+])
+def test_sweep_that_did_not_finish_fails(tmp_path, status, rows):
+    sweep_log(tmp_path, status, rows)
+    with pytest.raises(DatasheetError, match="exited with"):
+        datasheet.read_sweep(tmp_path, "crossings")

@@ -41,38 +41,38 @@ Each block is one hand-written SPICE subcircuit in `analog/`, except `analog/raj
 
 ## Results
 
-The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the tables come from one `signoff run signoff/rajamp.toml -j 6` of revision f29564a (its table is build/signoff/rajamp/spec/values.csv), which ended in SIGNOFF OPEN: every row is met except clock_independence at slow_cold, which stands in `signoff/pending` (see Open items). The noise and PSRR rows are stretch rows, printed and not gating; noise is missed and PSRR met. The datasheet for integration, built by `make datasheet` from the same runs, is [doc/datasheet.md](doc/datasheet.md). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, the model's of 5, and the other figures are nominal. Note that a fixed seed gives each device its draw in netlist order, so a device added to any block redraws every sample.
+The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the tables come from one `signoff run signoff/rajamp.toml -j 6` of revision 1ce0f1b (its table is build/signoff/rajamp/spec/values.csv), which ended in SIGNOFF OPEN: every row is met except clock_independence at slow_cold, which stands in `signoff/pending` (see Open items). The noise and PSRR rows are stretch rows, printed and not gating; noise is missed and PSRR met. The datasheet for integration, built by `make datasheet` from the same runs, is [doc/datasheet.md](doc/datasheet.md). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, the model's of 5, and the other figures are nominal. Note that a fixed seed gives each device its draw in netlist order, so a device added to any block redraws every sample.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | DC open-loop gain (dB) | at least 65 | extracted core | 73.8 | 72.7 | 74.2 |
-| Unity-gain bandwidth (MHz) | at least 5 | extracted core | 9.32 | 5.85 | 12.9 |
-| Phase margin, unity-gain follower (deg) | at least 55 | extracted core | 79.7 | 80.8 | 71.3 |
-| Phase margin with mismatch, worst of 10 samples (deg) | at least 55 (own row) | extracted core | 75.9 | 76.0 | 69.0 |
-| Phase margin with 6 pF, both supplies at 1.62 V (deg) | at least 55 (own row) | extracted core | | | 63.2 |
-| Offset after calibration, worst sample (mV) | at most 1.5 | extracted core | 0.247 | 0.371 | 0.342 |
-| Offset before trim, worst sample (mV) | reported | extracted core | 3.50 | 4.27 | 2.93 |
+| Unity-gain bandwidth (MHz) | at least 5 | extracted core | 8.21 | 5.38 | 11.4 |
+| Phase margin, unity-gain follower (deg) | at least 55 | extracted core | 73.5 | 73.7 | 67.4 |
+| Phase margin with mismatch, worst of 10 samples (deg) | at least 55 (own row) | extracted core | 71.4 | 71.5 | 65.7 |
+| Phase margin with 6 pF, both supplies at 1.62 V (deg) | at least 55 (own row) | extracted core | | | 60.5 |
+| Offset after calibration, worst sample (mV) | at most 1.5 | extracted core | 0.204 | 0.490 | 0.361 |
+| Offset before trim, worst sample (mV) | reported | extracted core | 2.54 | 3.02 | 2.13 |
 | Trim span, smaller side (mV) | at least 15 at slow | extracted core | | 17.5 | |
-| Wake from a settled power-down to 0.1% of a 0.5 V step, codes 16 and 48 (us) | at most 2 | extracted core | 0.716 | 0.930 | 0.556 |
-| Bias start-up (us) | at most 2 | extracted core | 0.726 | 0.924 | 0.573 |
+| Wake from a settled power-down to 0.1% of a 0.5 V step, codes 16 and 48 (us) | at most 2 | extracted core | 0.714 | 0.926 | 0.556 |
+| Bias start-up (us) | at most 2 | extracted core | 0.726 | 0.922 | 0.573 |
 | Peak of vddsw above vdda at power-down entry (mV) | at most 50 (own row) | extracted core | 11.6 | 11.3 | 7.4 |
 | Calibration done after power-on (us) | at most 12 | extracted core | 8.50 | 8.50 | 8.50 |
 | Code with a 4 us clock less code with a 1 us clock | exactly 0 (own row) | extracted core | 0 | -1 (open) | 0 |
 | Code with a 0.8 us clock less code with a 1 us clock | exactly 0 (own row) | extracted core | 0 | 0 | 0 |
 | Longest o1 preset after a clock edge (ns) | reported | extracted core | 126 | 204 | 78 |
-| Least distance of cmp_n from vccd/2 at a decision (V) | reported | extracted core | 0.899 | 0.796 | 0.833 |
+| Least distance of cmp_n from vccd/2 at a decision (V) | reported | extracted core | 0.900 | 0.798 | 0.820 |
 | Model against transistors, residual offset, worst seed (mV) | at most 0.6 | model and block runs | 0.000 | 0.000 | 0.000 |
 | Settled follower error at 0.9 V after calibration and step (mV) | at most 1.5 | extracted core | 0.103 | 0.300 | 0.085 |
 | Settled follower error at 0.4 V, foot of the step (mV) | at most 1.5 (own row) | extracted core | 0.231 | 0.140 | 0.077 |
 | Lowest input within 1.5 mV of the error at 0.9 V (V) | at most 0.35 (own row) | extracted core | 0.10 | 0.10 | 0.14 |
 | Active supply current (uA) | at most 190 at tt | extracted core | 150.7 | | |
 | Power-down current at 70 C (nA) | at most 100 | extracted core | 8.9 | 4.6 | 44.1 |
-| Held register leakage at 70 C (nA) | reported | schematic | 0.87 | 0.56 | 3.34 |
+| Held register leakage at 70 C (nA) | reported | schematic | 0.87 | 0.60 | 3.34 |
 | Offset after a search interrupted by power-down (mV) | at most 1.5 (own row) | extracted core | 0.103 | 0.300 | 0.085 |
 | Input noise at 1 kHz (nV/rtHz) | stretch, below 60 | extracted core | 79.3 | 87.2 | 77.8 |
 | PSRR at 1 kHz (dB) | stretch, at least 60 | extracted core | 69.3 | 75.0 | 69.7 |
 
-The model row's largest difference was 2.2 uV (slow_cold, sample 3); every sample ends on the same code in the model and the transistors. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The calibration logic passes its Icarus testbench and reset test with no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, 497.6 ns of setup slack and 0.138 ns of hold slack at the slow and fast corners with a 5% derate. Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the checks can fail; the four of signoff/rajamp.toml were each caught in the run above:
+The model row's largest difference was 2.3 uV (slow_cold, sample 5); every sample ends on the same code in the model and the transistors. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The calibration logic passes its Icarus testbench and reset test with no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, 497.6 ns of setup slack and 0.138 ns of hold slack at the slow and fast corners with a 5% derate. Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the checks can fail; the four of signoff/rajamp.toml were each caught in the run above, and the layout fault in the run of signoff/rajamp_core.toml:
 
 | Fault | Where | Row or check that catches it |
 |---|---|---|
@@ -87,7 +87,7 @@ The supply currents below come from the supply bench runs of the same sign-off r
 | Supply current | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Active at 27 C (uA) | 150.7 | | |
-| Active at 70 C (uA) | 166.8 | 137.9 | 204.4 |
+| Active at 70 C (uA) | 166.9 | 137.8 | 204.4 |
 | Power-down at 27 C (nA) | 3.5 | | |
 | Power-down at 70 C (nA) | 8.9 | 4.6 | 44.1 |
 
@@ -105,17 +105,18 @@ The class-AB output stage drives resistive loads, which the first phase left as 
 |---|---|---|---|---|
 | Settled error, inverting gain of -1 with 20 kOhm res_high_po, out at 0.2 V and at vdda - 0.2 V, code 32 (mV) | at most 10 (own row) | 5.85 | 6.95 | 5.13 |
 | Loop gain of the loaded follower (dB) | at least 45 (own row) | 47.6 | 45.4 | 48.9 |
-| Phase margin of the loaded follower (deg) | at least 55 (own row) | 83.9 | 82.5 | 79.9 |
-| Wake to 0.1% with the input stepping from 0.9 V to 0.4 V at release (us) | at most 2 (own row) | 1.36 | 1.51 | 1.23 |
+| Phase margin of the loaded follower (deg) | at least 55 (own row) | 78.1 | 77.3 | 74.8 |
+| Phase margin of the loaded follower, input at 0.4 V (deg) | at least 55 (own row) | 93.7 | 66.4 | 97.4 |
+| Wake to 0.1% with the input stepping from 0.9 V to 0.4 V at release (us) | at most 2 (own row) | 1.24 | 1.35 | 1.16 |
 | Output-stage quiescent current (uA) | reported | 78.8 | 56.8 | 109.8 |
-| Pole at M7's gate g7 (MHz) | reported | 6.81 | 5.91 | 7.73 |
+| Pole at M7's gate g7 (MHz) | reported | 6.81 | 5.92 | 7.73 |
 | Sink current, out held at 0.2 V (mA) | reported | 2.78 | 3.07 | 2.21 |
 | Source current, out held at vdda - 0.2 V (mA) | reported | 1.43 | 1.13 | 1.63 |
 | Header drop at that source current (mV) | reported | 80.9 | 82.1 | 78.4 |
-| Slew up, 0.5 V to 0.8 V (V/us) | reported | 9.29 | 7.22 | 10.85 |
-| Slew down, 0.8 V to 0.5 V (V/us) | reported | 4.35 | 2.97 | 6.58 |
+| Slew up, 0.5 V to 0.8 V (V/us) | reported | 3.27 | 2.15 | 5.15 |
+| Slew down, 0.8 V to 0.5 V (V/us) | reported | 3.93 | 2.66 | 6.02 |
 
-In the tt drive run of that sign-off run the settled error rises almost linearly with the distance of the output from 0.9 V, about 8 mV/V while the stage sinks the load current and 3.5 mV/V while it sources it (the loaded loop gain differs between M6 and M7), and turns up steeply within about 0.15 V of each rail, where M6 or M7 leaves saturation. The plot is the settled error of the inverting circuit against its ideal output, from a DC sweep of its input in the same drive runs (drawn by `make datasheet`). The quiescent current of the output stage stays within -28% and +39% of its tt value over the corners, and the pole at g7 sits near the unity-gain bandwidth, not above 4 GB as the plan's budget asked; that budget stands in signoff/pending.
+In the tt drive run of that sign-off run the settled error rises almost linearly with the distance of the output from 0.9 V, about 8 mV/V while the stage sinks the load current and 3.5 mV/V while it sources it (the loaded loop gain differs between M6 and M7), and turns up steeply within about 0.15 V of each rail, where M6 or M7 leaves saturation. The plot is the settled error of the inverting circuit against its ideal output, from a DC sweep of its input in the same drive runs (drawn by `make datasheet`). The rising slew fell from 7.2 to 10.8 V/us to these figures when Mz got its present gate drive. The earlier figures were above the tail current over Cc (about 6.5 V/us at tt), which fits Mz going nearly off with the output at 0.4 V and leaving Cc out of the loop at the start of the step; that reading was not checked by a separate run. The quiescent current of the output stage stays within -28% and +39% of its tt value over the corners, and the pole at g7 sits near the unity-gain bandwidth, not above 4 GB as the plan's budget asked; that budget stands in signoff/pending.
 
 ![Settled error into 2 kOhm against the output voltage](doc/datasheet_drive.png)
 
@@ -123,13 +124,13 @@ In the tt drive run of that sign-off run the settled error rises almost linearly
 
 ## Model
 
-`model/` holds a Python model of the amplifier and its calibration: the loop gain as a transfer function of the stages' small-signal parameters, the trim DAC as the offset at each code, the comparator in calibration with its recovery from the preset and its noise, and the search exactly as `rtl/rajamp_cal.sv` runs it. The model bench fits it to block simulations at the same corner and seed and compares its residual offset with a transistor calibration of that seed. The loop carries gm6 + gm7 and the pole at g7, and the comparator the shift of o1 at the decision. In `make model` of revision f29564a every one of the 15 samples ended on the same code in the model and the transistors, the largest difference was 2.2 uV against the 0.6 mV row, and the spread of the residual over 1000 model draws was 0.15 to 0.18 mV. The comparator noise in the draws is an estimate from .noise, because ngspice's devices are silent in a transient. The equations, the parameters and the comparison are in `doc/model.rst`.
+`model/` holds a Python model of the amplifier and its calibration: the loop gain as a transfer function of the stages' small-signal parameters, the trim DAC as the offset at each code, the comparator in calibration with its recovery from the preset and its noise, and the search exactly as `rtl/rajamp_cal.sv` runs it. The model bench fits it to block simulations at the same corner and seed and compares its residual offset with a transistor calibration of that seed. The loop carries gm6 + gm7 and the pole at g7, and the comparator the shift of o1 at the decision. In `make model` of revision 1ce0f1b every one of the 15 samples ended on the same code in the model and the transistors, the largest difference was 2.3 uV against the 0.6 mV row, and the spread of the residual over 1000 model draws was 0.16 to 0.18 mV. The comparator noise in the draws is an estimate from .noise, because ngspice's devices are silent in a transient. The equations, the parameters and the comparison are in `doc/model.rst`.
 
 ![Residual offset, model draws and transistor samples](doc/model_residual.png)
 
 ## Layout
 
-`layout/rajamp_core.py` draws the two stages with klayout.db into build/layout/ (never committed) from a table of their devices and renders the pictures below. `signoff run signoff/rajamp_core.toml` checks them with Magic's and KLayout's DRC and netgen's LVS, extracts them, and holds the phase margin of the follower on the extracted core (79.7, 80.8 and 71.3 deg at tt, slow_cold and fast_hot, at least 55). It ended in SIGNOFF PASS on revision f29564a. A planted layout fault (the stage 1 n-well tap ring without its strap to vdda) fails LVS.
+`layout/rajamp_core.py` draws the two stages with klayout.db into build/layout/ (never committed) from a table of their devices and renders the pictures below. `signoff run signoff/rajamp_core.toml` checks them with Magic's and KLayout's DRC and netgen's LVS, extracts them, and holds the phase margin of the follower on the extracted core (73.5, 73.7 and 67.4 deg at tt, slow_cold and fast_hot, at least 55). It ended in SIGNOFF PASS on revision 1ce0f1b. A planted layout fault (the stage 1 n-well tap ring without its strap to vdda) fails LVS.
 
 | Cell | Size (um) | Area (um2) | Contents |
 |---|---|---|---|
@@ -188,10 +189,10 @@ The sign-off runs, `make corners` and `make mc` start up to `JOBS` simulations a
 | `make logic-test` | the Icarus testbench of the calibration logic | `build/logic/rajamp_cal_tb.log` |
 | `make layout` | draws the core, runs `signoff run signoff/rajamp_core.toml` (DRC, LVS, extraction and the phase margin on the extracted core), then the ac and wake benches of the macro on it | `build/layout/`, `build/signoff/rajamp_core/`, `build/layout/sim/spec/` |
 | `make layout-draw` | draws the core and its pictures only (also part of every build) | `build/layout/*.gds`, `doc/layout_stage*.png` |
-| `make crossings` | the shortest bench of each block, the macro and the range bench at the crossings of the supply and temperature ranges, outside CI (about 12 minutes on 4 cores), then rewrites `doc/crossings.rst` | `build/sweeps/crossings/`, `doc/crossings.rst` |
+| `make crossings` | the shortest bench of each block, the macro, the range and the drive benches at the crossings of the supply and temperature ranges, outside CI (about 30 minutes on 3 cores beside other runs, 1806 s of runs in all), then rewrites `doc/crossings.rst` | `build/sweeps/crossings/`, `doc/crossings.rst` |
 | `make calsweep` | the calibration with a forced input offset from -15 to +15 mV at tt and slow_cold, outside CI, then rewrites `doc/calsweep.rst` and `doc/calsweep.png` | `build/sweeps/calsweep/`, `doc/calsweep.rst` |
 | `make model` | the model bench at 5 mismatch samples at each corner, and once on a copy with the planted trim DAC fault, then rewrites `doc/model.rst` and `doc/model_residual.png` | `build/model/`, `doc/model.rst` |
-| `make datasheet` | builds `doc/datasheet.md` and its plots from the last sign-off runs and the records of `make model`, `make crossings` and `make calsweep` in build/, and stops if one is missing, so on a fresh clone you run `make test`, `make model`, `make crossings` and `make calsweep` first (about 30 minutes on 8 cores) | `doc/datasheet.md`, `doc/datasheet_*.png` |
+| `make datasheet` | builds `doc/datasheet.md` and its plots from the last sign-off runs and the records of `make model`, `make crossings` and `make calsweep` in build/, and stops if one is missing, so on a fresh clone you run `make test`, `make model`, `make crossings` and `make calsweep` first (about an hour on 8 cores) | `doc/datasheet.md`, `doc/datasheet_*.png` |
 
 Each `spec/` folder holds `table.md` and `values.csv` of the rows judged in that run, and one folder for each run of a bench with its deck, log and waveforms. Note that `make typ` rewrites `doc/macro_tt.png`, so commit the picture with the change that moved it.
 
@@ -210,4 +211,5 @@ The design review of the plan is in `doc/design_review.rst`, and the design fail
 - clock_independence at slow_cold: the nominal part ends on code 33 with the 1 us clock and on code 32 with the 4 us clock. It lies within 20 uV of the trip between the two codes, and four recorded attempts did not move it off the trip (the row gives them). This row keeps the sign-off run of signoff/rajamp.toml at SIGNOFF OPEN.
 - the noise stretch row, 77.8 to 87.2 nV/rtHz against 60, with its breakdown by block.
 - the class-AB stage's budget for the pole at g7 (above 4 GB at slow_cold), which sits near GB.
+- the own row drive_pm_low at one crossing of `make crossings` (52.1 deg at ff, 1.62 V, 70 C with the passives high, against 55); it is met at the sign-off corners and the other crossings, and the pending row gives the next size of Mz to try.
 - one 'tool:' row on how `signoff sim` judges rows held to fewer corners.
