@@ -910,8 +910,8 @@ def clock_sentence(summaries):
         return "The code found with a 0.8 us or a 4 us clock is the code found with the 1 us clock at every corner."
     misses = ", ".join(f"{number(value)} at {corner} ({'4 us' if name == 'clock_independence' else '0.8 us'} "
                        "less 1 us)" for (name, corner), value in differences.items())
-    return (f"The code found can differ by one with the clock period: {misses}. "
-            "Such a part lies within a few tens of microvolts of the trip between two codes.")
+    return (f"The code found depended on the clock period in the sign-off run: {misses}. "
+            "signoff/pending holds that row with its analysis.")
 
 
 def write_document(args, context):

@@ -56,7 +56,7 @@ The follower holds its error from 0.14 V at the worst sign-off corner and from 0
 | Active | 0 | 1 | 0 | on | pins, code held | follower |
 | Power-down | 1 | x | 0 | off | pins | high impedance |
 
-The calibration starts when rst_n is released. The logic samples cmp_n on every rising edge of clk and decides one bit a cycle, from bit 5 down to bit 0, starting from code 100000. A higher code pulls out down, so a bit is kept while out stays high. After the last decision the code is loaded into the register, cal falls and done rises. With the supply ramped from 0 to 0.5 us, rst_n released at 1 us and a 1 MHz clock, done rises at 8.5 us at every corner. The code found can differ by one with the clock period: -1 at slow_cold (4 us less 1 us). Such a part lies within a few tens of microvolts of the trip between two codes.
+The calibration starts when rst_n is released. The logic samples cmp_n on every rising edge of clk and decides one bit a cycle, from bit 5 down to bit 0, starting from code 100000. A higher code pulls out down, so a bit is kept while out stays high. After the last decision the code is loaded into the register, cal falls and done rises. With the supply ramped from 0 to 0.5 us, rst_n released at 1 us and a 1 MHz clock, done rises at 8.5 us at every corner. The code found depended on the clock period in the sign-off run: -1 at slow_cold (4 us less 1 us). signoff/pending holds that row with its analysis.
 
 | Rising clock edge after rst_n | Action |
 |---|---|
@@ -275,8 +275,8 @@ The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn. Its DRC, LVS and 
 
 The figures on this page come from these runs:
 
-- `signoff run signoff/rajamp.toml` on revision fad487210189, with no uncommitted change to its inputs, with results in build/signoff/rajamp, ending in `SIGNOFF OPEN rajamp (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
-- `signoff run signoff/rajamp_core.toml` on revision fad487210189, with no uncommitted change to its inputs, with results in build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 6 passed; not applicable: lef, rebuilt, goals`
+- `signoff run signoff/rajamp.toml` on revision 6625a1999cb9, with no uncommitted change to its inputs, with results in build/signoff/rajamp, ending in `SIGNOFF OPEN rajamp (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
+- `signoff run signoff/rajamp_core.toml` on revision 6625a1999cb9, with no uncommitted change to its inputs, with results in build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 6 passed; not applicable: lef, rebuilt, goals`
 - `make crossings` on revision 1ce0f1bac9c3, with no uncommitted change
 - `make calsweep` on revision b2a584143f21, with no uncommitted change
 - `make model` on revision 1ce0f1bac9c3, with uncommitted changes to README
