@@ -82,7 +82,8 @@ xsink_2 o1 vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 
 * output transconductance is gone above the pole at g7. The zero then sits near 2.5 GB.
 * Narrow, with about 0.35 V of gate drive: o1 rises about 0.1 V when M6 sinks the current of a
 * 2 kOhm load, and the first cut (11/0.5 um near its threshold) then went nearly off, so the
-* loaded follower oscillated at 0.4 V (sf, 1.62 V, 70 C). Now Rz rises to 12.5 kOhm there at tt.
+* loaded follower oscillated at 0.4 V (sf, 1.62 V, 70 C). At 0.4 V into 2 kOhm Rz now rises to
+* 12.5 kOhm at tt.
 xmz z vrz_sw o1 vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Miller capacitor, about 2.3 pF, bottom plate (c1) on out

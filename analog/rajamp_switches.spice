@@ -95,8 +95,7 @@ xclampout out clamp vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0
 * g7 preset to its quiescent level with o1
 * After a decision g7 sits near a rail, and Ib alone takes it back in about a microsecond at
 * slow_cold. Until then the floating control pulls on o1, so the next decision leaned on the last
-* one. vg7r is the bias's diode-connected M7 finger, which sources
-* strongly when g7 pulls it down.
+* one. vg7r is the bias's diode-connected M7 finger, which sources strongly when g7 pulls it down.
 xclampg7 g7 clampx vg7r vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS, g7 sits 0.7 V below vdda
 
 * wire estimates

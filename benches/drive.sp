@@ -56,7 +56,10 @@ cload_inv inv_out 0 5p
 * The loop is also taken with the input at 0.4 V (folstart), where M6 sinks the load's
 * 0.25 mA, o1 sits about 0.1 V higher and Mz has that much less gate drive.
 .param folstart=0.9
-vfol fol_src 0 pwl(0 {folstart} 0.5u {folstart} 0.501u 0.4 2u 0.4 2.001u 0.9)
+* The slew run steps back to 0.9 V at folback. The wake runs move it past their end, so the
+* output ends at 0.4 V and the settling is measured against that level.
+.param folback=2u
+vfol fol_src 0 pwl(0 {folstart} 0.5u {folstart} 0.501u 0.4 {folback} 0.4 {folback + 1n} 0.9)
 rfol fol_src fol_in 1k
 vpd pd_src 0 pwl(0 {vccd * release} 1u {vccd * release} 1.001u 0)
 rpd pd_src pd 1k
@@ -152,6 +155,7 @@ print slew_up_v_per_us slew_down_v_per_us
 
 * wake from a settled power-down, codes 16 and 48
 alterparam release=1
+alterparam folback=10u
 foreach code 16 48
   alterparam code=$code
   reset

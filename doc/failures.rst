@@ -265,3 +265,12 @@ With Mz at 3/0.5 um the right column of stage 2 became 8 um shorter, and the cla
 diffusion ended 17 um from the nearest p-tap, so Magic's DRC in the sign-off run of
 signoff/rajamp_core.toml failed LU.2 (N-diff within 15 um of a p-tap). A substrate bar now runs under
 the sink, joined to the ring, and the run passes DRC and LVS again.
+
+Drive wake measured against the wrong final level
+-------------------------------------------------
+
+The drive bench's wake runs used the follower source of the slew run, which steps back from 0.4 V
+to 0.9 V at 2 us. measure.settle takes the final level from the end of the run, so drive_wake
+was the time from release until the output had followed that later step, 1.16 to 1.35 us, and
+not the settling after release. The source now steps back only in the slew run, and the wake runs
+end at 0.4 V.
