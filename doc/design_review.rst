@@ -262,7 +262,8 @@ come from the drive bench on the extracted core in the sign-off run of signoff/r
        1 kOhm.
      - a row that cannot fail
      - The drive bench steps the input from 0.9 V to 0.4 V at release, and the load returns to its
-       own stiff 0.9 V source. drive_wake is 1.24, 1.35 and 1.16 us.
+       own stiff 0.9 V source. drive_wake is 0.72, 0.95 and 0.56 us (CI run of revision a22e6bc;
+       the earlier figures measured the settling after a later step, see doc/failures.rst).
      - drive_wake at every corner
 
 Review of the drawn core and the model

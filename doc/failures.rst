@@ -274,3 +274,6 @@ to 0.9 V at 2 us. measure.settle takes the final level from the end of the run, 
 was the time from release until the output had followed that later step, 1.16 to 1.35 us, and
 not the settling after release. The source now steps back only in the slew run, and the wake runs
 end at 0.4 V.
+The record of make crossings (revision 1ce0f1b) was made before this was mended, so its drive_wake
+figures, and the datasheet's crossings row taken from it, still measure the later step; make
+crossings has not been run again since.

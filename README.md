@@ -107,7 +107,7 @@ The class-AB output stage drives resistive loads, which the first phase left as 
 | Loop gain of the loaded follower (dB) | at least 45 (own row) | 47.6 | 45.4 | 48.9 |
 | Phase margin of the loaded follower (deg) | at least 55 (own row) | 78.1 | 77.3 | 74.8 |
 | Phase margin of the loaded follower, input at 0.4 V (deg) | at least 55 (own row) | 93.7 | 66.4 | 97.4 |
-| Wake to 0.1% with the input stepping from 0.9 V to 0.4 V at release (us) | at most 2 (own row) | 1.24 | 1.35 | 1.16 |
+| Wake to 0.1% with the input stepping from 0.9 V to 0.4 V at release (us) | at most 2 (own row) | 0.722 | 0.946 | 0.561 |
 | Output-stage quiescent current (uA) | reported | 78.8 | 56.8 | 109.8 |
 | Pole at M7's gate g7 (MHz) | reported | 6.81 | 5.92 | 7.73 |
 | Sink current, out held at 0.2 V (mA) | reported | 2.78 | 3.07 | 2.21 |
@@ -116,7 +116,7 @@ The class-AB output stage drives resistive loads, which the first phase left as 
 | Slew up, 0.5 V to 0.8 V (V/us) | reported | 3.27 | 2.15 | 5.15 |
 | Slew down, 0.8 V to 0.5 V (V/us) | reported | 3.93 | 2.66 | 6.02 |
 
-In the tt drive run of that sign-off run the settled error rises almost linearly with the distance of the output from 0.9 V, about 8 mV/V while the stage sinks the load current and 3.5 mV/V while it sources it (the loaded loop gain differs between M6 and M7), and turns up steeply within about 0.15 V of each rail, where M6 or M7 leaves saturation. The plot is the settled error of the inverting circuit against its ideal output, from a DC sweep of its input in the same drive runs (drawn by `make datasheet`). The rising slew fell from 7.2 to 10.8 V/us to these figures when Mz got its present gate drive. The earlier figures were above the tail current over Cc (about 6.5 V/us at tt), which fits Mz going nearly off with the output at 0.4 V and leaving Cc out of the loop at the start of the step; that reading was not checked by a separate run. The quiescent current of the output stage stays within -28% and +39% of its tt value over the corners, and the pole at g7 sits near the unity-gain bandwidth, not above 4 GB as the plan's budget asked; that budget stands in signoff/pending.
+The wake figures come from the sign-off run in the CI run of revision a22e6bc, after the bench stopped measuring the settling of a later step (doc/failures.rst); the other figures of both runs agree. In the tt drive run of the sign-off run the settled error rises almost linearly with the distance of the output from 0.9 V, about 8 mV/V while the stage sinks the load current and 3.5 mV/V while it sources it (the loaded loop gain differs between M6 and M7), and turns up steeply within about 0.15 V of each rail, where M6 or M7 leaves saturation. The plot is the settled error of the inverting circuit against its ideal output, from a DC sweep of its input in the same drive runs (drawn by `make datasheet`). The rising slew fell from 7.2 to 10.8 V/us to these figures when Mz got its present gate drive. The earlier figures were above the tail current over Cc (about 6.5 V/us at tt), which fits Mz going nearly off with the output at 0.4 V and leaving Cc out of the loop at the start of the step; that reading was not checked by a separate run. The quiescent current of the output stage stays within -28% and +39% of its tt value over the corners, and the pole at g7 sits near the unity-gain bandwidth, not above 4 GB as the plan's budget asked; that budget stands in signoff/pending.
 
 ![Settled error into 2 kOhm against the output voltage](doc/datasheet_drive.png)
 
@@ -200,7 +200,7 @@ Each `spec/` folder holds `table.md` and `values.csv` of the rows judged in that
 
 The benches are plain ngspice decks in `benches/`. They print their figures as `name = number`, and the measurement code in `measure/` reads the loop gain and the settling waveforms that they write. `signoff sim signoff/rajamp.toml BENCH --corner NAME` runs one bench while you work. Note that it judges every row of the bench at the corners that you give, including the rows that the specification holds at one corner (for example idd_active, bound at tt alone), so a miss there is not a failure against the specification.
 
-CI runs `.ci/run`, which installs what it needs, runs `make setup` and `make test`, and passes with an empty HOME. On a clean clone of revision 6625a19 on 8 cores with an empty HOME it took 1019 s and ended with signoff/rajamp.toml at SIGNOFF OPEN (the clock_independence row in `signoff/pending`) and signoff/rajamp_core.toml at SIGNOFF PASS. Its sign-off run of signoff/rajamp.toml took 564 s for the rows (with the model bench at 15 points) and 419 s for the four planted faults, and that of signoff/rajamp_core.toml a few seconds.
+CI runs `.ci/run`, which installs what it needs, runs `make setup` and `make test`, and passes with an empty HOME. On a clean clone of revision a22e6bc on 8 cores with an empty HOME it took 921 s and ended with signoff/rajamp.toml at SIGNOFF OPEN (the clock_independence row in `signoff/pending`) and signoff/rajamp_core.toml at SIGNOFF PASS. Its sign-off run of signoff/rajamp.toml took 496 s for the rows (with the model bench at 15 points) and 393 s for the four planted faults, and that of signoff/rajamp_core.toml a few seconds.
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
 

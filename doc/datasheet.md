@@ -139,7 +139,7 @@ The load is 5 pF and the input common mode 0.9 V. Minimum and maximum are taken 
 | Loop gain of the follower into 2 kOhm and 5 pF | 45.4 | 47.6 | 48.9 | dB | at least 45 | extracted core | every corner | met |
 | Phase margin of the follower into 2 kOhm and 5 pF | 74.8 | 78.1 | 78.1 | deg | at least 55 | extracted core | every corner | met |
 | Phase margin of the follower into 2 kOhm and 5 pF, input at 0.4 V | 66.4 | 93.7 | 97.4 | deg | at least 55 | extracted core | every corner | met |
-| Wake to 0.1% into 2 kOhm, input stepping from 0.9 V to 0.4 V | 1.16 | 1.24 | 1.35 | us | at most 2 | extracted core | every corner | met |
+| Wake to 0.1% into 2 kOhm, input stepping from 0.9 V to 0.4 V | 0.561 | 0.722 | 0.946 | us | at most 2 | extracted core | every corner | met |
 | Output-stage quiescent current | 56.8 | 78.8 | 109.8 | uA | reported | extracted core | every corner | reported |
 | Pole at M7's gate | 5.92 | 6.81 | 7.73 | MHz | reported | extracted core | every corner | reported |
 | Sink current, out at 0.2 V | 2.21 | 2.78 | 3.07 | mA | reported | extracted core | every corner | reported |
@@ -275,8 +275,8 @@ The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn. Its DRC, LVS and 
 
 The figures on this page come from these runs:
 
-- `signoff run signoff/rajamp.toml` on revision 6625a1999cb9, with no uncommitted change to its inputs, with results in build/signoff/rajamp, ending in `SIGNOFF OPEN rajamp (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
-- `signoff run signoff/rajamp_core.toml` on revision 6625a1999cb9, with no uncommitted change to its inputs, with results in build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 6 passed; not applicable: lef, rebuilt, goals`
+- `signoff run signoff/rajamp.toml` on revision a22e6bc64f42, with no uncommitted change to its inputs, with results in /tmp/ciclone3/build/signoff/rajamp, ending in `SIGNOFF OPEN rajamp (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`
+- `signoff run signoff/rajamp_core.toml` on revision a22e6bc64f42, with no uncommitted change to its inputs, with results in /tmp/ciclone3/build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 5 passed; not applicable: lock, lef, rebuilt, goals`
 - `make crossings` on revision 1ce0f1bac9c3, with no uncommitted change
 - `make calsweep` on revision b2a584143f21, with no uncommitted change
 - `make model` on revision 1ce0f1bac9c3, with uncommitted changes to README
