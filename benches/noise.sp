@@ -34,8 +34,10 @@ vt0 t0_src 0 0
 rt0 t0_src trim0 1k
 
 * follower
+* vloop is 0 V in the noise runs and breaks the loop for the loop gain, as in the ac bench.
 xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n rajamp
-rfb out inn 1
+vloop fb out dc 0 ac 0
+rfb fb inn 1
 cload out 0 5p
 
 .control
@@ -47,10 +49,21 @@ setplot noise1
 let en_1k_nv = 1e9 * inoise_spectrum
 print en_1k_nv
 
-* input-referred spectrum from 10 Hz to 10 MHz
-noise v(out) vin dec 10 10 10meg
+* input-referred spectrum from 10 Hz to 10 MHz, with every device's share at each point
+noise v(out) vin dec 10 10 10meg 1
 setplot noise2
 wrdata noise.txt inoise_spectrum
+set filetype=ascii
+write noise_devices.raw
+
+* loop gain, and the mirror's diode node against the pair's gates
+alter vin acmag=0
+alter vloop acmag=1
+ac dec 40 1 1g
+let tloop = -v(out) / v(fb)
+wrdata noise_loop.txt tloop
+let mirror = v(xdut.a) / (v(xdut.inp_i) - v(xdut.inn_i))
+wrdata noise_mirror.txt mirror
 .endc
 
 .end
