@@ -21,10 +21,15 @@ vpd pd_src 0 0
 rpd pd_src pd 1k
 
 * input at 0.9 V, then down to 0.1 V in 10 mV steps of 0.3 us from 11 us
-* Each step is a 7.5 ns ramp, then a flat level.
+* Each step is a 7.5 ns ramp, then a flat level. From 35.3 us the input ramps back to 0.9 V in
+* 0.4 us, and from 37.3 us it steps up to 1.4 V in the same way.
 .param hold=0.3u
+.param back=35.3u
+.param rise=37.3u
 bin in_src 0 v = time < 11u ? 0.9 :
-+ 0.9 - 0.01 * min(80, floor((time - 11u) / hold) + min(1, 40 * ((time - 11u) / hold - floor((time - 11u) / hold))))
++ time < back ? 0.9 - 0.01 * min(80, floor((time - 11u) / hold) + min(1, 40 * ((time - 11u) / hold - floor((time - 11u) / hold)))) :
++ time < rise ? 0.1 + 0.8 * min(1, (time - back) / 0.4u) :
++ 0.9 + 0.01 * min(50, floor((time - rise) / hold) + min(1, 40 * ((time - rise) / hold - floor((time - rise) / hold))))
 rin in_src inp 1k
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 1k
@@ -38,7 +43,7 @@ cload out 0 5p
 .control
 set num_threads=1
 save v(out) v(inp)
-tran 5n 35.6u 0 5n
+tran 5n 52.4u 0 5n
 let difference = v(out) - v(inp)
 
 * error at 0.9 V after calibration
@@ -66,7 +71,30 @@ while step <= 80
   end
   let step = step + 1
 end
-print error_900_mv shift_400_mv input_low_v
+
+* error back at 0.9 V before the walk up
+meas tran level avg difference from=37.2u to=37.3u
+let shift_return_mv = 1000 * (level - reference)
+
+* walk up the steps until the error leaves 1.5 mV of its value at 0.9 V
+let input_high_v = 0.9
+let inside = 1
+let step = 1
+while step <= 50
+  let finish = 37.3u + step * 0.3u
+  let begin = finish - 0.1u
+  meas tran level avg difference from=$&begin to=$&finish
+  let shift_mv = 1000 * (level - reference)
+  if inside = 1
+    if abs(shift_mv) <= 1.5
+      let input_high_v = 0.9 + 0.01 * step
+    else
+      let inside = 0
+    end
+  end
+  let step = step + 1
+end
+print error_900_mv shift_400_mv input_low_v shift_return_mv input_high_v
 .endc
 
 .end
