@@ -1,5 +1,5 @@
 * noise test case, one or two devices of each block
-* Hand-written for tests/test_noise.py; the device nets follow analog/rajamp.spice.
+* Case of tests/test_noise.py, with the nets of analog/rajamp.spice
 
 .subckt rajamp_stage1 vdda vssa vbp inp_i inn_i o1 a
 x0 cs inn_i a vdda sky130_fd_pr__pfet_01v8_lvt w=33 l=2
