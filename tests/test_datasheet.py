@@ -9,7 +9,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import datasheet  # noqa: E402
-from datasheet import DatasheetError, Value, model_summary, read_model_values, read_values, summarise  # noqa: E402
+import datasheet_records  # noqa: E402
+import datasheet_tables  # noqa: E402
+from datasheet_records import DatasheetError, Value, read_model_values, read_values  # noqa: E402
+from datasheet_tables import model_summary, summarise  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
@@ -47,11 +50,11 @@ def test_worst_of_samples_is_the_smallest_for_a_minimum(order):
 
 
 def test_worst_direction_follows_the_bound():
-    label = datasheet.Label("Amplifier", "x")
-    assert datasheet.worst_direction({"name": "a", "max": 1.5}, label) == "high"
-    assert datasheet.worst_direction({"name": "a", "min": 65}, label) == "low"
+    label = datasheet_tables.Label("Amplifier", "x")
+    assert datasheet_tables.worst_direction({"name": "a", "max": 1.5}, label) == "high"
+    assert datasheet_tables.worst_direction({"name": "a", "min": 65}, label) == "low"
     with pytest.raises(DatasheetError, match="which end is worst"):
-        datasheet.worst_direction({"name": "a", "stretch": True}, label)
+        datasheet_tables.worst_direction({"name": "a", "stretch": True}, label)
 
 
 def test_settings_and_single_corner_rows():
@@ -133,7 +136,7 @@ def test_stale_run_fails(tmp_path):
     log = tmp_path / "signoff.log"
     log.write_text("PASS  lock\nSIGNOFF OPEN rajamp (not signed off): 2 passed\n")
     with pytest.raises(DatasheetError, match="not a run of this checkout: benches/ac.sp"):
-        datasheet.read_signoff_run(tmp_path, log, "rajamp")
+        datasheet_records.read_signoff_run(tmp_path, log, "rajamp")
 
 
 def test_verdict_must_match_the_report(tmp_path):
@@ -141,7 +144,7 @@ def test_verdict_must_match_the_report(tmp_path):
     log = tmp_path / "signoff.log"
     log.write_text("SIGNOFF OPEN rajamp (not signed off): 2 passed\n")
     with pytest.raises(DatasheetError, match="not the verdict"):
-        datasheet.read_signoff_run(tmp_path, log, "rajamp")
+        datasheet_records.read_signoff_run(tmp_path, log, "rajamp")
 
 
 def sweep_log(folder, status, rows):
@@ -153,7 +156,7 @@ def sweep_log(folder, status, rows):
 
 def test_sweep_with_a_missed_row_is_a_record(tmp_path):
     sweep_log(tmp_path, 1, ["row drive_pm_low, missed on the schematic: 52.1 deg (at least 55) at x"])
-    record = datasheet.read_sweep(tmp_path, "crossings")
+    record = datasheet_records.read_sweep(tmp_path, "crossings")
     assert record.revisions == ["0123456789ab, with no uncommitted change"]
 
 
@@ -167,4 +170,4 @@ def test_sweep_with_a_missed_row_is_a_record(tmp_path):
 def test_sweep_that_did_not_finish_fails(tmp_path, status, rows):
     sweep_log(tmp_path, status, rows)
     with pytest.raises(DatasheetError, match="exited with"):
-        datasheet.read_sweep(tmp_path, "crossings")
+        datasheet_records.read_sweep(tmp_path, "crossings")
