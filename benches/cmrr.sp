@@ -1,0 +1,54 @@
+* rajamp common-mode rejection, follower at 0.9 V
+
+.include ../analog/rajamp.spice
+
+* supplies
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+
+* input and reference through 1 kOhm
+vin in_src 0 0.9
+rin in_src in_pin 1k
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 1k
+
+* static controls, active with code 32
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vclk clk_src 0 0
+rclk clk_src clk 1k
+vcal cal_src 0 0
+rcal cal_src cal 1k
+vt5 t5_src 0 {vccd}
+rt5 t5_src trim5 1k
+vt4 t4_src 0 0
+rt4 t4_src trim4 1k
+vt3 t3_src 0 0
+rt3 t3_src trim3 1k
+vt2 t2_src 0 0
+rt2 t2_src trim2 1k
+vt1 t1_src 0 0
+rt1 t1_src trim1 1k
+vt0 t0_src 0 0
+rt0 t0_src trim0 1k
+
+* follower with equal common-mode sources in series with both inputs
+* Both sources carry 0 V at DC, so the operating point is the follower's own. With the loop
+* closed, out = vcm_ac * Acm / (1 + A), so vcm_ac / out is A / Acm, the CMRR.
+xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n rajamp
+vcmp inp in_pin dc 0 ac 1
+rfb out fb 1
+vcmn inn fb dc 0 ac 1
+cload out 0 5p
+
+.control
+set num_threads=1
+ac dec 10 10 10meg
+let rejection = -db(v(out) / v(inp, in_pin))
+meas ac cmrr_1k_db find rejection at=1k
+
+* rejection spectrum in dB
+wrdata cmrr.txt rejection
+.endc
+
+.end
