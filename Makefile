@@ -25,10 +25,11 @@ export PYTHONPATH := $(ROOT)
 include mk/logic.mk
 include mk/layout.mk
 include mk/sweeps.mk
+include mk/settling.mk
 include mk/datasheet.mk
 include mk/model.mk
 
-.PHONY: all setup build netlists test pytest signoff typ corners mc check-seeds check-conditions wake calsweep crossings layout model datasheet clean tools
+.PHONY: all setup build netlists test pytest signoff typ corners mc check-seeds check-conditions wake calsweep crossings settling layout model datasheet clean tools
 
 all: build
 
