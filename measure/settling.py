@@ -6,6 +6,7 @@ from measure.figures import read_runs
 from measure.wrdata import MeasureError
 
 FIGURE = "settle_us"
+LOADS_PF = [2, 4, 6, 8, 10]
 WHERE = re.compile(r"(?P<corner>\w+) cload=(?P<load>\S+)")
 
 

@@ -13,12 +13,11 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from measure.settling import FIGURE, settling_points  # noqa: E402
+from measure.settling import FIGURE, LOADS_PF, settling_points  # noqa: E402
 from record import ROOT, revision, run_or_replay, verdict  # noqa: E402
 
 CONFIG = "sweeps/settling.toml"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
-LOADS_PF = [2, 4, 6, 8, 10]
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:red", "fast_hot": "tab:green"}
 PNG_LIMIT = 100_000
 
