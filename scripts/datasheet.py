@@ -9,8 +9,9 @@ from pathlib import Path
 import datasheet_plots as plots
 from datasheet_document import supply_rows, write_document
 from datasheet_records import (ROOT, DatasheetError, check_png, corner_table, extracted_cells, load_config,
-                               read_model_values, read_signoff_run, read_sweep, readme_block, readme_section,
-                               readme_table, record, record_revision, spec_rows)
+                               read_model_values, read_noise_blocks, read_settling, read_signoff_run, read_sweep,
+                               read_wave, readme_block, readme_section, readme_table, record, record_revision,
+                               run_folder, spec_rows)
 from datasheet_tables import (ROWS, SOURCES, Label, calsweep_summary, crossing_worsts, electrical_rows,
                               model_summary, number, source_text)
 
@@ -27,6 +28,8 @@ def main(argv=None):
     parser.add_argument("--core-log", default="build/rajamp_core.signoff.log")
     parser.add_argument("--crossings", default="build/sweeps/crossings")
     parser.add_argument("--calsweep", default="build/sweeps/calsweep")
+    parser.add_argument("--settling", default="build/sweeps/settling")
+    parser.add_argument("--settling-image", default="doc/datasheet_settling.png")
     parser.add_argument("--model", default="build/model/values.csv")
     parser.add_argument("--model-doc", default="doc/model.rst")
     parser.add_argument("--model-image", default="doc/model_residual.png")
@@ -62,8 +65,18 @@ def main(argv=None):
             number(model[0]["tt"]) if "tt" in model[0] else "", number(max(spread)), "mV", "reported",
             SOURCES["model"], "every corner", "reported"])
 
+        # Read the noise of each block, plotted at the noisiest corner
+        if "noise" not in summaries:
+            raise DatasheetError("the sign-off run has no value of the noise row")
+        noise_blocks = {}
+        for corner in corner_names:
+            noise_folder = run_folder(runs[0], "noise", corner)
+            noise_blocks[corner] = (*read_noise_blocks(noise_folder / "noise_blocks.csv"),
+                                    read_wave(noise_folder / "noise.txt", 2))
+        noise_corner = max(summaries["noise"].per_corner.items(), key=lambda item: item[1])[0]
+
         # Read the sweeps
-        print("datasheet: reading the records of make crossings and make calsweep", flush=True)
+        print("datasheet: reading the records of make crossings, make calsweep and make settling", flush=True)
         crossings_record = read_sweep(args.crossings, "crossings")
 
         # Judge each crossing figure by its row at every corner, else by its only row
@@ -81,9 +94,12 @@ def main(argv=None):
             raise DatasheetError("the logs of make crossings do not say which netlists were simulated")
         calsweep_record = read_sweep(args.calsweep, "calsweep")
         calsweep = calsweep_summary(calsweep_record)
+        settling_record, settling = read_settling(args.settling, corner_names)
         images = {name: ROOT / "doc" / f"{name}.png" for name in ("calsweep", "layout_stage1", "layout_stage2")}
+        images["settling"] = ROOT / args.settling_image
+        makers = {"calsweep": "calsweep", "settling": "settling"}
         for name, path in images.items():
-            check_png(path, "calsweep" if name == "calsweep" else "layout-draw")
+            check_png(path, makers.get(name, "layout-draw"))
         images["model_residual"] = ROOT / args.model_image
 
         # Reuse the README's diagram and ports
@@ -95,17 +111,19 @@ def main(argv=None):
         main_run = runs[0]
         source = {bench: source_text(Label("", ""), extracted_cells(main_run, bench))
                   for bench in ("ac", "wake", "noise", "psrr", "drive")}
-        for name in ("loop", "wake", "noise", "psrr", "drive"):
+        for name in ("loop", "wake", "noise", "noise_blocks", "psrr", "drive"):
             images[name] = folder / f"datasheet_{name}.png"
         plots.plot_loop(main_run, corner_names, images["loop"], source["ac"])
         plots.plot_wake(main_run, corner_names, images["wake"], source["wake"], summaries["wake"])
         plots.plot_drive(main_run, corner_names, images["drive"], source["drive"], config_rows["drive_error"])
         plots.plot_spectrum(main_run, corner_names, "noise", "noise.txt", 1e9, "input noise (nV/rtHz)",
-                      f"rajamp input noise of the follower, {source['noise']}", images["noise"], True,
-                      config_rows["noise"])
+                            f"rajamp input noise of the follower, {source['noise']}", images["noise"], True,
+                            config_rows["noise"])
+        plots.plot_noise_blocks(*noise_blocks[noise_corner], noise_corner, images["noise_blocks"],
+                                source["noise"], config_rows["noise"])
         plots.plot_spectrum(main_run, corner_names, "psrr", "psrr.txt", 1.0, "PSRR (dB)",
-                      f"rajamp rejection of vdda, follower, {source['psrr']}", images["psrr"], False,
-                      config_rows["psrr"])
+                            f"rajamp rejection of vdda, follower, {source['psrr']}", images["psrr"], False,
+                            config_rows["psrr"])
 
         context = {
             "runs": runs, "corners": corners, "groups": groups, "summaries": summaries,
@@ -115,6 +133,7 @@ def main(argv=None):
                           "netlists": record.netlists_printed(crossings_record.lines)},
             "crossings_record": crossings_record,
             "calsweep": calsweep, "calsweep_record": calsweep_record,
+            "settling": settling, "settling_record": settling_record, "noise_corner": noise_corner,
             "model": model, "model_revision": model_revision,
             "links": {name: os.path.relpath(ROOT / path, ROOT / folder) for name, path in images.items()},
         }

@@ -115,3 +115,27 @@ def plot_spectrum(run, corners, bench, file_name, scale, ylabel, title, path, lo
     axis.legend(fontsize=8)
     figure.suptitle(f"{title} ({GENERATOR})", fontsize=10)
     save(figure, path)
+
+
+def plot_noise_blocks(frequency, blocks, total, corner, path, source, row):
+    """Total input noise of one corner and each block's input-referred part."""
+    figure, axis = plt.subplots(figsize=(8, 4.6))
+    axis.loglog(total[:, 0], 1e9 * total[:, 1], color="black", linewidth=2, label="total")
+
+    # Draw the blocks, largest at 1 kHz first
+    at_1k = {block: np.interp(3, np.log10(frequency), values) for block, values in blocks.items()}
+    styles = ["-", "--", "-.", ":"]
+    for index, block in enumerate(sorted(blocks, key=lambda name: -at_1k[name])):
+        values = np.array(blocks[block])
+        shown = values > 0
+        axis.loglog(np.array(frequency)[shown], values[shown], styles[index // 10 % len(styles)],
+                    linewidth=1, label=block)
+    bound = row.get("max")
+    if bound is not None:
+        axis.axhline(bound, color="gray", linestyle="--", linewidth=1, label=f"{limit_text(row)} at 1 kHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))
+    figure.suptitle(f"rajamp input noise by block at {corner}, {source} ({GENERATOR})", fontsize=10)
+    save(figure, path)

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "sweeps"))
 
 import record  # noqa: E402
 from measure.config import read_config  # noqa: E402
+from measure.settling import LOADS_PF, settling_points  # noqa: E402
 from measure.wrdata import MeasureError, read_table  # noqa: E402
 
 PNG_LIMIT = 100_000
@@ -253,6 +254,16 @@ def read_sweep(folder, name):
     return SweepRecord(name, revisions, lines)
 
 
+def read_settling(folder, corners):
+    """The record of make settling and its settling time at every corner and load."""
+    sweep = read_sweep(folder, "settling")
+    points, failures = settling_points(sweep.lines, corners, LOADS_PF)
+    if failures:
+        more = f" (and {len(failures) - 1} more)" if len(failures) > 1 else ""
+        raise DatasheetError(f"make settling: {failures[0]}{more}; run make settling again")
+    return sweep, points
+
+
 @dataclass
 class ModelValue:
     figure: str
@@ -361,6 +372,52 @@ def read_wave(path, columns):
         return read_table(path, columns)
     except MeasureError as error:
         raise DatasheetError(f"{path}: {error}") from None
+
+
+def read_noise_blocks(path):
+    """Frequencies and each block's input-referred density in nV/rtHz from a noise_blocks.csv."""
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise DatasheetError(f"{path} is missing; the noise bench must write each block's input-referred "
+                             "density there for the contributions plot") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"cannot read {path} ({getattr(error, 'strerror', None) or error})") from None
+    lines = list(csv.reader(text.splitlines()))
+
+    # Check the header
+    header = [item.strip() for item in lines[0]] if lines else []
+    if len(header) < 2 or header[0] != "frequency_hz":
+        raise DatasheetError(f"{path}: the first line is not frequency_hz followed by the block names")
+    blocks = header[1:]
+    for block in blocks:
+        if not NAME.match(block):
+            raise DatasheetError(f"{path}: block name {block!r} is not a plain name")
+    if len(set(blocks)) != len(blocks):
+        raise DatasheetError(f"{path}: a block is named twice in the first line")
+
+    # Read every row
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise DatasheetError(f"{path} line {number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise DatasheetError(f"{path} line {number}: not a number in {','.join(fields)!r}") from None
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise DatasheetError(f"{path} line {number}: a value is negative or not finite")
+        if rows and values[0] <= rows[-1][0]:
+            raise DatasheetError(f"{path} line {number}: frequency {fields[0]} does not rise")
+        rows.append(values)
+    if len(rows) < 2:
+        raise DatasheetError(f"{path}: fewer than two frequencies")
+    if rows[0][0] <= 0:
+        raise DatasheetError(f"{path}: frequency {rows[0][0]:g} Hz is not above 0")
+    frequency = [row[0] for row in rows]
+    return frequency, {block: [row[index] for row in rows] for index, block in enumerate(blocks, 1)}
 
 
 def extracted_cells(run, bench):

@@ -9,7 +9,7 @@ from measure.figures import judge, read_runs
 from measure.wrdata import MeasureError
 
 GROUPS = ["Amplifier", "Offset and calibration", "Power-down and wake", "Follower and input range", "Resistive load",
-          "Supply current", "Noise and supply rejection", "Calibration logic"]
+          "Supply current", "Noise and rejection", "Calibration logic"]
 
 
 @dataclass
@@ -57,6 +57,7 @@ ROWS = {
     "input_range_fast_low_supply": Label("Follower and input range",
                                          "Lowest input, both supplies at 1.62 V"),
     "pm_mismatch": Label("Amplifier", "Phase margin with mismatch, worst of 10 samples"),
+    "zout": Label("Amplifier", "Closed-loop output impedance of the follower at 100 kHz", "high"),
     "pm_heavy_low_supply": Label("Amplifier", "Phase margin with 6 pF, both supplies at 1.62 V"),
     "drive_error": Label("Resistive load", "Settled error, gain -1 into 2 kOhm, out at 0.2 V and vdda - 0.2 V"),
     "drive_gain": Label("Resistive load", "Loop gain of the follower into 2 kOhm and 5 pF"),
@@ -70,11 +71,14 @@ ROWS = {
     "header_drop": Label("Resistive load", "Header drop at the source current", "high"),
     "slew_up": Label("Resistive load", "Rising slew into 2 kOhm and 5 pF", "low"),
     "slew_down": Label("Resistive load", "Falling slew into 2 kOhm and 5 pF", "low"),
+    "swing_low": Label("Resistive load", "Lowest output within 10 mV, gain -1 into 2 kOhm", "high"),
+    "swing_high": Label("Resistive load", "Highest output within 10 mV, gain -1 into 2 kOhm", "low"),
     "idd_active": Label("Supply current", "Active current of vdda"),
     "ipd": Label("Supply current", "Power-down current of vdda at 70 C"),
     "register_leakage": Label("Supply current", "Held register leakage of vccd at 70 C", "high"),
-    "noise": Label("Noise and supply rejection", "Input noise at 1 kHz"),
-    "psrr": Label("Noise and supply rejection", "PSRR of vdda at 1 kHz"),
+    "noise": Label("Noise and rejection", "Input noise at 1 kHz"),
+    "psrr": Label("Noise and rejection", "PSRR of vdda at 1 kHz"),
+    "cmrr": Label("Noise and rejection", "CMRR at 1 kHz", "low"),
     "logic_bench": Label("Calibration logic", "Failed checks of the logic testbench", source="RTL",
                          where="once, at RTL"),
     "logic_reset": Label("Calibration logic", "Unknown outputs after reset", source="RTL", where="once, at RTL"),

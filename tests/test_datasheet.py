@@ -171,3 +171,58 @@ def test_sweep_that_did_not_finish_fails(tmp_path, status, rows):
     sweep_log(tmp_path, status, rows)
     with pytest.raises(DatasheetError, match="exited with"):
         datasheet_records.read_sweep(tmp_path, "crossings")
+
+
+def test_noise_blocks_by_name():
+    frequency, blocks = datasheet_records.read_noise_blocks(CASES / "datasheet_noise_blocks.csv")
+    print("blocks", list(blocks))
+    assert frequency == [10, 100, 1000, 10000, 100000]
+    assert list(blocks) == ["pair", "mirror", "tail", "sink", "sink_reference", "class_ab", "output", "trimdac",
+                            "switches", "bias", "other"]
+    assert blocks["sink_reference"][2] == 56.5 and blocks["other"][-1] == 0.3
+
+
+def test_missing_noise_blocks_names_the_file(tmp_path):
+    path = tmp_path / "spec" / "noise" / "slow_cold" / "noise_blocks.csv"
+    with pytest.raises(DatasheetError, match=f"{path} is missing"):
+        datasheet_records.read_noise_blocks(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("frequency,pair\n10,1\n100,2\n", "first line is not frequency_hz"),
+    ("frequency_hz\n10\n100\n", "first line is not frequency_hz"),
+    ("frequency_hz,pair,pair\n10,1,2\n100,2,3\n", "named twice"),
+    ("frequency_hz,pair stage\n10,1\n100,2\n", "not a plain name"),
+    ("frequency_hz,pair,mirror\n10,1\n100,2,3\n", "line 2: 2 fields, expected 3"),
+    ("frequency_hz,pair\n10,1\n100,x\n", "line 3: not a number"),
+    ("frequency_hz,pair\n10,1\n100,-2\n", "line 3: a value is negative"),
+    ("frequency_hz,pair\n100,1\n10,2\n", "line 3: frequency 10 does not rise"),
+    ("frequency_hz,pair\n10,1\n", "fewer than two frequencies"),
+])
+def test_bad_noise_blocks_fail(tmp_path, text, message):
+    path = tmp_path / "noise_blocks.csv"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet_records.read_noise_blocks(path)
+
+
+def settling_log(folder, lines, status=0):
+    folder.mkdir(parents=True, exist_ok=True)
+    text = ["$ signoff sim sweeps/settling.toml settling --corner tt,slow_cold,fast_hot",
+            "# revision 0123456789ab, with no uncommitted change", *lines, f"# exit {status} after 70 s"]
+    (folder / "settling.log").write_text("\n".join(text) + "\n")
+
+
+def test_settling_record_gives_every_corner_and_load(tmp_path):
+    loads = {2: "2e-12", 4: "4e-12", 6: "6e-12", 8: "8e-12", 10: "1e-11"}
+    settling_log(tmp_path, [f"settling {corner} cload={text}: settle_us={0.1 * load}"
+                            for corner in CORNERS for load, text in loads.items()])
+    sweep, points = datasheet_records.read_settling(tmp_path, CORNERS)
+    assert sweep.revisions == ["0123456789ab, with no uncommitted change"]
+    assert points["slow_cold"][10] == pytest.approx(1.0) and sorted(points["tt"]) == [2, 4, 6, 8, 10]
+
+
+def test_settling_record_with_a_missing_load_fails(tmp_path):
+    settling_log(tmp_path, [f"settling {corner} cload=2e-12: settle_us=0.2" for corner in CORNERS])
+    with pytest.raises(DatasheetError, match="make settling: settling tt at 4 pF: no run printed"):
+        datasheet_records.read_settling(tmp_path, CORNERS)
