@@ -25,13 +25,15 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def flat_top(path=TOP):
+def flat_top(path=TOP, rewire=None):
     """Return the body of the rajamp subcircuit as top-level lines, vssa on ground.
 
     The inner nets (o1, g7, a, inp_i, inn_i, vbn_trim, vg6r) become top-level nets
     that the decks can probe and drive. Every deck keeps the same order of
     instances, so each device gets the same mismatch draw in every deck.
+    rewire maps an instance to {net: new net} for the nets of that instance alone.
     """
+    rewire = rewire or {}
     lines = Path(path).read_text().splitlines()
     body = []
     inside = False
@@ -43,9 +45,18 @@ def flat_top(path=TOP):
         if words[:1] == [".ends"] and inside:
             break
         if inside and words and not line.startswith("*"):
+            nets = rewire.get(words[0], {})
+            words = [words[0]] + [nets.get(word, word) for word in words[1:]]
             body.append(" ".join("0" if word == "vssa" else word for word in words))
     if not any(line.startswith("xstage1") for line in body):
         raise SimulationError(f"{path}: no rajamp subcircuit with xstage1 found")
+    for instance, nets in rewire.items():
+        line = next((line for line in body if line.split()[0] == instance), None)
+        if line is None:
+            raise SimulationError(f"{path}: no instance {instance} in the rajamp subcircuit")
+        missing = [net for net in nets.values() if net not in line.split()[1:]]
+        if missing:
+            raise SimulationError(f"{path}: {instance} has no net to move to {', '.join(missing)}")
     return body
 
 
@@ -64,7 +75,7 @@ def kit_cells(names):
     return "\n".join(cells)
 
 
-def write_deck(folder, name, title, body, env):
+def write_deck(folder, name, title, body, env, rewire=None):
     """Write folder/name.sp: header, blocks, kit cells, flat top level, then the deck body."""
     text = [
         f"* {title}",
@@ -73,7 +84,7 @@ def write_deck(folder, name, title, body, env):
         kit_cells(["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_2"]),
         "",
         "* macro, flattened one level",
-        *flat_top(),
+        *flat_top(rewire=rewire),
         "",
         body.replace("$ROOT", str(ROOT)),
         ".end",
