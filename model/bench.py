@@ -8,7 +8,7 @@ import numpy as np
 from measure.loop import loop_figures
 from measure.wrdata import MeasureError
 from model import comparator as comparator_model
-from model import draws, kit, loop, runs, spice
+from model import draws, kit, loop, runs, spice, trimdac
 from model.search import search
 from model.trimdac import TrimDac
 
@@ -32,16 +32,29 @@ def main():
     vccd = float(env["SIGNOFF_VCCD"])
     step(f"{env['SIGNOFF_CORNER']}, seed {env['SIGNOFF_SEED']}, in {folder}")
 
-    # Trim DAC and gm1 in the follower
-    step("follower offset at every code")
-    follower = runs.follower_offsets(folder, env)
-    trim = TrimDac(follower["offset_v"])
+    # Follower at code 32, and gm1 and the mirror from test currents
+    step("follower offset and gm1 at code 32")
+    follower = runs.follower_midscale(folder, env)
     gm1 = follower["gm1"]
+    mirror_gain = -follower["slope_a"] / follower["slope_o1"]
+
+    # Bit weights from the trim DAC's own groups
+    step("trim DAC groups at the follower's levels of a and o1")
+    groups = runs.trimdac_groups(folder, env, follower["a"], follower["o1"])
+    weights = trimdac.bit_weights(groups["to_o1"], groups["to_a"], follower["slope_o1"], follower["slope_a"])
+    unit_current = np.sum(groups["to_o1"] + groups["to_a"]) / (2 * 63)
+
+    # Bend of the pair over the trim span, from large currents into o1 at code 32
+    linear = TrimDac(follower["offset_v"], weights)
+    span = np.max(np.abs(linear.move(np.arange(64)))) / abs(follower["slope_o1"])
+    step(f"follower bend with {1e9 * span:.0f} nA into o1")
+    currents, offsets = runs.follower_bend(folder, env, span)
+    k2, k3 = trimdac.bend(currents, offsets, follower["offset_v"], follower["slope_o1"])
+    trim = TrimDac(follower["offset_v"], weights, k2, k3)
 
     # Trip at every code in calibration
     step("comparator trip at every code")
     trips = runs.trip_currents(folder, env)
-    unit_current = -np.polyfit(np.arange(64), trips["trip_a"], 1)[0] / 2
 
     # Comparator held at the trip of the code nearest balance
     nearest = int(np.argmin(np.abs(trips["trip_a"])))
@@ -65,6 +78,7 @@ def main():
     pair = kit.sigma_vth(*kit.group(STAGE1, "rajamp_stage1", "inp_i"))
     mirror = kit.sigma_vth(*kit.group(STAGE1, "rajamp_stage1", "a", "a"))
     unit_model, unit_width, unit_length, _ = kit.group(TRIMDAC, "rajamp_trimdac", "vbn_trim", "g5")
+    units = kit.group_sizes(TRIMDAC, "rajamp_trimdac", "vbn_trim", [f"g{bit}" for bit in range(6)])
     gm_over_id, _ = runs.unit_gm_over_id(folder, env, follower["vbn_trim"], unit_model, unit_width,
                                          unit_length)
     sigma_unit = gm_over_id * kit.sigma_vth(unit_model, unit_width, unit_length)
@@ -74,13 +88,18 @@ def main():
     model_code, trials = search(comparator.out_high)
     model_residual = trim.residual(model_code)
 
-    # Transistor calibration at this seed
+    # Transistor calibration at this seed, and the follower at every code to hold the prediction against
     step("transistor calibration with the logic in the loop")
     transistor = runs.transistor_calibration(folder, env)
+    step("follower offset at every code, for comparison only")
+    measured = runs.follower_offsets(folder, env)
+    measured_lsb = (measured[0] - measured[-1]) / 63
+    miss = trim.offset - measured
+    worst = int(np.argmax(np.abs(miss)))
 
     # Draws
     step(f"{draws.DRAWS} draws of the kit's mismatch and the comparator noise")
-    residual, _ = draws.residuals(trim, comparator, sigma_offset, sigma_unit)
+    residual, _ = draws.residuals(trim, comparator, sigma_offset, sigma_unit, units)
     np.savetxt(f"{folder}/draws.txt", 1e3 * residual, fmt="%.5f",
                header=f"residual offset (mV) of {draws.DRAWS} model draws, seed {draws.DRAW_SEED}")
 
@@ -93,11 +112,22 @@ def main():
     show("residual_error_mv", abs(1e3 * model_residual - transistor["residual_mv"]))
     show("residual_sigma_mv", 1e3 * np.std(residual))
     show("residual_mean_mv", 1e3 * np.mean(residual))
-    show("model_raw_mv", 1e3 * trim.offset[32])
+    show("model_raw_mv", 1e3 * trim.offset_32)
     show("transistor_raw_mv", transistor["raw_mv"])
-    show("model_lsb_mv", 1e3 * 2 * unit_current / gm1)
-    show("lsb_mv", 1e3 * trim.lsb)
+    show("model_lsb_mv", 1e3 * trim.lsb)
+    show("lsb_mv", 1e3 * measured_lsb)
+    show("prediction_error_max_mv", 1e3 * abs(miss[worst]))
+    show("prediction_error_code", worst)
+    show("linear_error_max_mv", 1e3 * np.max(np.abs(linear.offset - measured)))
+    for bit, weight in enumerate(weights):
+        show(f"weight{bit}_mv", 1e3 * weight)
     show("unit_na", 1e9 * unit_current)
+    show("centring_na", 1e9 * groups["centring"])
+    show("centring_mv", 1e3 * groups["centring"] / gm1)
+    show("mirror_gain", mirror_gain)
+    show("bend_k2", k2)
+    show("bend_k3", k3)
+    show("bend_span_na", 1e9 * span)
     show("gm1_us", 1e6 * gm1)
     show("trip_nearest_mv", 1e3 * comparator.trip[model_code])
     show("trip_distance_mv", 1e3 * np.mean(comparator.trip - trim.offset))
@@ -135,6 +165,7 @@ def main():
     print("model: trials " + " ".join(f"{trial:06b}" for trial in trials))
     print("model: trip (mV) " + " ".join(f"{1e3 * value:.3f}" for value in comparator.trip))
     print("model: offset (mV) " + " ".join(f"{1e3 * value:.3f}" for value in trim.offset))
+    print("model: transistor offset (mV) " + " ".join(f"{1e3 * value:.3f}" for value in measured))
     show("model_seconds", time.monotonic() - started, 4)
 
 

@@ -62,3 +62,9 @@ def group(path, subckt, gate, drain=None):
 def sigma_vth(model, width, length, count=1):
     """Sigma of the mean Vth of count devices in parallel, each its own draw."""
     return mismatch_constant(model) / (width * length) ** 0.5 / count ** 0.5
+
+
+def group_sizes(path, subckt, gate, drains):
+    """Return the number of devices with that gate on each of the drains."""
+    found = devices(path, subckt)
+    return [sum(1 for device in found if device[2] == gate and device[1] == drain) for drain in drains]

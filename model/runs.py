@@ -43,28 +43,89 @@ def every_code(steps):
     return lines
 
 
-def follower_offsets(folder, env):
-    """Follower offset at 0.9 V at every code, and gm1 from a test current into o1."""
-    lines = every_code(lambda code: ["op", f"let offset_{code} = v(out) - v(inp)", f"print offset_{code}"])
-    previous = CODES[-1]
+def follower_midscale(folder, env):
+    """Follower offset at 0.9 V at code 32, with its slopes against test currents into o1 and a."""
+    lines = []
+    supply_level(lines)
+    code_steps(32, -1, lines)
+    lines += ["op", "let offset_32 = v(out) - v(inp)", "let o1_follower = v(o1)", "let a_follower = v(a)",
+              "let vbn_trim = v(vbn_trim)", "print offset_32 o1_follower a_follower vbn_trim"]
+    for source, node in (("iprobe", "o1"), ("iprobe_a", "a")):
+        for sign, name in ((1, "up"), (-1, "down")):
+            lines += [f"alter {source} dc = {sign * PROBE_CURRENT:g}", "op",
+                      f"let probe_{node}_{name} = v(out) - v(inp)", f"print probe_{node}_{name}"]
+        lines.append(f"alter {source} dc = 0")
 
-    # Offset moved by a test current at code 32
-    code_steps(32, previous, lines)
-    for sign, name in ((1, "up"), (-1, "down")):
-        lines += [f"alter iprobe dc = {sign * PROBE_CURRENT:g}", "op",
-                  f"let probe_{name} = v(out) - v(inp)", f"print probe_{name}"]
-    lines += ["alter iprobe dc = 0", "op",
-              "let o1_follower = v(o1)", "let vg6r_follower = v(vg6r)", "let vbn_trim = v(vbn_trim)",
-              "print o1_follower vg6r_follower vbn_trim"]
-
-    deck = spice.write_deck(folder, "follower", "rajamp model: follower offset at every code",
+    deck = spice.write_deck(folder, "follower", "rajamp model: follower at code 32",
                             spice.template("follower", steps="\n".join(lines)), env)
     figures = spice.run(deck)
-    offsets = np.array(spice.need(figures, [f"offset_{code}" for code in CODES], deck.name))
-    up, down = spice.need(figures, ["probe_up", "probe_down"], deck.name)
-    gm1 = 2 * PROBE_CURRENT / abs(down - up)
-    return {"offset_v": offsets, "gm1": gm1,
-            "o1": figures.get("o1_follower"), "vbn_trim": figures.get("vbn_trim")}
+    names = ["offset_32", "o1_follower", "a_follower", "vbn_trim",
+             "probe_o1_up", "probe_o1_down", "probe_a_up", "probe_a_down"]
+    values = dict(zip(names, spice.need(figures, names, deck.name)))
+    slope_o1 = (values["probe_o1_up"] - values["probe_o1_down"]) / (2 * PROBE_CURRENT)
+    slope_a = (values["probe_a_up"] - values["probe_a_down"]) / (2 * PROBE_CURRENT)
+    if not slope_o1 < 0 < slope_a:
+        raise spice.SimulationError(f"{deck.name}: the offset moves {slope_o1:.4g} V/A with a current into o1 "
+                                    f"and {slope_a:.4g} V/A into a; a current into o1 must lower it and one "
+                                    "into a raise it")
+    return {"offset_v": values["offset_32"], "gm1": -1 / slope_o1, "slope_o1": slope_o1, "slope_a": slope_a,
+            "o1": values["o1_follower"], "a": values["a_follower"], "vbn_trim": values["vbn_trim"]}
+
+
+def trimdac_groups(folder, env, a_level, o1_level):
+    """Current that each bit's group sinks from a and from o1, and the centring sink's, in the trim DAC.
+
+    The trim DAC's a and o1 are held at the follower's levels, and each group is
+    the change in those currents when its bit alone is set from code 0.
+    """
+    lines = []
+    supply_level(lines)
+    previous = -1
+    for code in [0] + [1 << bit for bit in range(6)]:
+        code_steps(code, previous, lines)
+        previous = code
+        lines += ["op", f"let dac_a_{code} = -i(vdac_a)", f"let dac_o1_{code} = -i(vdac_o1)",
+                  f"print dac_a_{code} dac_o1_{code}"]
+
+    # Centring sink, on o1 in calibration only
+    code_steps(0, previous, lines)
+    lines += ["alter vcal dc = $high", "op", "let dac_o1_cal = -i(vdac_o1)", "print dac_o1_cal"]
+
+    body = spice.template("trimdac", a=f"{a_level:.6f}", o1=f"{o1_level:.6f}", steps="\n".join(lines))
+    deck = spice.write_deck(folder, "trimdac", "rajamp model: trim DAC groups at the follower's levels",
+                            body, env, rewire={"xtrimdac": {"a": "dac_a", "o1": "dac_o1"}})
+    figures = spice.run(deck)
+    codes = [0] + [1 << bit for bit in range(6)]
+    names = [f"dac_{node}_{code}" for code in codes for node in ("a", "o1")] + ["dac_o1_cal"]
+    values = dict(zip(names, spice.need(figures, names, deck.name)))
+    to_a = np.array([values[f"dac_a_{1 << bit}"] - values["dac_a_0"] for bit in range(6)])
+    to_o1 = np.array([values["dac_o1_0"] - values[f"dac_o1_{1 << bit}"] for bit in range(6)])
+    return {"to_a": to_a, "to_o1": to_o1, "centring": values["dac_o1_cal"] - values["dac_o1_0"]}
+
+
+def follower_bend(folder, env, span):
+    """Follower offset at code 32 with test currents into o1 of half and all of span, both ways."""
+    currents = np.array([sign * share * span for share in (0.5, 1.0) for sign in (1, -1)])
+    lines = []
+    supply_level(lines)
+    code_steps(32, -1, lines)
+    for number, current in enumerate(currents):
+        lines += [f"alter iprobe dc = {current:.6e}", "op", f"let bend_{number} = v(out) - v(inp)",
+                  f"print bend_{number}"]
+    deck = spice.write_deck(folder, "bend", "rajamp model: follower offset against a large current into o1",
+                            spice.template("follower", steps="\n".join(lines)), env)
+    figures = spice.run(deck)
+    offsets = np.array(spice.need(figures, [f"bend_{number}" for number in range(len(currents))], deck.name))
+    return currents, offsets
+
+
+def follower_offsets(folder, env):
+    """Follower offset at 0.9 V at every code, the transistors' figure to hold the prediction against."""
+    lines = every_code(lambda code: ["op", f"let offset_{code} = v(out) - v(inp)", f"print offset_{code}"])
+    deck = spice.write_deck(folder, "codes", "rajamp model: follower offset at every code",
+                            spice.template("follower", steps="\n".join(lines)), env)
+    figures = spice.run(deck)
+    return np.array(spice.need(figures, [f"offset_{code}" for code in CODES], deck.name))
 
 
 def trip_currents(folder, env):

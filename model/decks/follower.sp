@@ -23,8 +23,9 @@ vt5 trim5 0 0
 rfb out inn 1
 cload out 0 5p
 
-* test current into o1
+* test currents into o1 and a
 iprobe 0 o1 0
+iprobe_a 0 a 0
 
 .control
 set num_threads=1
