@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure.loop import loop_figures
-from model import loop
+from model import loop, trimdac
 from model.comparator import (Comparator, ComparatorError, at_decision, decision_gain, decision_shift,
                               first_rising_edge, from_runs)
 from model.search import search
@@ -346,7 +346,119 @@ def test_bad_parameter_value_is_named(value):
         loop.Stages.from_mapping(values)
 
 
-def test_short_trim_table_fails():
-    print("model: a trim table of 63 codes")
-    with pytest.raises(ValueError, match="63 codes"):
-        TrimDac(np.zeros(63))
+# Trim DAC prediction
+BINARY_MV = 0.5 * 2.0 ** np.arange(6)
+UNEVEN_MV = np.array([0.52, 1.07, 2.13, 4.31, 8.45, 17.2])
+
+
+def expected_offset(offset_mv, weights_mv, code):
+    """Offset at a code by hand: each bit set above code 32 takes its weight off, each one cleared adds it."""
+    value = offset_mv
+    for bit in range(6):
+        now, middle = (code >> bit) & 1, (32 >> bit) & 1
+        value += (middle - now) * weights_mv[bit]
+    return value
+
+
+@pytest.mark.parametrize("weights_mv", [BINARY_MV, UNEVEN_MV], ids=["binary", "uneven"])
+def test_offset_at_every_code_from_weights(weights_mv):
+    print(f"model: offset 1.1 mV at code 32 with bit weights {weights_mv} mV")
+    trim = TrimDac(1.1e-3, 1e-3 * weights_mv)
+    for code in range(64):
+        assert 1e3 * trim.offset[code] == pytest.approx(expected_offset(1.1, weights_mv, code), abs=1e-9)
+    assert trim.residual(32) == pytest.approx(1.1e-3, abs=1e-15)
+
+
+def test_binary_weights_give_straight_line():
+    print("model: binary weights of 0.5 mV a code")
+    trim = TrimDac(1.1e-3, 1e-3 * BINARY_MV)
+    assert trim.offset == pytest.approx(1.1e-3 + 0.5e-3 * (32 - np.arange(64)), abs=1e-12)
+    assert trim.lsb == pytest.approx(0.5e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset_mv, code, residual_mv", [(1.1, 34, 0.1), (-0.8, 30, 0.2), (-15.8, 0, 0.2),
+                                                          (15.7, 63, 0.2)])
+def test_search_on_predicted_offsets(offset_mv, code, residual_mv):
+    print(f"model: search with {offset_mv} mV at code 32 and binary weights of 0.5 mV")
+    trim = TrimDac(1e-3 * offset_mv, 1e-3 * BINARY_MV)
+    found, _ = search(comparator(trim.offset).out_high)
+    assert found == code
+    assert 1e3 * trim.residual(found) == pytest.approx(residual_mv, abs=1e-9)
+
+
+def test_search_on_uneven_weights():
+    print("model: search with 0.3 mV at code 32 and uneven weights")
+    trim = TrimDac(0.3e-3, 1e-3 * UNEVEN_MV)
+    found, trials = search(comparator(trim.offset).out_high)
+    assert trials == [0b100000, 0b110000, 0b101000, 0b100100, 0b100010, 0b100001]
+    assert found == 0b100000
+    assert 1e3 * trim.residual(found) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_bend_terms_add_to_the_linear_move():
+    print("model: bend of 0.8/V and 27/V^2 on binary weights")
+    trim = TrimDac(1.1e-3, 1e-3 * BINARY_MV, 0.8, 27.0)
+    move = 0.5e-3 * (32 - np.arange(64))
+    assert trim.offset == pytest.approx(1.1e-3 + move + 0.8 * move ** 2 + 27.0 * move ** 3, abs=1e-12)
+
+
+def test_bend_is_recovered_from_test_currents():
+    print("model: bend from four test currents into o1")
+    slope, k2, k3 = -1.02e4, 0.75, 27.0
+    currents = np.array([0.85e-6, -0.85e-6, 1.7e-6, -1.7e-6])
+    move = slope * currents
+    offsets = -1.1e-3 + move + k2 * move ** 2 + k3 * move ** 3
+    assert trimdac.bend(currents, offsets, -1.1e-3, slope) == pytest.approx((k2, k3), rel=1e-6)
+
+
+def test_bit_weights_from_group_currents():
+    print("model: weights from 27 nA units on o1 and 26.8 nA units on a")
+    sizes = 2.0 ** np.arange(6)
+    weights = trimdac.bit_weights(27e-9 * sizes, 26.8e-9 * sizes, -1.0e4, 0.98e4)
+    assert weights == pytest.approx((27e-9 * 1.0e4 + 26.8e-9 * 0.98e4) * sizes, rel=1e-12)
+
+
+def test_missing_bit_weight_fails():
+    print("model: five bit weights")
+    with pytest.raises(ValueError, match="5 bit weights, not 6"):
+        TrimDac(0.0, 1e-3 * BINARY_MV[:5])
+
+
+@pytest.mark.parametrize("offset, weight", [(float("nan"), 0.5e-3), (float("inf"), 0.5e-3),
+                                            (0.0, float("nan")), (0.0, float("-inf"))])
+def test_non_finite_input_fails(offset, weight):
+    print(f"model: offset {offset} at code 32 and bit 3 weight {weight}")
+    weights = 1e-3 * BINARY_MV.copy()
+    weights[3] = weight
+    with pytest.raises(ValueError, match="not a finite number"):
+        TrimDac(offset, weights)
+
+
+def test_non_finite_bend_fails():
+    print("model: a bend term that is not a number")
+    with pytest.raises(ValueError, match="not a finite number"):
+        TrimDac(0.0, 1e-3 * BINARY_MV, float("nan"))
+
+
+def test_missing_group_current_fails():
+    print("model: five group currents into a")
+    with pytest.raises(ValueError, match="5 group currents into a"):
+        trimdac.bit_weights(np.ones(6), np.ones(5), -1.0e4, 1.0e4)
+
+
+def test_non_finite_group_current_fails():
+    print("model: a group current into o1 that is not a number")
+    with pytest.raises(ValueError, match="not a finite number"):
+        trimdac.bit_weights([1, 2, 4, float("nan"), 16, 32], np.ones(6), -1.0e4, 1.0e4)
+
+
+def test_non_finite_bend_run_fails():
+    print("model: a bend run with an offset that is not a number")
+    with pytest.raises(ValueError, match="not a finite number"):
+        trimdac.bend([1e-6, -1e-6], [1e-3, float("nan")], 0.0, -1.0e4)
+
+
+def test_code_outside_range_fails():
+    print("model: residual at code 64")
+    with pytest.raises(ValueError, match="code 64"):
+        TrimDac(0.0, 1e-3 * BINARY_MV).residual(64)
