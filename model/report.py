@@ -194,12 +194,12 @@ def device_sizes():
 def write_doc(runs, path, image, command, tree, fault=""):
     corners = [corner for corner in CORNERS if any(run["corner"] == corner for run in runs)]
     agreement = [["Corner", "Sample", "Model code", "Transistor code", "Model residual (mV)",
-                  "Transistor residual (mV)", "Difference (mV)", "Residual sigma (mV)",
+                  "Transistor residual (mV)", "Difference (uV)", "Residual sigma (mV)",
                   "Closest decision (mV)"]]
     for run in runs:
         agreement.append([run["corner"], run["sample"], int(run["model_code"]), int(run["transistor_code"]),
                           f"{run['model_residual_mv']:.3f}", f"{run['transistor_residual_mv']:.3f}",
-                          f"{run['residual_error_mv']:.3f}", f"{run['residual_sigma_mv']:.3f}",
+                          f"{1e3 * run['residual_error_mv']:.3f}", f"{run['residual_sigma_mv']:.3f}",
                           f"{run['closest_mv']:.3f}"])
     loop_rows = [["Corner", "Gain model (dB)", "Gain transistors (dB)", "GB model (MHz)",
                   "GB transistors (MHz)", "PM model (deg)", "PM transistors (deg)", "Code step model (mV)",
@@ -423,7 +423,7 @@ Agreement
 
 The figures below come from ``{command}`` (the model bench at 5 fixed-seed mismatch samples at each
 corner), made on revision {tree}. The worst difference between the model's and the transistors'
-residual is {worst:.3f} mV
+residual is {1e3 * worst:.3f} uV
 (the specification's bound is 0.6 mV). One run of the bench took at most {seconds:.0f} s on one thread.
 
 {table(agreement)}
