@@ -1,6 +1,7 @@
 * rajamp input noise, follower at 0.9 V
 
 .include ../analog/rajamp.spice
+.include rajamp_split.spice
 
 * supplies
 vdda vdda 0 {vdd}
@@ -40,6 +41,17 @@ vloop fb out dc 0 ac 0
 rfb fb inn 1
 cload out 0 5p
 
+* copy for the mirror's pole, open at ac
+* An ac current into a, with the feedback closed at dc through lprobe and open above a few mHz,
+* gives the impedance of the mirror's diode node alone. The copy is not connected to out, so it
+* adds nothing to the noise.
+vinp_probe inp_probe 0 0.9
+xprobe vdda 0 vccd inp_probe inn_probe out_probe vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_probe vdda vbp_probe vbp_probe a_probe rajamp_split
+lprobe out_probe inn_probe 1e6
+cprobe inn_probe 0 1
+cload_probe out_probe 0 5p
+iprobe 0 a_probe dc 0 ac 0
+
 .control
 set num_threads=1
 
@@ -56,14 +68,17 @@ wrdata noise.txt inoise_spectrum
 set filetype=ascii
 write noise_devices.raw
 
-* loop gain, and the mirror's diode node against the pair's gates
+* loop gain
 alter vin acmag=0
 alter vloop acmag=1
 ac dec 40 1 1g
 let tloop = -v(out) / v(fb)
 wrdata noise_loop.txt tloop
-let mirror = v(xdut.a) / (v(xdut.inp_i) - v(xdut.inn_i))
-wrdata noise_mirror.txt mirror
+* impedance of the mirror's diode node in the copy
+alter vloop acmag=0
+alter iprobe acmag=1
+ac dec 40 1 1g
+wrdata noise_mirror.txt v(a_probe)
 .endc
 
 .end

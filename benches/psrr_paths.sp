@@ -2,25 +2,7 @@
 
 .include ../analog/rajamp.spice
 
-* macro with stage 1 on its own supply and tail gate
-* A copy of the top level in analog/rajamp.spice, which tests/test_psrr_paths.py holds to it.
-* Stage 1's vdda and vbp pins come out as vdda_stage1 and vbp_stage1.
-.subckt rajamp_split vdda vssa vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n vdda_stage1 vbp_stage1
-
-xbias vdda vssa pd_a pd_an vbp vbn vbn_trim vg6r vrz vfn vfp vbn_ab vg7r rajamp_bias
-xswitches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 g7 out vfn vfp vbn_ab vg7r pd_a pd_an rajamp_switches
-xstage1 vdda_stage1 vssa vbp_stage1 inp_i inn_i o1 a rajamp_stage1
-xstage2 vdda vddsw vssa vbp vbn_ab vfn vfp pd_a o1 g7 out vrz_sw rajamp_stage2
-xtrimdac vdda vssa vbn_trim a o1 cal trim0 trim1 trim2 trim3 trim4 trim5 rajamp_trimdac
-
-cw_o1 o1 vssa 25f
-cw_a a vssa 10f
-cw_out out vssa 30f
-cw_g7 g7 vssa 10f
-
-xsample out cal vssa vssa vccd vccd cmp_n sky130_fd_sc_hd__nand2_1
-
-.ends rajamp_split
+.include rajamp_split.spice
 
 * supplies
 * vdda_whole feeds the whole macro. The split macro's three parts each have their own source,
@@ -72,7 +54,7 @@ rt3_s t3_src trim3_s 1k
 rt2_s t2_src trim2_s 1k
 rt1_s t1_src trim1_s 1k
 rt0_s t0_src trim0_s 1k
-xsplit vdda 0 vccd inp_s inn_s out_s vcm_s pd_s clk_s cal_s trim0_s trim1_s trim2_s trim3_s trim4_s trim5_s cmp_n_s vdda_stage1 vbp_stage1 rajamp_split
+xsplit vdda 0 vccd inp_s inn_s out_s vcm_s pd_s clk_s cal_s trim0_s trim1_s trim2_s trim3_s trim4_s trim5_s cmp_n_s vdda_stage1 vbp_stage1 vbp_s a_s rajamp_split
 rfb_s out_s inn_s 1
 cload_s out_s 0 5p
 
@@ -81,10 +63,10 @@ set num_threads=1
 
 * set the tail gate to the bias level
 op
-let bias_gate_v = v(xsplit.vbp) - v(vdda)
+let bias_gate_v = v(vbp_s) - v(vdda)
 alter vtail dc = $&bias_gate_v
 op
-let tail_gate_error_mv = 1000 * (v(vbp_stage1) - v(xsplit.vbp))
+let tail_gate_error_mv = 1000 * (v(vbp_stage1) - v(vbp_s))
 let split_error_mv = 1000 * (v(out_s) - v(out_w))
 print tail_gate_error_mv split_error_mv
 

@@ -9,9 +9,8 @@ import numpy as np
 from measure.loop import loop_figures
 from measure.wrdata import MeasureError, check_axis, read_table
 
-# The reference is taken a decade below the unity-gain frequency, not at the lowest frequency.
-# In the mirror's transfer at tt, o1 swings 47 times the pair's input below 1 kHz, and the
-# transfer there sits 4.6 dB below its flat part from 10 kHz to 1 MHz.
+# The reference is taken a decade below the unity-gain frequency, where the node's impedance is
+# flat, and not at the lowest frequency of the sweep.
 REFERENCE_BELOW_UGB = 10
 
 

@@ -46,8 +46,8 @@ def figures(output):
 
 def test_split_copy_follows_the_top_level():
     ports, body = subcircuit(ROOT / "analog" / "rajamp.spice", "rajamp")
-    split_ports, split_body = subcircuit(ROOT / "benches" / "psrr_paths.sp", "rajamp_split")
-    assert split_ports == ports + list(SPLIT_NETS)
+    split_ports, split_body = subcircuit(ROOT / "benches" / "rajamp_split.spice", "rajamp_split")
+    assert split_ports == ports + list(SPLIT_NETS) + ["vbp", "a"]
 
     # Only stage 1 is on the split nets
     renamed = [[SPLIT_NETS.get(field, field) for field in fields] for fields in split_body]
