@@ -3,7 +3,7 @@
 
 import pathlib
 
-UNIT = "sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58"
+UNIT = "sky130_fd_pr__nfet_01v8 w=4.2 l=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98"
 
 lines = [
     "* rajamp trim DAC",
@@ -33,7 +33,7 @@ lines += [
     "* Half a code of extra pull on o1 moves the search from the floor of the trip code to its nearest code.",
     "* It is 0.83 of a unit, because the sampling gate trips with out at 0.69 to 0.91 V, below the 0.9 V",
     "* at which the offset counts, and that adds 0 to 0.17 of a code at the trip.",
-    "xuc gc vbn_trim vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58",
+    "xuc gc vbn_trim vssa vssa sky130_fd_pr__nfet_01v8 w=3.5 l=4.2 ad=1.015 as=1.015 pd=7.58 ps=7.58",
     "xsc gc cal o1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
     "",
     "* wire estimates",

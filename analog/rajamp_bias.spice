@@ -2,16 +2,16 @@
 
 * ten trim reference units, gate on drain
 .subckt rajamp_bias_unit_row d s
-xm0 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same device as a DAC unit sink
-xm1 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm2 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm4 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm5 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm6 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm7 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm8 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm9 d d s s sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm0 d d s s sky130_fd_pr__nfet_01v8 w=4.2 l=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; same device as a DAC unit sink
+xm1 d d s s sky130_fd_pr__nfet_01v8 w=4.2 l=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xm2 d d s s sky130_fd_pr__nfet_01v8 w=4.2 l=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xm3 d d s s sky130_fd_pr__nfet_01v8 w=4.2 l=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xm4 d d s s sky130_fd_pr__nfet_01v8 w=4.2 l=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xm5 d d s s sky130_fd_pr__nfet_01v8 w=4.2 l=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xm6 d d s s sky130_fd_pr__nfet_01v8 w=4.2 l=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xm7 d d s s sky130_fd_pr__nfet_01v8 w=4.2 l=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xm8 d d s s sky130_fd_pr__nfet_01v8 w=4.2 l=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xm9 d d s s sky130_fd_pr__nfet_01v8 w=4.2 l=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
 .ends rajamp_bias_unit_row
 
 .subckt rajamp_bias vdda vssa pd pd_n vbp vbn vbn_trim vg6r vrz vfn vfp vbn_ab vg7r
@@ -55,7 +55,7 @@ xmn_replica vg6r vg6r vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 a
 xmp_stack stack_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 ; 2.6 uA, returns through the replica
 xmp_stack_sw stack_mid pd stack_drain vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV, taken from the headroom
 xmp_stack_hold vrz start stack_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV, taken from the headroom
-xmn_stack vrz vrz vg6r vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; W/L 0.42 in strong inversion, so Mz keeps its gate drive as o1 rises
+xmn_stack vrz vrz vg6r vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; W/L 0.21 in strong inversion, so Mz keeps its gate drive as o1 rises
 
 * class-AB sink reference
 * A half-size copy of the Ib source and its switch, its drain held at the quiescent g7 by a copy of
@@ -64,7 +64,8 @@ xmn_stack vrz vrz vg6r vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=
 xmp_ab_sw ab_top pd vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the source's switch
 xmp_ab_feed ab_g7 vbp ab_top vdda sky130_fd_pr__pfet_01v8_lvt w=72 l=4.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; half the Ib source
 xmp_ab_level vbn_ab ab_gate ab_g7 ab_g7 sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; Mfp
-xmn_ab_diode vbn_ab vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one sink finger of two
+xmn_ab_diode vbn_ab vbn_ab ab_src vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one sink finger of two
+xr_ab ab_src vssa vssa sky130_fd_pr__res_high_po_0p35 l=30 ; as under each sink finger
 
 * gate of the level device
 * A quarter-size vfp stack fed from vbn sets it. Taken from vfp itself, the branch and the vfp
@@ -76,14 +77,16 @@ xmn_ag_sink ab_gate vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.5
 * class-AB references
 * Each stack holds one output finger under a copy of its control device at Ib/2, so the output
 * stage runs at the replicas' density and its quiescent current is a device ratio times Ib.
-xmn_fn_pull fn_top vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; Ib/2
+xmn_fn_pull fn_top vbn_ab fn_src vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; Ib/2
+xr_fn fn_src vssa vssa sky130_fd_pr__res_high_po_0p35 l=30
 xmp_fn_diode fn_top fn_top vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; long, so vfn's drop moves it little
 xmp_fn_feed vfn fn_top vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmn_fn_replica vfn vfn fn_mid vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; Mfn
 xmn_fn_m6 fn_mid fn_mid vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; one M6 finger
 xmp_fp_m7 vg7r vg7r vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one M7 finger, so vg7r is g7's quiescent level
 xmp_fp_replica vfp vfp vg7r vg7r sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; Mfp
-xmn_fp_sink vfp vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; Ib/2
+xmn_fp_sink vfp vbn_ab fp_src vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; Ib/2
+xr_fp fp_src vssa vssa sky130_fd_pr__res_high_po_0p35 l=30
 
 * VGS/R current
 xmp_vgs_feed vgs_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 0.8 uA
@@ -96,10 +99,10 @@ xr_vgs vgs_gate vssa vssa sky130_fd_pr__res_high_po w=0.35 l=390 ; 1.2 uA at tt
 xmn_vgs_sw vgs_out pd_n follow_drain vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; power-down cut
 xmp_vgs_diode vgs_out vgs_out vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1:1 into the reference
 
-* trim reference, 150 units at 33 nA each
-* One code is 2 Iu/gm1, so 33 nA gives about 0.54 mV with gm1 near 120 uS
-xmp_trim_ptat trim_sum vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=1.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; 3.8 uA at tt, the rising share
-xmp_trim_vgs trim_sum vgs_out vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; 1.1 uA at tt, the falling share
+* trim reference, 150 units at 49 nA each
+* One code is 2 Iu/gm1, so 49 nA gives about 0.51 mV with gm1 near 190 uS at tt
+xmp_trim_ptat trim_sum vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25.4 l=1.5 ad=7.366 as=7.366 pd=51.38 ps=51.38 ; 5.7 uA at tt, the rising share
+xmp_trim_vgs trim_sum vgs_out vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; 1.6 uA at tt, the falling share
 xmn_trim_sw vbn_trim pd_n trim_sum vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 17 mV on slow_cold
 xrow0 vbn_trim vssa rajamp_bias_unit_row
 xrow1 vbn_trim vssa rajamp_bias_unit_row

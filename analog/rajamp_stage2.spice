@@ -72,21 +72,27 @@ xib_4 g7 vbp ib_mid vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=4.5 ad=6.96 as=6.96 
 xib_5 g7 vbp ib_mid vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=4.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xib_6 g7 vbp ib_mid vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=4.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* Ib sink on o1, long for low flicker and high output resistance
-xsink_1 o1 vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink_2 o1 vbn_ab vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Ib sink on o1, degenerated
+* Its noise current goes straight into o1, so each finger has about 0.13 V of res_high_po under
+* it, which cuts the flicker of the sink by (1 + gm R). rajamp_bias degenerates the sink's
+* reference diode and the two stacks on vbn_ab with the same resistor, so the ratios hold.
+xsink_1 o1 vbn_ab sink_src vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink_2 o1 vbn_ab sink_src vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrsink_1 sink_src vssa vssa sky130_fd_pr__res_high_po_0p35 l=30
+xrsink_2 sink_src vssa vssa sky130_fd_pr__res_high_po_0p35 l=30
 
 * nulling resistor
-* Triode lvt device, its gate a stacked diode above the replica, so Rz tracks 1/gm6.
-* About 3.9 kOhm at tt, above (Cc + C_II)/(Cc (gm6 + gm7)) = 1.7 kOhm, because M7's share of the
-* output transconductance is gone above the pole at g7. The zero then sits near 2.5 GB.
-* Narrow, with about 0.35 V of gate drive: o1 rises about 0.1 V when M6 sinks the current of a
-* 2 kOhm load, and the first cut (11/0.5 um near its threshold) then went nearly off, so the
-* loaded follower oscillated at 0.4 V (sf, 1.62 V, 70 C). At 0.4 V into 2 kOhm Rz now rises to
-* 12.5 kOhm at tt.
-xmz z vrz_sw o1 vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Triode lvt device, its gate a stacked diode above the replica, so Rz tracks 1/gm6. Rz sits
+* above (Cc + C_II)/(Cc (gm6 + gm7)), because M7's share of the output transconductance is gone
+* above the pole at g7, and the zero lies in the left half-plane above GB.
+* o1 rises about 0.1 V when M6 sinks the current of a 2 kOhm load, and Mz then loses gate drive.
+* With the 24 uA tail, gm1 Rz at 0.4 V held the loop gain near 1 up to 40 MHz, and the loaded
+* follower rang (13 deg at tt with Mz 3/0.5 um under a 0.42/1 um diode). The stack diode is now
+* 0.42/2 um, for more gate drive, and Mz narrower for the same Rz at 0.9 V.
+xmz z vrz_sw o1 vssa sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* Miller capacitor, about 2.3 pF, bottom plate (c1) on out
-xcc z out sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+* Miller capacitor, about 3.5 pF, bottom plate (c1) on out
+* It scales with gm1, so GB holds.
+xcc z out sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 .ends rajamp_stage2

@@ -7,21 +7,22 @@ import klayout.db as db
 
 # Devices: flavour, W and L (um), fingers, drain, gate, source, body
 DEVICES = {
-    "m5": ("pfet_01v8_lvt", 24.0, 1.5, 3, "cs", "vbp", "vdda", "vdda"),
-    "m1": ("pfet_01v8_lvt", 33.0, 2.0, 8, "a", "inn_i", "cs", "vdda"),
-    "m2": ("pfet_01v8_lvt", 33.0, 2.0, 8, "o1", "inp_i", "cs", "vdda"),
-    "m3": ("nfet_01v8_lvt", 10.6, 4.0, 2, "a", "a", "vssa", "vssa"),
-    "m4": ("nfet_01v8_lvt", 10.6, 4.0, 2, "o1", "a", "vssa", "vssa"),
+    "m5": ("pfet_01v8_lvt", 23.0, 1.5, 5, "cs", "vbp", "vdda", "vdda"),
+    "m1": ("pfet_01v8_lvt", 41.0, 2.5, 8, "a", "inn_i", "cs", "vdda"),
+    "m2": ("pfet_01v8_lvt", 41.0, 2.5, 8, "o1", "inp_i", "cs", "vdda"),
+    "m3": ("nfet_01v8_lvt", 11.0, 2.25, 4, "a", "a", "vssa", "vssa"),
+    "m4": ("nfet_01v8_lvt", 11.0, 2.25, 4, "o1", "a", "vssa", "vssa"),
     "m6": ("nfet_01v8_lvt", 3.6, 1.0, 18, "out", "o1", "vssa", "vssa"),
     "m7": ("pfet_01v8_lvt", 8.0, 1.0, 18, "out", "g7", "vddsw", "vddsw"),
     "mfn": ("nfet_01v8_lvt", 8.0, 4.0, 4, "g7", "vfn", "o1", "vssa"),
     "mfp": ("pfet_01v8_lvt", 8.0, 1.0, 4, "o1", "vfp", "g7", "g7"),
     "ib_sw": ("pfet_01v8", 4.0, 0.15, 1, "ib_mid", "pd_a", "vdda", "vdda"),
     "ib": ("pfet_01v8_lvt", 24.0, 4.5, 6, "g7", "vbp", "ib_mid", "vdda"),
-    "sink": ("nfet_01v8_lvt", 8.0, 8.0, 2, "o1", "vbn_ab", "vssa", "vssa"),
-    "mz": ("nfet_01v8_lvt", 3.0, 0.5, 1, "z", "vrz_sw", "o1", "vssa"),
+    "sink": ("nfet_01v8_lvt", 8.0, 8.0, 2, "o1", "vbn_ab", "sink_src", "vssa"),
+    "mz": ("nfet_01v8_lvt", 2.5, 0.5, 1, "z", "vrz_sw", "o1", "vssa"),
 }
-MIM = {"cc": (34.0, 34.0, "z", "out")}   # W, L (um), top plate, bottom plate
+MIM = {"cc": (42.0, 42.0, "z", "out")}   # W, L (um), top plate, bottom plate
+RESISTORS = {"rsink": (0.35, 30.0, 2, "sink_src", "vssa")}   # W, L (um), count, end nets
 
 # Dummies at each end of the mirror row
 MIRROR_DUMMIES = 2
@@ -43,6 +44,7 @@ LI, MCON, MET1 = (67, 20), (67, 44), (68, 20)
 VIA1, MET2, VIA2 = (68, 44), (69, 20), (69, 44)
 MET3, VIA3, MET4 = (70, 20), (70, 44), (71, 20)
 CAPM, MET3_LABEL = (89, 44), (70, 5)
+RPM, POLYRES = (86, 20), (66, 13)
 
 # Rules (um)
 CUT = 0.17            # licon and mcon
@@ -266,6 +268,40 @@ def mim(canvas, x, y, width, length):
             canvas.square(VIA3, x + 1 + i * 2, y + 1 + j * 2, 0.2)
 
 
+# Poly resistors
+def resistor_row(canvas, name, x0, y0):
+    """Horizontal res_high_po strips stacked from (x0, y0), their left heads on one net and their right heads on the other."""
+    width, length, count, left_net, right_net = RESISTORS[name]
+    head = 2.16          # 2.0 um resistor licon and its 0.08 um poly end
+    pitch = 1.4
+    right = x0 + 2 * head + length
+    centres = [snap(y0 + i * pitch + width / 2) for i in range(count)]
+    for yc in centres:
+        canvas.rect(POLY, x0, yc - width / 2, right, yc + width / 2)
+        canvas.rect(POLYRES, x0 + head, yc - width / 2, right - head, yc + width / 2)
+        for hx in (x0, right - head):
+            canvas.rect(LICON, hx + 0.08, yc - 0.095, hx + head - 0.08, yc + 0.095)
+            canvas.rect(LI, hx, yc - 0.175, hx + head, yc + 0.175)
+            for mx in (hx + 0.5, hx + head / 2, hx + head - 0.5):
+                canvas.square(MCON, mx, yc, CUT)
+    top = centres[-1] + width / 2
+    canvas.rect(RPM, x0 - 0.2, y0 - 0.2, right + 0.2, top + 0.2)
+    canvas.rect(PSDM, x0 - 0.11, y0 - 0.11, right + 0.11, top + 0.11)
+    canvas.rect(NPC, x0 - 0.095, y0 - 0.095, right + 0.095, top + 0.095)
+
+    # Met1 bars over each side's heads, the right one reaching below the row for its own track
+    mid = snap((centres[0] + centres[-1]) / 2 if count > 1 else centres[0])
+    canvas.rect(MET1, x0 + 0.3, centres[0] - 0.2, x0 + head - 0.3, centres[-1] + 0.2)
+    canvas.rect(MET1, right - head + 0.3, y0 - 0.9, right - 0.3, centres[-1] + 0.2)
+    left_x, right_x = snap(x0 + head / 2), snap(right - head / 2)
+    via1(canvas, left_x, mid)
+    canvas.track(left_net, mid, [left_x])
+    low = snap(y0 - 0.7)
+    via1(canvas, right_x, low)
+    canvas.track(right_net, low, [right_x])
+    return db.DBox(x0 - 0.2, low - TRACK / 2, right + 0.2, top + 0.2)
+
+
 # Spines and labels
 def finish(canvas, spines, ports):
     """Draw the tracks out to their nearest spine, the spines and the port labels."""
@@ -305,14 +341,17 @@ def connect_ring(canvas, box, net, corner_y, side="left"):
 
 # Stage 1
 def pair_rows():
-    """Two rows of shared-drain finger pairs, mirrored in each row and swapped between rows."""
+    """Four rows of shared-drain finger pairs, bottom to top, the outer two alike and the inner two swapped.
+
+    Each row holds a quarter of the fingers, so no p-diffusion lies more than 15 um from the well's
+    n-tap ring (LU.3) with 41 um fingers.
+    """
     fingers = DEVICES["m1"][3]
     if fingers != DEVICES["m2"][3] or fingers % 4:
         sys.exit("layout: the pair needs equal finger counts per side, a multiple of 4")
-    half = ["m1" if i % 2 == 0 else "m2" for i in range(fingers // 4)]
-    upper = [name for name in half + half[::-1] for _ in range(2)]
-    lower = [{"m1": "m2", "m2": "m1"}[name] for name in upper]
-    return upper, lower
+    half = [name for name in ["m1" if i % 2 == 0 else "m2" for i in range(fingers // 4)] for _ in range(2)]
+    swapped = [{"m1": "m2", "m2": "m1"}[name] for name in half]
+    return [half, swapped, swapped, half]
 
 
 def mirror_order():
@@ -340,8 +379,8 @@ def stack(canvas, rows, centre, y, gap=1.2):
 
 def stage1(layout):
     canvas = Canvas(layout, "rajamp_stage1")
-    upper, lower = pair_rows()
-    pair_width = row_width(arrange(upper), DEVICES["m1"][2])
+    pair = pair_rows()
+    pair_width = max(row_width(arrange(pair[0]), DEVICES["m1"][2]), row_width(arrange(mirror_order(), MIRROR_DUMMIES), DEVICES["m3"][2]))
     centre = snap(pair_width / 2)
 
     # Mirror below the n-well
@@ -349,7 +388,7 @@ def stage1(layout):
 
     # Pair and tail in the n-well, with its tap ring
     well_y = mirror.top + 2.0
-    rows = [("m1", arrange(lower)), ("m1", arrange(upper)), ("m5", arrange(["m5"] * DEVICES["m5"][3]))]
+    rows = [("m1", arrange(order)) for order in pair] + [("m5", arrange(["m5"] * DEVICES["m5"][3]))]
     boxes = stack(canvas, rows, centre, well_y + RING + 1.2)
     well = db.DBox(min(b.left for b in boxes) - 1.5, well_y,
                    max(b.right for b in boxes) + 1.5, boxes[-1].top + 1.0 + RING)
@@ -438,11 +477,16 @@ def stage2(layout):
     connect_ring(canvas, ring, "vssa", ring.bottom + RING / 2)
     connect_ring(canvas, ring, "vssa", ring.bottom + RING / 2, side="right")
 
-    # Spines left of the ring, between the columns and right of the ring
+    # Sink's degeneration resistors outside the ring, above every track of the column
+    # Poly needs no tap, and inside the ring their length would take Mfn beyond 15 um of a p-tap (LU.2).
+    rsink = resistor_row(canvas, "rsink", snap(ring.right + 1.2), snap(sink.top + 1.0))
+
+    # Spines left of the ring, between the columns and right of the resistors
     spines = spine_positions(["vssa", "out", "vddsw", "vdda", "vbp", "pd_a"], ring.left - 1.0)
     spines.update({"g7": g7_x, "o1": o1_x, "ib_mid": ib_mid_x})
-    right_nets = ["vssa", "vrz_sw", "vfn", "vfp", "vbn_ab"]
-    right = {net: snap(ring.right + 1.0 + SPINE / 2 + i * SPINE_PITCH) for i, net in enumerate(right_nets)}
+    right_nets = ["vssa", "vrz_sw", "vfn", "vfp", "vbn_ab", "sink_src"]
+    right_edge = max(ring.right, rsink.right)
+    right = {net: snap(right_edge + 1.0 + SPINE / 2 + i * SPINE_PITCH) for i, net in enumerate(right_nets)}
     spines["vssa"] = [spines["vssa"], right.pop("vssa")]
     spines.update(right)
 
