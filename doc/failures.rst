@@ -277,3 +277,39 @@ end at 0.4 V.
 The record of make crossings (revision 1ce0f1b) was made before this was mended, so its drive_wake
 figures, and the datasheet's crossings row taken from it, still measure the later step; make
 crossings has not been run again since.
+
+Loaded follower ringing at 0.4 V after the tail was raised
+----------------------------------------------------------
+
+With the tail at 24 uA, Cc at 43 x 43 um and Mz still 3/0.5 um under the 0.42/1 um gate diode, the
+drive bench on the extracted core gave drive_pm_low of 12.6 deg at tt and 38.9 deg at fast_hot, and
+the wake into 2 kOhm at slow_cold never settled. At 0.4 V M6 sinks the load current, o1 rises and Mz
+loses gate drive, so Rz grows. The loop gain above the zero is about gm1 Rz times the output stage's
+share, and with gm1 raised by half it stayed near 1 up to about 40 MHz. A wider Mz alone (4 to 8 um)
+mended the loaded follower but took the phase margin at fast_hot with 1.62 V and 6 pF down to 53 to
+60 deg. The gate diode is now 0.42/2 um, which gives Mz more gate drive, so Rz rises less with o1,
+Mz is 2.5/0.5 um for the same Rz at 0.9 V, and Cc is 42 x 42 um. On the schematic drive_pm_low is
+then 103 to 112 deg and the 6 pF margin 64 deg.
+
+Mirror pole read against the wrong reference
+--------------------------------------------
+
+The first noise bench took the mirror pole as the 3 dB point of v(a)/(v(inp_i) - v(inn_i)) in the
+follower. With inp_i at ac ground that drive is half common mode, and the current that the tail
+node's capacitance returns into a moves the figure. The noise bench now drives an ac current into a
+in an open-loop copy of the macro (benches/rajamp_split.spice) and takes the 3 dB point of v(a) from
+its flat part, a decade below the unity-gain frequency. The mirror was first sized with schematic
+runs of the same probe that took the 3 dB point from the value at 1 kHz, where the node's impedance
+is still 14% below its flat part. They gave 37.6 MHz at fast_hot for 4 fingers of 12/2.5 um a side,
+a ratio of 2.6, but the noise bench on the extracted core gave 26.8 MHz, a ratio of 2.0. The mirror
+is now 11/2.25 um a side.
+
+Latch-up spacing lost with the longer pair fingers
+--------------------------------------------------
+
+With the pair at 41/2.5 um in two rows of eight fingers, the rows were 29 um wide and their middle
+lay more than 15 um from the well's n-tap ring, so Magic's DRC failed LU.3 in stage 1. The pair is
+now four rows of four fingers, the outer two rows alike and the inner two swapped, which keeps the
+common centroid. The sink's degeneration resistors, first drawn inside stage 2's ring above the sink,
+widened the ring so that Mfn lay more than 15 um from a p-tap (LU.2). They now sit outside the ring,
+where poly needs no tap.
