@@ -207,7 +207,7 @@ Review of the second-phase plan
 The plan for the class-AB output stage and the stretch rows was reviewed before it was built. Its
 findings R17 to R21 follow with the fix that was built and the run that now covers each. The figures
 come from the drive bench on the extracted core in the sign-off run of signoff/rajamp.toml on revision
-1ce0f1b (tt, slow_cold, fast_hot).
+8a95dea (tt, slow_cold, fast_hot), after the first stage was redesigned for noise.
 
 .. list-table::
    :header-rows: 1
@@ -223,8 +223,8 @@ come from the drive bench on the extracted core in the sign-off run of signoff/r
        43 to 49 dB, and a loaded-gain row of 60 dB would need 0.45 to 0.9 mA of quiescent current.
      - planned rows out of reach within 190 uA
      - The rows follow the budget (drive_gain at least 45 dB, drive_error at most 10 mV). The Ib source
-       is 4.5 um long and the mirror 4 um long, because both load o1, and the output stage runs 18
-       fingers a side. The loaded gain is 47.6, 45.4 and 48.9 dB, the error 5.9, 6.9 and 5.1 mV, and
+       is 4.5 um long and the pair 2.5 um long, because both load o1, and the output stage runs 18
+       fingers a side. The loaded gain is 48.1, 46.2 and 49.2 dB, the error 6.9, 7.7 and 6.5 mV, and
        the sink and source currents 0.2 V from the rails are 2.2 to 3.1 mA and 1.1 to 1.6 mA.
      - drive at every corner (drive_gain, drive_error, sink_peak, source_peak)
    * - R18
@@ -233,28 +233,32 @@ come from the drive bench on the extracted core in the sign-off run of signoff/r
      - load-dependent offset
      - The Ib source and its own regular-Vt switch sit on vdda. The sink reference is a half-size copy
        of that source and switch whose drain is held at the quiescent g7, so the sink matches the
-       source within 0.1 uA. The header drops 78 to 82 mV at the peak source current. Moving the
+       source within 0.1 uA. The header drops 79 to 83 mV at the peak source current. Moving the
        switch to vddsw raised the error to 39 to 52 mV, but it also turned the loop over, so the loop
        figures gave no value, and it was not kept as the planted fault. The planted class-AB fault
-       draws the sink on o1 with one finger in place of two; a signoff sim of the drive bench on the
-       faulted copy at tt gave a drive_error of 67 mV.
+       draws the sink on o1 with one finger in place of two; in the sign-off run's fault check the
+       faulted copy gave a drive_error of 23 to 25 mV at the three corners.
      - drive_error; header_drop; the planted fault sink_one_finger_short
    * - R19
      - The kit's flicker model grows with the inversion charge, so a longer mirror alone reaches
        about 62 nV/rtHz, and the class-AB sink on o1 adds its own noise.
      - stretch row out of reach as planned
-     - Open. The sink is 2 fingers of 8/8 um and the mirror is now 10.6/4 um a side. The noise row
-       stays unmet at 78 to 87 nV/rtHz and stands in signoff/pending with its breakdown.
-     - noise at every corner (stretch)
+     - The tail is 24 uA (gm1 about 1.5 times higher), with Cc (42 x 42 um) and the trim unit scaled
+       with it, the pair is 41/2.5 um, the mirror 4 fingers of 11/2.25 um a side at its pole floor, the
+       class-AB sink and its reference sit on res_high_po degeneration (0.35/30 um a finger) and the
+       trim DAC units are 4.2/4.2 um. Noise is 51.0, 52.7 and 52.7 nV/rtHz at tt, slow_cold and
+       fast_hot, the mirror pole 2.86, 3.31 and 2.52 GB, the phase margin with 6 pF at fast_hot and
+       1.62 V 62.8 deg, the gain at least 73.5 dB (sign-off run of revision 8a95dea).
+     - noise and noise_margin at every corner; mirror_pole; pm_heavy_low_supply
    * - R20
      - Only Mfp's source holds g7, so with 3 uA in Mfp and 1 pF on g7 the pole at g7 is near 20 MHz,
        below 4 GB at slow_cold.
      - phase margin and settling
      - Not met as planned. Mfp is 4 fingers of 8/1 um with its well on its source. M7 is 18 fingers of
        8/1 um, because at L = 0.5 the gain fell below 65 dB. Its gate holds the pole at g7 at 5.9 to
-       7.7 MHz, near GB. Above that pole the output stage is M6 alone, so Mz is sized for gm6 and sits
-       above the (Cc + C_II)/(Cc (gm6 + gm7)) of the plan. The phase margin is 67 to 74 deg, at least
-       65.7 deg under mismatch and 60.5 deg at fast_hot with 1.62 V and 6 pF.
+       7.6 MHz, near GB. Above that pole the output stage is M6 alone, so Mz is sized for gm6 and sits
+       above the (Cc + C_II)/(Cc (gm6 + gm7)) of the plan. The phase margin is 70.8 to 77.4 deg, at
+       least 69.8 deg under mismatch and 62.8 deg at fast_hot with 1.62 V and 6 pF.
      - g7_pole, pm_mismatch, pm_heavy_low_supply, drive_pm, drive_pm_low
    * - R21
      - In power-down the output is high impedance, so a load returned to 0.9 V pulls it to 0.9 V and a
@@ -262,8 +266,8 @@ come from the drive bench on the extracted core in the sign-off run of signoff/r
        1 kOhm.
      - a row that cannot fail
      - The drive bench steps the input from 0.9 V to 0.4 V at release, and the load returns to its
-       own stiff 0.9 V source. drive_wake is 0.72, 0.95 and 0.56 us (CI run of revision a22e6bc;
-       the earlier figures measured the settling after a later step, see doc/failures.rst).
+       own stiff 0.9 V source. drive_wake is 0.91, 1.16 and 0.72 us (an earlier version of the bench
+       measured the settling after a later step, see doc/failures.rst).
      - drive_wake at every corner
 
 Review of the drawn core and the model
@@ -271,7 +275,7 @@ Review of the drawn core and the model
 
 The signed-off core of the first phase was read as netlists, layout and waveforms and run on its
 extraction. Findings R22 to R27 follow. The figures are those of the sign-off run of signoff/rajamp.toml
-on revision 1ce0f1b, on the extracted core.
+on revision 8a95dea, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -289,31 +293,40 @@ on revision 1ce0f1b, on the extracted core.
      - The header has its own gate driver with a weak pull-up (0.42/4 um), so it opens after g7 has
        reached vdda, and a strong pull-down for a fast wake. With the class-AB stage M7's gate is much
        smaller, and the same bench with the header on pd_a, as before, gives 53 to 57 mV. vddsw_peak
-       is 11.6, 11.3 and 7.4 mV.
+       is 11.6, 11.3 and 7.3 mV.
      - pdentry at every corner (vddsw_peak)
    * - R23
      - PSRR rested on two cancelling paths through the tail and through M7, and the upper input limit
        was not stated.
      - stretch row, documents
-     - The class-AB stage takes M7's gate off vbp, which removes one path. PSRR is 69.3, 75.0 and
-       69.7 dB at tt, slow_cold and fast_hot. Open for the supply and upper input rows of the next
-       phase.
-     - psrr at every corner (stretch)
+     - The class-AB stage takes M7's gate off vbp, which removes one path. The psrr_paths bench now
+       prints the paths through the tail's gate, the tail's output conductance and the output stage
+       with the bias. PSRR is at least 64.8 dB at every corner and at 1.62 and 1.98 V, but at
+       slow_cold with 1.62 V it is still the sum of two paths of opposite sign (58.3 and 62.7 dB);
+       that stands in signoff/pending with three attempts. The range bench prints the highest input,
+       1.06 V at slow_cold and above 1.4 V at tt and fast_hot, and the README and datasheet state
+       the range at each corner (sign-off run of revision 8a95dea).
+     - psrr, psrr_low_supply, psrr_high_supply and the psrr_paths figures at every corner; input_high
    * - R24
      - Rz sat 9 to 27% below its cancelling value, because C_II is 6.3 to 6.5 pF, and the phase margin
        had never been run with mismatch.
      - phase margin at fast_hot, 1.62 V, 6 pF
-     - Mz is resized for the class-AB stage (3/0.5 um under a 0.42/1 um gate diode, see R20 and the
-       failure of the loaded follower at 0.4 V in doc/failures.rst), and vg6r now sits within 4 mV of o1's
-       quiescent level, which sets Mz's gate drive. pm_mismatch is at least 71.4, 71.5 and 65.7 deg
-       over 10 samples, and pm_heavy_low_supply 60.5 deg.
+     - Mz is resized for the class-AB stage and for the 24 uA tail (2.5/0.5 um under a 0.42/2 um gate
+       diode, see R20 and the failures of the loaded follower at 0.4 V in doc/failures.rst), and vg6r
+       sits within 4 mV of o1's quiescent level, which sets Mz's gate drive. pm_mismatch is at least
+       76.2, 74.9 and 69.8 deg over 10 samples, and pm_heavy_low_supply 62.8 deg (sign-off run of
+       revision 8a95dea).
      - ac with 10 samples at every corner (pm_mismatch); ac at fast_hot, 1.62 V, 6 pF (pm_heavy_low_supply)
    * - R25
      - The noise row's analysis in signoff/pending named the mirror and the pair only, with a wrong
        figure for the pair.
      - analysis of a stretch row
-     - The pending row now gives the breakdown by block from .noise. The noise plan is the next phase.
-     - noise at every corner (stretch)
+     - The noise bench prints the share of each block from .noise at every corner (noise_mirror,
+       noise_pair, noise_trimdac, noise_sink and the others) and writes them by frequency to
+       noise_blocks.csv, whose sum must agree with the total within 0.5%. At slow_cold the mirror
+       gives 37.1, the sink and its reference 23.7, the pair 20.6 and the trim DAC 15.9 nV/rtHz
+       (sign-off run of revision 8a95dea).
+     - noise with its shares at every corner
    * - R26
      - The o1 preset lasted 0.45 to 0.49 us at slow_cold, where the documents said 0.15 us, and a nominal
        part moved its code with a 0.8 or 0.9 us clock.

@@ -152,10 +152,11 @@ ended the mirror's diffusion 0.295 um from its gate. With the kit's LOD paramete
 extraction does not pass, the follower's offset at code 32 moved by +2.4 to +2.8 mV at tt, slow_cold
 and fast_hot in the offset bench on the schematic with each finger's drawn sa and sb. The dummies now
 abut the end fingers on the rows' own diffusion. With one dummy a side the same run gave +0.47 to
-+0.54 mV, because the M3 fingers still sit nearer the diffusion ends than the M4 fingers. The mirror
-(now 10.6/4 um a side) has two dummies at each end, and the run with its drawn sa and sb gives +0.12
-to +0.14 mV at the three corners. The common centroid of the pair cancelled its own LOD shift in the
-earlier layouts, and the pair rows were not changed since.
++0.54 mV, because the M3 fingers still sit nearer the diffusion ends than the M4 fingers. The mirror,
+then 10.6/4 um a side, got two dummies at each end, and the run with its drawn sa and sb gave +0.12
+to +0.14 mV at the three corners. The common centroid of the pair cancelled its own LOD shift. The
+LOD run was not repeated for the present mirror (4 fingers of 11/2.25 um a side, two dummies at each
+end) and the four-row pair.
 
 Class-AB quiescent current followed the supply
 ----------------------------------------------

@@ -60,9 +60,12 @@ def write_document(args, context):
     out += ["## Ports", ""] + ports + [""]
     input_range = summaries["input_range"]
     crossing_low, crossing_name, _ = context["crossings"]["worsts"]["range.input_low_v"]
+    input_high = summaries["input_high"]
     paragraph(f"The follower holds its error from {number(input_range.maximum)} V at the worst sign-off corner "
-              f"and from {number(crossing_low)} V at the worst crossing ({crossing_name}) up to 0.9 V, "
-              "the calibration common mode. Inputs above 0.9 V were not swept.")
+              f"and from {number(crossing_low)} V at the worst crossing ({crossing_name}) up to "
+              f"{number(input_high.minimum)} V at the worst sign-off corner, within 1.5 mV of its error at 0.9 V. "
+              "The range bench walks the input up to 1.4 V and no further. The range at each corner is in the "
+              "rows Lowest input and Highest input of the electrical table.")
 
     # Operating modes
     out += ["## Operating modes", ""]

@@ -2,7 +2,7 @@
 
 rajamp is a duty-cycled, self-calibrating two-stage CMOS amplifier hard macro on SKY130 (sky130A). It is the general-purpose op amp of a low-power microcontroller, and it buffers ADC inputs and DAC outputs into 5 pF. The microcontroller powers it down between conversions, and it wakes and settles within 2 us. At power-on a successive-approximation search sets a 6-bit trim code that holds the offset within 1.5 mV, and the code is kept in an always-on register through power-down.
 
-A PMOS input pair with an NMOS mirror load drives a class-AB second stage. The NMOS output device M6 takes its gate from the first stage's output o1, and the PMOS output device M7 takes its gate from g7, which a floating class-AB control (Mfn and Mfp between g7 and o1, fed by a current Ib from vdda and a matched sink on o1) couples to o1. Replicas of the control devices over one output finger set the quiescent current of the output stage as a device ratio times Ib. The Miller capacitor (cap_mim_m3_1, about 2.3 pF) is in series with a triode nfet_01v8_lvt whose gate comes from a replica of the second stage, so its resistance tracks 1/gm6. During the search the inputs are shorted to vcm, Mz is off, and the two stages act as an open-loop comparator whose output a kit NAND gate samples.
+A PMOS input pair with an NMOS mirror load drives a class-AB second stage. The NMOS output device M6 takes its gate from the first stage's output o1, and the PMOS output device M7 takes its gate from g7, which a floating class-AB control (Mfn and Mfp between g7 and o1, fed by a current Ib from vdda and a matched sink on o1) couples to o1. Replicas of the control devices over one output finger set the quiescent current of the output stage as a device ratio times Ib. The Miller capacitor (cap_mim_m3_1, about 3.5 pF) is in series with a triode nfet_01v8_lvt whose gate comes from a replica of the second stage, so its resistance tracks 1/gm6. During the search the inputs are shorted to vcm, Mz is off, and the two stages act as an open-loop comparator whose output a kit NAND gate samples.
 
 ## Block diagram
 
@@ -33,44 +33,50 @@ Each block is one hand-written SPICE subcircuit in `analog/`, except `analog/raj
 
 | Block | Contents | Current at tt |
 |---|---|---|
-| rajamp_bias | Beta multiplier with a start-up branch, replica of one M6 finger (vg6r, the o1 preset level), stacked lvt diode (0.42/1 um) for the Mz gate (vrz), trim reference summing a beta-multiplier and a VGS/R current, and the class-AB references: a half-size copy of the Ib source whose drain a copy of Mfp holds at the quiescent g7 (vbn_ab), and one replica stack each for vfn and vfp over one output finger (the vfp stack's M7 finger gives vg7r, the g7 preset level) | 49 uA, the rest of the 150.7 uA of vdda (operating point on the schematic) |
-| rajamp_stage1 | pfet_01v8_lvt pair (8 fingers of 33/2 um a side) with its n-well on vdda, nfet_01v8_lvt mirror (10.6/4 um a side with two dummies at each end), 15 uA tail | 15 uA |
-| rajamp_stage2 | M6 (18 fingers of nfet_01v8_lvt 3.6/1 um), M7 (18 fingers of pfet_01v8_lvt 8/1 um on vddsw), Mfn (4 fingers of nfet_01v8_lvt 8/4 um) and Mfp (4 fingers of pfet_01v8_lvt 8/1 um, well on g7) between g7 and o1, Ib source (6 fingers of pfet_01v8_lvt 24/4.5 um from vdda behind a regular-Vt switch), Ib sink on o1 (2 fingers of nfet_01v8_lvt 8/8 um), Mz (nfet_01v8_lvt 3/0.5 um, its gate 0.35 V above threshold), Cc (34 x 34 um MIM) | 79 uA output stage, 8 uA Ib |
-| rajamp_trimdac | 63 unit sinks (nfet_01v8 3/3 um) in binary groups, steered to a or o1 by their bits, and a centring sink of 0.83 unit on o1 in calibration | 2 uA |
+| rajamp_bias | Beta multiplier with a start-up branch, replica of one M6 finger (vg6r, the o1 preset level), stacked lvt diode (0.42/2 um) for the Mz gate (vrz), trim reference summing a beta-multiplier and a VGS/R current, and the class-AB references: a half-size copy of the Ib source whose drain a copy of Mfp holds at the quiescent g7 (vbn_ab), and one replica stack each for vfn and vfp over one output finger (the vfp stack's M7 finger gives vg7r, the g7 preset level) | 51 uA, the rest of the 160.0 uA of vdda (operating point on the schematic) |
+| rajamp_stage1 | pfet_01v8_lvt pair (8 fingers of 41/2.5 um a side) with its n-well on vdda, nfet_01v8_lvt mirror (4 fingers of 11/2.25 um a side with two dummies at each end), 24 uA tail | 24 uA |
+| rajamp_stage2 | M6 (18 fingers of nfet_01v8_lvt 3.6/1 um), M7 (18 fingers of pfet_01v8_lvt 8/1 um on vddsw), Mfn (4 fingers of nfet_01v8_lvt 8/4 um) and Mfp (4 fingers of pfet_01v8_lvt 8/1 um, well on g7) between g7 and o1, Ib source (6 fingers of pfet_01v8_lvt 24/4.5 um from vdda behind a regular-Vt switch), Ib sink on o1 (2 fingers of nfet_01v8_lvt 8/8 um over two res_high_po of 0.35/30 um), Mz (nfet_01v8_lvt 2.5/0.5 um), Cc (42 x 42 um MIM) | 78 uA output stage, 8 uA Ib |
+| rajamp_trimdac | 63 unit sinks (nfet_01v8 4.2/4.2 um, 49 nA) in binary groups, steered to a or o1 by their bits, and a centring sink of 0.83 unit on o1 in calibration | 2 uA |
 | rajamp_switches | Power-down pulls, M7 supply header with a slow gate driver, lvt input and vcm gates, Mz gate switch, presets of o1 to vg6r, g7 to vg7r and out to vcm after each rising clock edge in calibration, local gates for pd, cal and clk | 0.5 uA in calibration, else 0 |
 
 ## Results
 
-The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the tables come from one `signoff run signoff/rajamp.toml -j 6` of revision 1ce0f1b (its table is build/signoff/rajamp/spec/values.csv), which ended in SIGNOFF OPEN: every row is met except clock_independence at slow_cold, which stands in `signoff/pending` (see Open items). The noise and PSRR rows are stretch rows, printed and not gating; noise is missed and PSRR met. The datasheet for integration, built by `make datasheet` from the same runs, is [doc/datasheet.md](doc/datasheet.md). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, the model's of 5, and the other figures are nominal. Note that a fixed seed gives each device its draw in netlist order, so a device added to any block redraws every sample.
+The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the tables come from one `signoff run signoff/rajamp.toml -j 8` of revision 8a95dea (its table is build/signoff/rajamp/spec/values.csv), in which every row is met except clock_independence at slow_cold, which stands in `signoff/pending` (see Open items). The model row comes from `make model` of revision MODELREV. The noise and PSRR rows of the specification are stretch rows, printed and not gating; both are met, and the own rows noise_margin (at most 57 nV/rtHz) and psrr_low_supply and psrr_high_supply (at least 63 dB) hold them with margin. The datasheet for integration, built by `make datasheet`, is [doc/datasheet.md](doc/datasheet.md). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, the model's of 5, and the other figures are nominal. Note that a fixed seed gives each device its draw in netlist order, so a device added to any block redraws every sample.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| DC open-loop gain (dB) | at least 65 | extracted core | 73.8 | 72.7 | 74.2 |
-| Unity-gain bandwidth (MHz) | at least 5 | extracted core | 8.21 | 5.38 | 11.4 |
-| Phase margin, unity-gain follower (deg) | at least 55 | extracted core | 73.5 | 73.7 | 67.4 |
-| Phase margin with mismatch, worst of 10 samples (deg) | at least 55 (own row) | extracted core | 71.4 | 71.5 | 65.7 |
-| Phase margin with 6 pF, both supplies at 1.62 V (deg) | at least 55 (own row) | extracted core | | | 60.5 |
-| Offset after calibration, worst sample (mV) | at most 1.5 | extracted core | 0.204 | 0.490 | 0.361 |
-| Offset before trim, worst sample (mV) | reported | extracted core | 2.54 | 3.02 | 2.13 |
-| Trim span, smaller side (mV) | at least 15 at slow | extracted core | | 17.5 | |
-| Wake from a settled power-down to 0.1% of a 0.5 V step, codes 16 and 48 (us) | at most 2 | extracted core | 0.714 | 0.926 | 0.556 |
-| Bias start-up (us) | at most 2 | extracted core | 0.726 | 0.922 | 0.573 |
-| Peak of vddsw above vdda at power-down entry (mV) | at most 50 (own row) | extracted core | 11.6 | 11.3 | 7.4 |
+| DC open-loop gain (dB) | at least 65 | extracted core | 74.4 | 73.5 | 74.6 |
+| Unity-gain bandwidth (MHz) | at least 5 | extracted core | 8.85 | 5.54 | 12.3 |
+| Phase margin, unity-gain follower (deg) | at least 55 | extracted core | 77.4 | 76.2 | 70.8 |
+| Phase margin with mismatch, worst of 10 samples (deg) | at least 55 (own row) | extracted core | 76.2 | 74.9 | 69.8 |
+| Phase margin with 6 pF, both supplies at 1.62 V (deg) | at least 55 (own row) | extracted core | | | 62.8 |
+| Offset after calibration, worst sample (mV) | at most 1.5 | extracted core | 0.200 | 0.405 | 0.226 |
+| Offset before trim, worst sample (mV) | reported | extracted core | 3.06 | 3.26 | 2.90 |
+| Trim span, smaller side (mV) | at least 15 at slow | extracted core | | 17.4 | |
+| Wake from a settled power-down to 0.1% of a 0.5 V step, codes 16 and 48 (us) | at most 2 | extracted core | 0.913 | 1.168 | 0.717 |
+| Bias start-up (us) | at most 2 | extracted core | 0.947 | 1.181 | 0.758 |
+| Peak of vddsw above vdda at power-down entry (mV) | at most 50 (own row) | extracted core | 11.6 | 11.3 | 7.3 |
 | Calibration done after power-on (us) | at most 12 | extracted core | 8.50 | 8.50 | 8.50 |
 | Code with a 4 us clock less code with a 1 us clock | exactly 0 (own row) | extracted core | 0 | -1 (open) | 0 |
 | Code with a 0.8 us clock less code with a 1 us clock | exactly 0 (own row) | extracted core | 0 | 0 | 0 |
 | Longest o1 preset after a clock edge (ns) | reported | extracted core | 126 | 204 | 78 |
-| Least distance of cmp_n from vccd/2 at a decision (V) | reported | extracted core | 0.900 | 0.798 | 0.820 |
-| Model against transistors, residual offset, worst seed (mV) | at most 0.6 | model and block runs | 0.000 | 0.000 | 0.000 |
-| Settled follower error at 0.9 V after calibration and step (mV) | at most 1.5 | extracted core | 0.103 | 0.300 | 0.085 |
-| Settled follower error at 0.4 V, foot of the step (mV) | at most 1.5 (own row) | extracted core | 0.231 | 0.140 | 0.077 |
-| Lowest input within 1.5 mV of the error at 0.9 V (V) | at most 0.35 (own row) | extracted core | 0.10 | 0.10 | 0.14 |
-| Active supply current (uA) | at most 190 at tt | extracted core | 150.7 | | |
-| Power-down current at 70 C (nA) | at most 100 | extracted core | 8.9 | 4.6 | 44.1 |
-| Held register leakage at 70 C (nA) | reported | schematic | 0.87 | 0.60 | 3.34 |
-| Offset after a search interrupted by power-down (mV) | at most 1.5 (own row) | extracted core | 0.103 | 0.300 | 0.085 |
-| Input noise at 1 kHz (nV/rtHz) | stretch, below 60 | extracted core | 79.3 | 87.2 | 77.8 |
-| PSRR at 1 kHz (dB) | stretch, at least 60 | extracted core | 69.3 | 75.0 | 69.7 |
+| Least distance of cmp_n from vccd/2 at a decision (V) | reported | extracted core | 0.896 | 0.787 | 0.988 |
+| Model against transistors, residual offset, worst seed (mV) | at most 0.6 | model and block runs | MODELTT | MODELSC | MODELFH |
+| Settled follower error at 0.9 V after calibration and step (mV) | at most 1.5 | extracted core | 0.199 | 0.300 | 0.081 |
+| Settled follower error at 0.4 V, foot of the step (mV) | at most 1.5 (own row) | extracted core | 0.359 | 0.058 | 0.288 |
+| Lowest input within 1.5 mV of the error at 0.9 V (V) | at most 0.35 (own row) | extracted core | 0.10 | 0.10 | 0.15 |
+| Highest input within 1.5 mV of the error at 0.9 V (V) | at least 1.05 (own row) | extracted core | 1.40 (end of the walk) | 1.06 | 1.40 (end of the walk) |
+| Active supply current (uA) | at most 190 at tt | extracted core | 160.0 | | |
+| Power-down current at 70 C (nA) | at most 100 | extracted core | 10.6 | 5.9 | 52.0 |
+| Held register leakage at 70 C (nA) | reported | schematic | 0.87 | 0.56 | 3.34 |
+| Offset after a search interrupted by power-down (mV) | at most 1.5 (own row) | extracted core | 0.199 | 0.300 | 0.081 |
+| Input noise at 1 kHz (nV/rtHz) | stretch, below 60; at most 57 (own row) | extracted core | 51.0 | 52.7 | 52.7 |
+| PSRR at 1 kHz (dB) | stretch, at least 60 | extracted core | 71.7 | 64.8 | 71.7 |
+| PSRR at 1 kHz, both supplies at 1.62 V (dB) | at least 63 (own row) | extracted core | 77.3 | 64.8 | 70.9 |
+| PSRR at 1 kHz, both supplies at 1.98 V (dB) | at least 63 (own row) | extracted core | 72.4 | 72.0 | 71.7 |
+| Mirror pole over the unity-gain frequency | at least 2.5 (own row) | extracted core | 2.86 | 3.31 | 2.52 |
+| CMRR at 1 kHz, input at 0.9 V (dB) | reported | extracted core | 86.7 | 58.7 | 95.4 |
+| Output impedance at 100 kHz, follower (Ohm) | reported | extracted core | 10.9 | 15.9 | 8.5 |
 
 The model row's largest difference was 2.3 uV (slow_cold, sample 5); every sample ends on the same code in the model and the transistors. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The calibration logic passes its Icarus testbench and reset test with no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, 497.6 ns of setup slack and 0.138 ns of hold slack at the slow and fast corners with a 5% derate. Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the checks can fail; the four of signoff/rajamp.toml were each caught in the run above, and the layout fault in the run of signoff/rajamp_core.toml:
 
@@ -86,16 +92,23 @@ The supply currents below come from the supply bench runs of the same sign-off r
 
 | Supply current | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Active at 27 C (uA) | 150.7 | | |
-| Active at 70 C (uA) | 166.9 | 137.8 | 204.4 |
-| Power-down at 27 C (nA) | 3.5 | | |
-| Power-down at 70 C (nA) | 8.9 | 4.6 | 44.1 |
+| Active at 27 C (uA) | 160.0 | | |
+| Active at 70 C (uA) | 177.1 | 146.7 | 216.1 |
+| Power-down at 27 C (nA) | 4.5 | | |
+| Power-down at 70 C (nA) | 10.6 | 5.9 | 52.0 |
 
-The input range was measured by the range bench, which calibrates, then steps the follower's input down from 0.9 V in 10 mV steps and reports the lowest input from which the error stays within 1.5 mV of its value at 0.9 V. The follower holds from 0.10 V at tt and slow_cold and from 0.14 V at fast_hot up to 0.9 V, the calibration common mode (0.18 V at fast_hot with both supplies at 1.62 V). The worst crossing of `make crossings` is in doc/crossings.rst. Inputs above 0.9 V were not swept, and at 1.62 V the pair's tail has about 0.13 V left at 0.9 V on slow_cold.
+The input range was measured by the range bench, which calibrates, then steps the follower's input down from 0.9 V in 10 mV steps to 0.1 V and back up to 1.4 V, and reports the lowest and the highest input within which the error stays within 1.5 mV of its value at 0.9 V. The follower holds:
+
+| Input range (V) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Nominal supplies | 0.10 to 1.40 (end of the walk) | 0.10 to 1.06 | 0.15 to 1.40 (end of the walk) |
+| Both supplies at 1.62 V | | | 0.19 to 1.40 (end of the walk) |
+
+At slow_cold the upper limit is set by the tail, which has about 0.11 V left with the input at 0.9 V and 1.62 V. The lowest input at the crossings is in doc/crossings.rst.
 
 The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and sf and fs at both supplies and temperatures) are run by `make crossings`, whose last record is doc/crossings.rst. Before the input range was mended, ff at 1.62 V and 70 C missed the range and function_low rows, so that case is kept as two rows of signoff/rajamp.toml (fast_hot with both supplies at 1.62 V). The sf and fs crossings stay in `make crossings`, because the configuration holds only the three sign-off corners and a fourth would run every row. `make calsweep` forces input offsets from -15 mV to +15 mV into the pair at tt and slow_cold on the schematic; its last record is doc/calsweep.rst.
 
-The noise stretch row is missed, and signoff/pending gives its breakdown by block: the class-AB sink reference and sink give the most, then the mirror. The held register's leakage comes from kit flip-flops and buffers that stand in for the synthesised register, because d_cosim models the logic without leakage.
+The noise bench splits the input noise by block from .noise (noise_blocks.csv in each run). At slow_cold the mirror gives 37.1 nV/rtHz, the class-AB sink and its reference 23.7, the pair 20.6 and the trim DAC 15.9, and the mirror's pole sits at 2.5 GB at fast_hot, its floor. The noise is met with 4.3 nV/rtHz to spare by a 24 uA tail, which raises gm1 by about 1.5, with Cc and the trim unit scaled with it, a longer pair (41/2.5 um), a mirror of 11/2.25 um a side sized to its pole floor, res_high_po degeneration under the class-AB sink and its reference, and larger trim DAC units (4.2/4.2 um). The PSRR paths bench splits the supply rejection at 1 kHz into the tail's gate, the tail's output conductance and the output stage with the bias. At slow_cold with 1.62 V the last two have opposite signs (58.3 and 62.7 dB) and their sum is 64.8 dB, so that figure still leans on a partial cancellation; signoff/pending keeps it as an open item with the attempts made. The held register's leakage comes from kit flip-flops and buffers that stand in for the synthesised register, because d_cosim models the logic without leakage.
 
 ### Resistive load
 
@@ -103,20 +116,21 @@ The class-AB output stage drives resistive loads, which the first phase left as 
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Settled error, inverting gain of -1 with 20 kOhm res_high_po, out at 0.2 V and at vdda - 0.2 V, code 32 (mV) | at most 10 (own row) | 5.85 | 6.95 | 5.13 |
-| Loop gain of the loaded follower (dB) | at least 45 (own row) | 47.6 | 45.4 | 48.9 |
-| Phase margin of the loaded follower (deg) | at least 55 (own row) | 78.1 | 77.3 | 74.8 |
-| Phase margin of the loaded follower, input at 0.4 V (deg) | at least 55 (own row) | 93.7 | 66.4 | 97.4 |
-| Wake to 0.1% with the input stepping from 0.9 V to 0.4 V at release (us) | at most 2 (own row) | 0.722 | 0.946 | 0.561 |
-| Output-stage quiescent current (uA) | reported | 78.8 | 56.8 | 109.8 |
-| Pole at M7's gate g7 (MHz) | reported | 6.81 | 5.92 | 7.73 |
-| Sink current, out held at 0.2 V (mA) | reported | 2.78 | 3.07 | 2.21 |
-| Source current, out held at vdda - 0.2 V (mA) | reported | 1.43 | 1.13 | 1.63 |
-| Header drop at that source current (mV) | reported | 80.9 | 82.1 | 78.4 |
-| Slew up, 0.5 V to 0.8 V (V/us) | reported | 3.27 | 2.15 | 5.15 |
-| Slew down, 0.8 V to 0.5 V (V/us) | reported | 3.93 | 2.66 | 6.02 |
+| Settled error, inverting gain of -1 with 20 kOhm res_high_po, out at 0.2 V and at vdda - 0.2 V, code 32 (mV) | at most 10 (own row) | 6.93 | 7.74 | 6.49 |
+| Loop gain of the loaded follower (dB) | at least 45 (own row) | 48.1 | 46.2 | 49.2 |
+| Phase margin of the loaded follower (deg) | at least 55 (own row) | 81.4 | 78.9 | 78.3 |
+| Phase margin of the loaded follower, input at 0.4 V (deg) | at least 55 (own row) | 109.9 | 110.6 | 100.3 |
+| Wake to 0.1% with the input stepping from 0.9 V to 0.4 V at release (us) | at most 2 (own row) | 0.914 | 1.164 | 0.719 |
+| Output-stage quiescent current (uA) | reported | 77.5 | 56.6 | 107.1 |
+| Pole at M7's gate g7 (MHz) | reported | 6.76 | 5.92 | 7.59 |
+| Sink current, out held at 0.2 V (mA) | reported | 2.81 | 3.10 | 2.24 |
+| Source current, out held at vdda - 0.2 V (mA) | reported | 1.43 | 1.14 | 1.63 |
+| Header drop at that source current (mV) | reported | 81.3 | 82.7 | 78.7 |
+| Slew up, 0.5 V to 0.8 V (V/us) | reported | 3.54 | 2.34 | 5.56 |
+| Slew down, 0.8 V to 0.5 V (V/us) | reported | 4.54 | 3.04 | 7.07 |
+| Output swing into 2 kOhm, inverting gain of -1, error within 10 mV (V) | reported | 0.105 to 1.730 | 0.109 to 1.546 | 0.112 to 1.906 |
 
-The wake figures come from the sign-off run in the CI run of revision a22e6bc, after the bench stopped measuring the settling of a later step (doc/failures.rst); the other figures of both runs agree. In the tt drive run of the sign-off run the settled error rises almost linearly with the distance of the output from 0.9 V, about 8 mV/V while the stage sinks the load current and 3.5 mV/V while it sources it (the loaded loop gain differs between M6 and M7), and turns up steeply within about 0.15 V of each rail, where M6 or M7 leaves saturation. The plot is the settled error of the inverting circuit against its ideal output, from a DC sweep of its input in the same drive runs (drawn by `make datasheet`). The rising slew fell from 7.2 to 10.8 V/us to these figures when Mz got its present gate drive. The earlier figures were above the tail current over Cc (about 6.5 V/us at tt), which fits Mz going nearly off with the output at 0.4 V and leaving Cc out of the loop at the start of the step; that reading was not checked by a separate run. The quiescent current of the output stage stays within -28% and +39% of its tt value over the corners, and the pole at g7 sits near the unity-gain bandwidth, not above 4 GB as the plan's budget asked; that budget stands in signoff/pending.
+In the tt drive run the settled error rises almost linearly with the distance of the output from 0.9 V, because the loaded loop gain is finite, and turns up steeply within about 0.15 V of each rail, where M6 or M7 leaves saturation. The plot is the settled error of the inverting circuit against its ideal output, from a DC sweep of its input in the drive runs (drawn by `make datasheet`). The quiescent current of the output stage stays within -27% and +38% of its tt value over the corners, and the pole at g7 sits near the unity-gain bandwidth, not above 4 GB as the plan's budget asked; that budget stands in signoff/pending.
 
 ![Settled error into 2 kOhm against the output voltage](doc/datasheet_drive.png)
 
@@ -130,12 +144,12 @@ The wake figures come from the sign-off run in the CI run of revision a22e6bc, a
 
 ## Layout
 
-`layout/rajamp_core.py` draws the two stages with klayout.db into build/layout/ (never committed) from a table of their devices and renders the pictures below. `signoff run signoff/rajamp_core.toml` checks them with Magic's and KLayout's DRC and netgen's LVS, extracts them, and holds the phase margin of the follower on the extracted core (73.5, 73.7 and 67.4 deg at tt, slow_cold and fast_hot, at least 55). It ended in SIGNOFF PASS on revision 1ce0f1b. A planted layout fault (the stage 1 n-well tap ring without its strap to vdda) fails LVS.
+`layout/rajamp_core.py` draws the two stages with klayout.db into build/layout/ (never committed) from a table of their devices and renders the pictures below. `signoff run signoff/rajamp_core.toml` checks them with Magic's and KLayout's DRC and netgen's LVS, extracts them, and holds the phase margin of the follower on the extracted core (77.4, 76.2 and 70.8 deg at tt, slow_cold and fast_hot, at least 55). It ended in SIGNOFF PASS on revision 8a95dea. A planted layout fault (the stage 1 n-well tap ring without its strap to vdda) fails LVS.
 
 | Cell | Size (um) | Area (um2) | Contents |
 |---|---|---|---|
-| rajamp_stage1 | 49.4 x 120.7 | 5,963 | mirror interdigitated with two dummies at each end on its own diffusion, pair as a two-row common centroid (AABBBBAA over BBAAAABB) with dummies on its own diffusion, tail row, n-tap ring on vdda and p-tap ring |
-| rajamp_stage2 | 119.1 x 57.1 | 6,795 | M7 (18 fingers) in its own n-well on vddsw, M6 (18 fingers) with dummies, Mfp in an n-well on g7, Mfn, the Ib source and its switch in an n-well on vdda, the Ib sink over a substrate bar, Mz beside Cc (34 x 34 um MIM, bottom plate on out), tap rings |
+| rajamp_stage1 | 46.8 x 225.5 | 10,551 | mirror interdigitated with two dummies at each end on its own diffusion, pair as a four-row common centroid (AABB, BBAA, BBAA, AABB, so that no p-diffusion lies more than 15 um from the n-tap ring) with dummies on its own diffusion, tail row, n-tap ring on vdda and p-tap ring |
+| rajamp_stage2 | 164.2 x 57.1 | 9,371 | M7 (18 fingers) in its own n-well on vddsw, M6 (18 fingers) with dummies, Mfp in an n-well on g7, Mfn, the Ib source and its switch in an n-well on vdda, the Ib sink over a substrate bar, its two res_high_po degeneration resistors outside the ring, Mz beside Cc (42 x 42 um MIM, bottom plate on out), tap rings |
 
 ![rajamp_stage1](doc/layout_stage1.png) ![rajamp_stage2](doc/layout_stage2.png)
 
@@ -192,7 +206,8 @@ The sign-off runs, `make corners` and `make mc` start up to `JOBS` simulations a
 | `make crossings` | the shortest bench of each block, the macro, the range and the drive benches at the crossings of the supply and temperature ranges, outside CI (about 30 minutes on 3 cores beside other runs, 1806 s of runs in all), then rewrites `doc/crossings.rst` | `build/sweeps/crossings/`, `doc/crossings.rst` |
 | `make calsweep` | the calibration with a forced input offset from -15 to +15 mV at tt and slow_cold, outside CI, then rewrites `doc/calsweep.rst` and `doc/calsweep.png` | `build/sweeps/calsweep/`, `doc/calsweep.rst` |
 | `make model` | the model bench at 5 mismatch samples at each corner, and once on a copy with the planted trim DAC fault, then rewrites `doc/model.rst` and `doc/model_residual.png` | `build/model/`, `doc/model.rst` |
-| `make datasheet` | builds `doc/datasheet.md` and its plots from the last sign-off runs and the records of `make model`, `make crossings` and `make calsweep` in build/, and stops if one is missing, so on a fresh clone you run `make test`, `make model`, `make crossings` and `make calsweep` first (about an hour on 8 cores) | `doc/datasheet.md`, `doc/datasheet_*.png` |
+| `make settling` | the follower step into 2, 4, 6, 8 and 10 pF at tt, slow_cold and fast_hot, outside CI, then redraws `doc/datasheet_settling.png` | `build/sweeps/settling/`, `doc/datasheet_settling.png` |
+| `make datasheet` | builds `doc/datasheet.md` and its plots from the last sign-off runs and the records of `make model`, `make crossings`, `make calsweep` and `make settling` in build/, and stops if one is missing, so on a fresh clone you run `make test`, `make model`, `make crossings`, `make calsweep` and `make settling` first (about an hour on 8 cores) | `doc/datasheet.md`, `doc/datasheet_*.png` |
 
 Each `spec/` folder holds `table.md` and `values.csv` of the rows judged in that run, and one folder for each run of a bench with its deck, log and waveforms. Note that `make typ` rewrites `doc/macro_tt.png`, so commit the picture with the change that moved it.
 
@@ -208,8 +223,8 @@ The design review of the plan is in `doc/design_review.rst`, and the design fail
 
 `signoff/pending` lists what is not met, each with its best figure:
 
-- clock_independence at slow_cold: the nominal part ends on code 33 with the 1 us clock and on code 32 with the 4 us clock. It lies within 20 uV of the trip between the two codes, and four recorded attempts did not move it off the trip (the row gives them). This row keeps the sign-off run of signoff/rajamp.toml at SIGNOFF OPEN.
-- the noise stretch row, 77.8 to 87.2 nV/rtHz against 60, with its breakdown by block.
+- clock_independence at slow_cold: the nominal part ends on code 33 with the 1 us clock and on code 32 with the 4 us clock. It lies within 20 uV of the trip between the two codes, and four recorded attempts did not move it off the trip (the row gives them); the redesign for noise left the same figure. This row keeps the sign-off run of signoff/rajamp.toml at SIGNOFF OPEN.
 - the class-AB stage's budget for the pole at g7 (above 4 GB at slow_cold), which sits near GB.
-- the own row drive_pm_low at one crossing of `make crossings` (52.1 deg at ff, 1.62 V, 70 C with the passives high, against 55); it is met at the sign-off corners and the other crossings, and the pending row gives the next size of Mz to try.
+- the design review's wish that no PSRR figure lean on a cancellation: at slow_cold with 1.62 V two paths of opposite sign, each below 63 dB, add up to 64.8 dB. The row gives three attempts.
+- DRIVECROSSING
 - one 'tool:' row on how `signoff sim` judges rows held to fewer corners.
