@@ -15,3 +15,13 @@ def expected_figures():
 
 
 EXPECTED = expected_figures()
+
+
+def printed_figures(output):
+    """Figures that a measurement script printed as name = value."""
+    table = {}
+    for line in output.splitlines():
+        name, separator, value = line.partition(" = ")
+        if separator:
+            table[name] = float(value)
+    return table

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from expected import printed_figures
 
 from measure.noise import BLOCKS, block_noise, read_netlist
 from measure.wrdata import MeasureError
@@ -25,15 +26,6 @@ PRINTED = 1e-5
 def run(*args):
     return subprocess.run([sys.executable, "-m", "measure.noise", *map(str, args)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
-
-
-def figures(output):
-    table = {}
-    for line in output.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator:
-            table[name] = float(value)
-    return table
 
 
 def test_blocks_add_up():
@@ -58,7 +50,7 @@ def test_csv_and_figures(tmp_path):
     assert row["frequency_hz"] == 1000
     assert row["mirror"] == pytest.approx(60)
 
-    printed = figures(result.stdout)
+    printed = printed_figures(result.stdout)
     assert printed["noise_mirror_nv"] == pytest.approx(60)
     assert printed["noise_pair_nv"] == pytest.approx(50)
     assert printed["noise_trimdac_nv"] == pytest.approx(12)
@@ -73,7 +65,7 @@ def test_unknown_device_is_listed_in_other(tmp_path):
     assert "in other, xdut.xstage1.x4 (rajamp_stage1, nets cs vdda cs vdda) 11 nV/rtHz" in result.stdout
     assert "xstage9.x0" in result.stdout and "not in the netlist" in result.stdout
     other = np.sqrt(5**2 + 11**2 + 13**2)
-    assert figures(result.stdout)["noise_other_nv"] == pytest.approx(other, rel=PRINTED)
+    assert printed_figures(result.stdout)["noise_other_nv"] == pytest.approx(other, rel=PRINTED)
 
 
 def test_sum_that_disagrees_fails(tmp_path):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from expected import printed_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -35,15 +36,6 @@ def run(*args):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
-def figures(output):
-    table = {}
-    for line in output.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator:
-            table[name] = float(value)
-    return table
-
-
 def test_split_copy_follows_the_top_level():
     ports, body = subcircuit(ROOT / "analog" / "rajamp.spice", "rajamp")
     split_ports, split_body = subcircuit(ROOT / "benches" / "rajamp_split.spice", "rajamp_split")
@@ -60,7 +52,7 @@ def test_paths_add_up():
     result = run(*(CASES / f"psrr_paths_{name}.ac" for name in ("whole", "tail", "tail_gds", "output")))
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    printed = figures(result.stdout)
+    printed = printed_figures(result.stdout)
     assert printed["psrr_path_tail_db"] == pytest.approx(-20 * np.log10(2e-4), abs=1e-4)
     assert abs(printed["psrr_path_tail_deg"]) == pytest.approx(180, abs=1e-4)
     assert printed["psrr_path_output_db"] == pytest.approx(-20 * np.log10(abs(1.3e-3 + 1e-5j)), abs=1e-4)
