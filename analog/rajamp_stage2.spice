@@ -2,7 +2,7 @@
 
 .subckt rajamp_stage2 vdda vddsw vssa vbp vbn_ab vfn vfp pd_a o1 g7 out vrz_sw
 
-* M6, 18 lvt fingers at Ib/2 each, 79 uA quiescent at tt
+* M6, 18 lvt fingers at Ib/2 each, 78 uA quiescent at tt
 * lvt puts o1 about 80 mV lower than a regular device, which the pair needs at a low input.
 * rajamp_bias replicates one finger in vg6r and in vfn, so change the finger there too
 xm6_1 out o1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
