@@ -64,8 +64,9 @@ def write_document(args, context):
     paragraph(f"The follower holds its error from {number(input_range.maximum)} V at the worst sign-off corner "
               f"and from {number(crossing_low)} V at the worst crossing ({crossing_name}) up to "
               f"{number(input_high.minimum)} V at the worst sign-off corner, within 1.5 mV of its error at 0.9 V. "
-              "The range bench walks the input up to 1.4 V and no further. The range at each corner is in the "
-              "rows Lowest input and Highest input of the electrical table.")
+              "The range bench walks the input up to 1.4 V and no further, so 1.4 V means the whole walk. "
+              "At each sign-off corner the range is:")
+    out += per_corner(summaries, ["input_range", "input_high"], corner_names) + [""]
 
     # Operating modes
     out += ["## Operating modes", ""]
