@@ -45,7 +45,12 @@ A PMOS input pair with an NMOS mirror load drives a class-AB second stage: M6 (N
 | rst_n | in | vccd | chip reset, asserted low, starts a calibration when released |
 | done | out | vccd | calibration complete |
 
-The follower holds its error from 0.15 V at the worst sign-off corner and from 0.31 V at the worst crossing (fs_1v98_70c vccd=1.62 vdd=1.62) up to 1.06 V at the worst sign-off corner, within 1.5 mV of its error at 0.9 V. The range bench walks the input up to 1.4 V and no further. The range at each corner is in the rows Lowest input and Highest input of the electrical table.
+The follower holds its error from 0.15 V at the worst sign-off corner and from 0.31 V at the worst crossing (fs_1v98_70c vccd=1.62 vdd=1.62) up to 1.06 V at the worst sign-off corner, within 1.5 mV of its error at 0.9 V. The range bench walks the input up to 1.4 V and no further, so 1.4 V means the whole walk. At each sign-off corner the range is:
+
+| Parameter | Unit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Lowest input within 1.5 mV of the error at 0.9 V | V | 0.1 | 0.1 | 0.15 |
+| Highest input within 1.5 mV of the error at 0.9 V | V | 1.4 | 1.06 | 1.4 |
 
 ## Operating modes
 
@@ -275,7 +280,7 @@ The drive bench loads the output with 2 kOhm and 5 pF returned to its own stiff 
 
 ![Settled error into 2 kOhm against the output](datasheet_drive.png)
 
-The swing bench runs the same inverting circuit, sweeps its input and gives the lowest and highest outputs between which the settled error stays within the 10 mV of the drive_error row. The figures come from the swing runs of the sign-off run of rajamp on revision 26df333c98d7, with no uncommitted change to its inputs.
+The swing bench runs the same inverting circuit, sweeps its input and gives the lowest and highest outputs between which the settled error stays within the 10 mV of the drive_error row. The figures come from the swing runs of the sign-off run of rajamp on revision d5238d127efb, with no uncommitted change to its inputs.
 
 | Parameter | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -302,13 +307,13 @@ The noise is an estimate from .noise of the follower with the clock held low, be
 
 ![Input noise density](datasheet_noise.png)
 
-The noise bench also splits the input-referred density by block. The plot is for slow_cold, the corner with the most noise at 1 kHz, from the noise run of the sign-off run of rajamp on revision 26df333c98d7, with no uncommitted change to its inputs.
+The noise bench also splits the input-referred density by block. The plot is for slow_cold, the corner with the most noise at 1 kHz, from the noise run of the sign-off run of rajamp on revision d5238d127efb, with no uncommitted change to its inputs.
 
 ![Input noise by block](datasheet_noise_blocks.png)
 
 ![PSRR of vdda](datasheet_psrr.png)
 
-The common-mode rejection is taken with equal ac sources in series with both inputs of the follower, which keeps its operating point. The output then carries the common-mode gain over the loop gain, so the ratio of the source to the output is the CMRR. The output impedance is the follower's own with 5 pF, from an ac current into out. Both come from the cmrr and zout runs of the sign-off run of rajamp on revision 26df333c98d7, with no uncommitted change to its inputs.
+The common-mode rejection is taken with equal ac sources in series with both inputs of the follower, which keeps its operating point. The output then carries the common-mode gain over the loop gain, so the ratio of the source to the output is the CMRR. The output impedance is the follower's own with 5 pF, from an ac current into out. Both come from the cmrr and zout runs of the sign-off run of rajamp on revision d5238d127efb, with no uncommitted change to its inputs.
 
 | Parameter | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -330,8 +335,8 @@ The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn. Its DRC, LVS and 
 
 The figures on this page come from these runs:
 
-- `signoff run signoff/rajamp.toml` on revision 26df333c98d7, with no uncommitted change to its inputs, with results in /tmp/ciclone4/build/signoff/rajamp, ending in `SIGNOFF OPEN rajamp (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`
-- `signoff run signoff/rajamp_core.toml` on revision 26df333c98d7, with no uncommitted change to its inputs, with results in /tmp/ciclone4/build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 5 passed; not applicable: lock, lef, rebuilt, goals`
+- `signoff run signoff/rajamp.toml` on revision d5238d127efb, with no uncommitted change to its inputs, with results in /tmp/ciclone4/build/signoff/rajamp, ending in `SIGNOFF OPEN rajamp (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`
+- `signoff run signoff/rajamp_core.toml` on revision d5238d127efb, with no uncommitted change to its inputs, with results in /tmp/ciclone4/build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 5 passed; not applicable: lock, lef, rebuilt, goals`
 - `make crossings` on revision f8002536edce, with uncommitted changes to doc/layout_stage1.png, doc/layout_stage2.png
 - `make calsweep` on revision f8002536edce, with uncommitted changes to doc/layout_stage1.png, doc/layout_stage2.png
 - `make settling` on revision f8002536edce, with uncommitted changes to doc/calsweep.png, doc/calsweep.rst, doc/layout_stage1.png, doc/layout_stage2.png
