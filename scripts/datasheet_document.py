@@ -193,8 +193,8 @@ def write_document(args, context):
     out += [f"![Settled error into 2 kOhm against the output]({links['drive']})", ""]
     paragraph("The swing bench runs the same inverting circuit, sweeps its input and gives the lowest and "
               "highest outputs between which the settled error stays within the 10 mV of the drive_error row. "
-              f"The figures come from the swing runs of the sign-off run of {main_run.name} on revision "
-              f"{main_run.revision}.")
+              f"The figures come from the swing runs of the sign-off run of {main_run.name}, whose every input "
+              f"matches revision {main_run.revision}.")
     out += per_corner(summaries, ["swing_low", "swing_high"], corner_names) + [""]
 
     out += ["### Settling against load capacitance", ""]
@@ -214,13 +214,13 @@ def write_document(args, context):
     out += [f"![Input noise density]({links['noise']})", ""]
     paragraph(f"The noise bench also splits the input-referred density by block. The plot is for "
               f"{context['noise_corner']}, the corner with the most noise at 1 kHz, from the noise run of the "
-              f"sign-off run of {main_run.name} on revision {main_run.revision}.")
+              f"sign-off run of {main_run.name}, whose every input matches revision {main_run.revision}.")
     out += [f"![Input noise by block]({links['noise_blocks']})", "", f"![PSRR of vdda]({links['psrr']})", ""]
     paragraph("The common-mode rejection is taken with equal ac sources in series with both inputs of the "
               "follower, which keeps its operating point. The output then carries the common-mode gain over "
               "the loop gain, so the ratio of the source to the output is the CMRR. The output impedance is "
               "the follower's own with 5 pF, from an ac current into out. Both come from the cmrr and zout "
-              f"runs of the sign-off run of {main_run.name} on revision {main_run.revision}.")
+              f"runs of the sign-off run of {main_run.name}, whose every input matches revision {main_run.revision}.")
     out += per_corner(summaries, ["cmrr", "zout"], corner_names) + [""]
 
     # Layout
@@ -240,7 +240,7 @@ def write_document(args, context):
     out += ["## Records", ""]
     paragraph("The figures on this page come from these runs:")
     for run in runs:
-        out.append(f"- `signoff run signoff/{run.name}.toml` on revision {run.revision}, with results in "
+        out.append(f"- `signoff run signoff/{run.name}.toml`, whose every input matches revision {run.revision}, with results in "
                    f"{run.folder.relative_to(ROOT) if run.folder.is_relative_to(ROOT) else run.folder}, "
                    f"ending in `{run.verdict_line}`")
     for name in ("crossings", "calsweep"):
