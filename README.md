@@ -41,7 +41,7 @@ Each block is one hand-written SPICE subcircuit in `analog/`, except `analog/raj
 
 ## Results
 
-The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the tables come from one `signoff run signoff/rajamp.toml -j 8` of revision 8a95dea (its table is build/signoff/rajamp/spec/values.csv), in which every row is met except clock_independence at slow_cold, which stands in `signoff/pending` (see Open items). The model row comes from `make model` of revision f800253. The noise and PSRR rows of the specification are stretch rows, printed and not gating; both are met, and the own rows noise_margin (at most 57 nV/rtHz) and psrr_low_supply and psrr_high_supply (at least 63 dB) hold them with margin. The datasheet for integration, built by `make datasheet`, is [doc/datasheet.md](doc/datasheet.md). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, the model's of 5, and the other figures are nominal. Note that a fixed seed gives each device its draw in netlist order, so a device added to any block redraws every sample.
+The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the tables come from one `signoff run signoff/rajamp.toml -j 8` of revision 8a95dea (its table is build/signoff/rajamp/spec/values.csv), in which every row is met except clock_independence at slow_cold, which stands in `signoff/pending` (see Open items). The model row comes from `make model` of revision c37a0f1. The noise and PSRR rows of the specification are stretch rows, printed and not gating; both are met, and the own rows noise_margin (at most 57 nV/rtHz) and psrr_low_supply and psrr_high_supply (at least 63 dB) hold them with margin. The datasheet for integration, built by `make datasheet`, is [doc/datasheet.md](doc/datasheet.md). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, the model's of 5, and the other figures are nominal. Note that a fixed seed gives each device its draw in netlist order, so a device added to any block redraws every sample.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -104,9 +104,9 @@ The input range was measured by the range bench, which calibrates, then steps th
 | Nominal supplies | 0.10 to 1.40 (end of the walk) | 0.10 to 1.06 | 0.15 to 1.40 (end of the walk) |
 | Both supplies at 1.62 V | | | 0.19 to 1.40 (end of the walk) |
 
-At slow_cold the upper limit is set by the tail, which has about 0.11 V left with the input at 0.9 V and 1.62 V. In `make crossings` of revision f800253 the lowest input is at most 0.31 V (fs, 1.62 V, 70 C) and the highest at least 1.06 V (sf and ss at 1.62 V and 0 C) at every crossing, and drive_pm_low is at least 94.8 deg (fs, 1.62 V, 0 C); every row was met at every crossing (doc/crossings.rst).
+At slow_cold the upper limit is set by the tail, which has about 0.11 V left with the input at 0.9 V and 1.62 V. In `make crossings` of revision c37a0f1 the lowest input is at most 0.31 V (fs, 1.62 V, 70 C) and the highest at least 1.06 V (sf and ss at 1.62 V and 0 C) at every crossing, and drive_pm_low is at least 94.8 deg (fs, 1.62 V, 0 C); every row was met at every crossing (doc/crossings.rst).
 
-The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and sf and fs at both supplies and temperatures) are run by `make crossings`, whose last record is doc/crossings.rst. Before the input range was mended, ff at 1.62 V and 70 C missed the range and function_low rows, so that case is kept as two rows of signoff/rajamp.toml (fast_hot with both supplies at 1.62 V). The sf and fs crossings stay in `make crossings`, because the configuration holds only the three sign-off corners and a fourth would run every row. `make calsweep` forces input offsets from -15 mV to +15 mV into the pair at tt and slow_cold on the schematic; its last record is doc/calsweep.rst, and at tt and slow_cold the code rises monotonically and the residual stays within half a code plus 0.1 mV at every point inside the trim span. The records of `make model`, `make crossings`, `make calsweep` and `make settling` were made on revision f800253, whose layout pictures had not yet been redrawn. The uncommitted changes that the records name are those two pictures, committed in 2418985, and the netlists and layout script are those of 8a95dea.
+The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and sf and fs at both supplies and temperatures) are run by `make crossings`, whose last record is doc/crossings.rst. Before the input range was mended, ff at 1.62 V and 70 C missed the range and function_low rows, so that case is kept as two rows of signoff/rajamp.toml (fast_hot with both supplies at 1.62 V). The sf and fs crossings stay in `make crossings`, because the configuration holds only the three sign-off corners and a fourth would run every row. `make calsweep` forces input offsets from -15 mV to +15 mV into the pair at tt and slow_cold on the schematic; its last record is doc/calsweep.rst, and at tt and slow_cold the code rises monotonically and the residual stays within half a code plus 0.1 mV at every point inside the trim span. The records of `make model`, `make crossings`, `make calsweep` and `make settling` were made on revision c37a0f1, whose netlists and layout script are those of 8a95dea.
 
 The noise bench splits the input noise by block from .noise (noise_blocks.csv in each run). At slow_cold the mirror gives 37.1 nV/rtHz, the class-AB sink and its reference 23.7, the pair 20.6 and the trim DAC 15.9, and the mirror's pole sits at 2.5 GB at fast_hot, its floor. The noise is met with 4.3 nV/rtHz to spare by a 24 uA tail, which raises gm1 by about 1.5, with Cc and the trim unit scaled with it, a longer pair (41/2.5 um), a mirror of 11/2.25 um a side sized to its pole floor, res_high_po degeneration under the class-AB sink and its reference, and larger trim DAC units (4.2/4.2 um). The PSRR paths bench splits the supply rejection at 1 kHz into the tail's gate, the tail's output conductance and the output stage with the bias. At slow_cold with 1.62 V the last two have opposite signs (58.3 and 62.7 dB) and their sum is 64.8 dB, so that figure still leans on a partial cancellation; signoff/pending keeps it as an open item with the attempts made. The held register's leakage comes from kit flip-flops and buffers that stand in for the synthesised register, because d_cosim models the logic without leakage.
 
@@ -138,7 +138,7 @@ In the tt drive run the settled error rises almost linearly with the distance of
 
 ## Model
 
-`model/` holds a Python model of the amplifier and its calibration: the loop gain as a transfer function of the stages' small-signal parameters, the follower's offset at each code predicted from its offset at code 32 and the six bit weights of the trim DAC, the comparator in calibration with its recovery from the preset and its noise, and the search exactly as `rtl/rajamp_cal.sv` runs it. The bit weights come from a run of the trim DAC block with its a and o1 held at the follower's levels, each group's current referred to the input through gm1 and the mirror's gain, and a bend term for gm1's shift as the pair's currents part. The model bench fits the model to block simulations at the same corner and seed and compares its residual offset with a transistor calibration of that seed; the follower's 64-code offset table is still run, but only to check the prediction. The loop carries gm6 + gm7 and the pole at g7, and the comparator the shift of o1 at the decision. In `make model` of revision f800253 the predicted offset was within 11 uV of the transistors' at every code, 14 of the 15 samples ended on the same code in the model and the transistors, and one sample at fast_hot whose decision lay 4 uV from its trip ended one code apart (0.503 mV against the 0.6 mV row). The spread of the residual over 1000 model draws was 0.15 to 0.18 mV. The comparator noise in the draws is an estimate from .noise, because ngspice's devices are silent in a transient. `doc/model.rst` gives the equations, which figures are measured on transistors and which are predicted, and the comparison.
+`model/` holds a Python model of the amplifier and its calibration: the loop gain as a transfer function of the stages' small-signal parameters, the follower's offset at each code predicted from its offset at code 32 and the six bit weights of the trim DAC, the comparator in calibration with its recovery from the preset and its noise, and the search exactly as `rtl/rajamp_cal.sv` runs it. The bit weights come from a run of the trim DAC block with its a and o1 held at the follower's levels, each group's current referred to the input through gm1 and the mirror's gain, and a bend term for gm1's shift as the pair's currents part. The model bench fits the model to block simulations at the same corner and seed and compares its residual offset with a transistor calibration of that seed; the follower's 64-code offset table is still run, but only to check the prediction. The loop carries gm6 + gm7 and the pole at g7, and the comparator the shift of o1 at the decision. In `make model` of revision c37a0f1 the predicted offset was within 11 uV of the transistors' at every code, 14 of the 15 samples ended on the same code in the model and the transistors, and one sample at fast_hot whose decision lay 4 uV from its trip ended one code apart (0.503 mV against the 0.6 mV row). The spread of the residual over 1000 model draws was 0.15 to 0.18 mV. The comparator noise in the draws is an estimate from .noise, because ngspice's devices are silent in a transient. `doc/model.rst` gives the equations, which figures are measured on transistors and which are predicted, and the comparison.
 
 ![Residual offset, model draws and transistor samples](doc/model_residual.png)
 
