@@ -280,7 +280,7 @@ The drive bench loads the output with 2 kOhm and 5 pF returned to its own stiff 
 
 ![Settled error into 2 kOhm against the output](datasheet_drive.png)
 
-The swing bench runs the same inverting circuit, sweeps its input and gives the lowest and highest outputs between which the settled error stays within the 10 mV of the drive_error row. The figures come from the swing runs of the sign-off run of rajamp, whose every input matches revision 39f03c35db28, with no uncommitted change to its inputs.
+The swing bench runs the same inverting circuit, sweeps its input and gives the lowest and highest outputs between which the settled error stays within the 10 mV of the drive_error row. The figures come from the swing runs of the sign-off run of rajamp, whose every input matches revision d3c35ffa65e4, with no uncommitted change to its inputs.
 
 | Parameter | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -289,7 +289,7 @@ The swing bench runs the same inverting circuit, sweeps its input and gives the 
 
 ### Settling against load capacitance
 
-`make settling` steps the follower's input from 0.4 V to 0.9 V at code 32 with 2 to 10 pF on the output and times the settling to 0.1% of the step (0.5 mV). The figures and the plot come from its run on revision f8002536edce, with uncommitted changes to doc/calsweep.png, doc/calsweep.rst, doc/layout_stage1.png, doc/layout_stage2.png.
+`make settling` steps the follower's input from 0.4 V to 0.9 V at code 32 with 2 to 10 pF on the output and times the settling to 0.1% of the step (0.5 mV). The figures and the plot come from its run on revision c37a0f1e48e6, with no uncommitted change.
 
 | Load (pF) | tt (us) | slow_cold (us) | fast_hot (us) |
 |---|---|---|---|
@@ -307,13 +307,13 @@ The noise is an estimate from .noise of the follower with the clock held low, be
 
 ![Input noise density](datasheet_noise.png)
 
-The noise bench also splits the input-referred density by block. The plot is for slow_cold, the corner with the most noise at 1 kHz, from the noise run of the sign-off run of rajamp, whose every input matches revision 39f03c35db28, with no uncommitted change to its inputs.
+The noise bench also splits the input-referred density by block. The plot is for slow_cold, the corner with the most noise at 1 kHz, from the noise run of the sign-off run of rajamp, whose every input matches revision d3c35ffa65e4, with no uncommitted change to its inputs.
 
 ![Input noise by block](datasheet_noise_blocks.png)
 
 ![PSRR of vdda](datasheet_psrr.png)
 
-The common-mode rejection is taken with equal ac sources in series with both inputs of the follower, which keeps its operating point. The output then carries the common-mode gain over the loop gain, so the ratio of the source to the output is the CMRR. The output impedance is the follower's own with 5 pF, from an ac current into out. Both come from the cmrr and zout runs of the sign-off run of rajamp, whose every input matches revision 39f03c35db28, with no uncommitted change to its inputs.
+The common-mode rejection is taken with equal ac sources in series with both inputs of the follower, which keeps its operating point. The output then carries the common-mode gain over the loop gain, so the ratio of the source to the output is the CMRR. The output impedance is the follower's own with 5 pF, from an ac current into out. Both come from the cmrr and zout runs of the sign-off run of rajamp, whose every input matches revision d3c35ffa65e4, with no uncommitted change to its inputs.
 
 | Parameter | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -335,9 +335,9 @@ The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn. Its DRC, LVS and 
 
 The figures on this page come from these runs:
 
-- `signoff run signoff/rajamp.toml`, whose every input matches revision 39f03c35db28, with no uncommitted change to its inputs, with results in /tmp/ciclone4/build/signoff/rajamp, ending in `SIGNOFF OPEN rajamp (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`
-- `signoff run signoff/rajamp_core.toml`, whose every input matches revision 39f03c35db28, with no uncommitted change to its inputs, with results in /tmp/ciclone4/build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 5 passed; not applicable: lock, lef, rebuilt, goals`
-- `make crossings` on revision f8002536edce, with uncommitted changes to doc/layout_stage1.png, doc/layout_stage2.png
-- `make calsweep` on revision f8002536edce, with uncommitted changes to doc/layout_stage1.png, doc/layout_stage2.png
-- `make settling` on revision f8002536edce, with uncommitted changes to doc/calsweep.png, doc/calsweep.rst, doc/layout_stage1.png, doc/layout_stage2.png
-- `make model` on revision f8002536edce, with uncommitted changes to doc/layout_stage1
+- `signoff run signoff/rajamp.toml`, whose every input matches revision d3c35ffa65e4, with no uncommitted change to its inputs, with results in /tmp/ciclone4/build/signoff/rajamp, ending in `SIGNOFF OPEN rajamp (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`
+- `signoff run signoff/rajamp_core.toml`, whose every input matches revision d3c35ffa65e4, with no uncommitted change to its inputs, with results in /tmp/ciclone4/build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 5 passed; not applicable: lock, lef, rebuilt, goals`
+- `make crossings` on revision c37a0f1e48e6, with no uncommitted change
+- `make calsweep` on revision c37a0f1e48e6, with no uncommitted change
+- `make settling` on revision c37a0f1e48e6, with no uncommitted change
+- `make model` on revision c37a0f1e48e6, with no uncommitted change
