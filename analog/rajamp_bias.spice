@@ -47,8 +47,9 @@ xmn_start_kick_sw kick_mid pd_n vbn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1
 * The replica runs a little under M6's quiescent density, because M6's drain sits at 0.9 V and
 * draws more current at the same VGS. vg6r then lies within 4 mV of o1's quiescent level, which
 * the calibration preset needs: a few millivolts there swing the class-AB output rail to rail.
-* The stack's feed has 0.25 V left at 1.62 V under the Mz gate diode and gives 3% less current
-* there than under the old diode, so the replica's feed was widened from 6.2 to 6.7 um to hold vg6r.
+* Under the 0.42/2 um Mz gate diode the stack's feed has only 0.17 V left at slow_cold and 1.62 V,
+* where it gives 1.8 uA. The replica's feed is 6.7 um for that, and vg6r lies within 1.7 mV of o1's
+* quiescent level at tt, slow_cold and fast_hot (operating point on the schematic).
 xmp_replica replica_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6.7 l=1.5 ad=1.943 as=1.943 pd=13.98 ps=13.98 ; 1.5 uA at tt, the stack adds the rest
 xmn_replica_sw vg6r pd_n replica_drain vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 mV on slow_cold, where an NMOS has little overdrive
 xmn_replica vg6r vg6r vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; one M6 finger at 4 uA, the o1 preset level in calibration
