@@ -1,6 +1,6 @@
 * rajamp power-down and calibration switches
 
-.subckt rajamp_switches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 g7 out vfn vfp vbn_ab vg7r pd_a pd_an
+.subckt rajamp_switches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 g7 out vfn vfp vbn_ab vg7r pd_a pd_an latch_open lp_on lp_a lp_an
 
 * buffer pd onto vdda
 * Local gates use L = 0.5, because at L = 0.15 each one leaks about 30 nA at fast_hot in power-down
@@ -97,6 +97,43 @@ xclampout out clamp vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0
 * slow_cold. Until then the floating control pulls on o1, so the next decision leaned on the last
 * one. vg7r is the bias's diode-connected M7 finger, which sources strongly when g7 pulls it down.
 xclampg7 g7 clampx vg7r vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS, g7 sits 0.7 V below vdda
+
+* decision strobe
+* strobe is charged during each o1 preset and discharged after it by a sink mirrored from vbn, so
+* the latch on the sampling gate closes a fixed time after the preset, whatever the clock period.
+* The clock's falling edge plays no part. Outside calibration strobe is held low.
+xstrp strobe clampx vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstrn strobe clampx strc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstrc strc cal strs vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstri strs vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA, as the preset's sink
+xstroff strobe cal_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcstr strobe vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; strobe about 2.5 presets after the edge
+
+* latch window, after the preset and before the strobe
+xwin1p windowx clampx vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwin2p windowx strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwin1n windowx clampx windowy vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwin2n windowy strobe vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwin3p latch_open windowx vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwin3n latch_open windowx vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* low-power entry after the bias is up
+* ready_x is charged in power-down and discharged after release by a sink mirrored from vbn, so
+* it falls only once the bias runs. It then sits at vssa, where the sink carries no current.
+xrdyp ready_x pd_an vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdyn ready_x pd_an readys vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdyi readys vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA
+xcrdy ready_x vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.35 us after the bias is up at tt
+xrdy1p ready ready_x vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdy1n ready ready_x vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* lp_a = lp_on and ready
+xlp1p lp_an lp_on vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp2p lp_an ready vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp1n lp_an lp_on lpy vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp2n lpy ready vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp3p lp_a lp_an vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp3n lp_a lp_an vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire estimates
 cw_inp_i inp_i vssa 10f

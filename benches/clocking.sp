@@ -25,6 +25,8 @@ rrst rst_src rst_n 1k
 
 vpd pd_src 0 0
 rpd pd_src pd 1k
+vlp lp_src 0 0
+rlp lp_src lp 1k
 
 * input and reference through 1 kOhm
 vin in_src 0 0.9
@@ -33,8 +35,8 @@ vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 1k
 
 * macro and its logic
-xlogic vccd 0 clk rst_n pd cmp_n cal trim0 trim1 trim2 trim3 trim4 trim5 done rajamp_logic
-xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n rajamp
+xlogic vccd 0 clk rst_n pd cmp_n lp cal trim0 trim1 trim2 trim3 trim4 trim5 done lp_on rajamp_logic
+xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n lp_on rajamp
 rfb out inn 1
 cload out 0 5p
 

@@ -15,6 +15,11 @@ rvcm vcm_src vcm 1k
 * static controls, active with code 32
 vpd pd_src 0 0
 rpd pd_src pd 1k
+
+* full power unless a row sets lp
+.param lp=0
+vlp lp_src 0 {lp * vccd}
+rlp lp_src lp_on 1k
 vclk clk_src 0 0
 rclk clk_src clk 1k
 vcal cal_src 0 0
@@ -35,7 +40,7 @@ rt0 t0_src trim0 1k
 * follower with equal common-mode sources in series with both inputs
 * Both sources carry 0 V at DC, so the operating point is the follower's own. With the loop
 * closed, out = vcm_ac * Acm / (1 + A), so vcm_ac / out is A / Acm, the CMRR.
-xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n rajamp
+xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n lp_on rajamp
 vcmp inp in_pin dc 0 ac 1
 rfb out fb 1
 vcmn inn fb dc 0 ac 1

@@ -46,7 +46,7 @@ rinv inv_src inv_in 1k
 xrin inv_in inv_sum vssa sky130_fd_pr__res_high_po w=1 l=70
 xrfb inv_out inv_sum vssa sky130_fd_pr__res_high_po w=1 l=70
 vssa vssa 0 0
-xinv vdda 0 vccd ref inv_sum inv_out vcm pd_on clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_inv rajamp
+xinv vdda 0 vccd ref inv_sum inv_out vcm pd_on clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_inv lp_on rajamp
 rload_inv inv_out load_ref 2k
 cload_inv inv_out 0 5p
 
@@ -63,7 +63,12 @@ vfol fol_src 0 pwl(0 {folstart} 0.5u {folstart} 0.501u 0.4 {folback} 0.4 {folbac
 rfol fol_src fol_in 1k
 vpd pd_src 0 pwl(0 {vccd * release} 1u {vccd * release} 1.001u 0)
 rpd pd_src pd 1k
-xfol vdda 0 vccd fol_in fol_inn fol_out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_fol rajamp
+
+* full power unless a row sets lp
+.param lp=0
+vlp lp_src 0 {lp * vccd}
+rlp lp_src lp_on 1k
+xfol vdda 0 vccd fol_in fol_inn fol_out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_fol lp_on rajamp
 vinj fol_inn fol_out dc 0 ac 1
 rload_fol fol_out load_ref 2k
 cload_fol fol_out 0 5p
@@ -72,7 +77,7 @@ cload_fol fol_out 0 5p
 .param high=0
 vover over_src 0 {1.0 - 0.2 * high}
 rover over_src over_inn 1k
-xforce vdda 0 vccd ref over_inn force_out vcm pd_on clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_force rajamp
+xforce vdda 0 vccd ref over_inn force_out vcm pd_on clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_force lp_on rajamp
 vforce force_out 0 {0.2 + high * (vdd - 0.4)}
 
 .control

@@ -17,6 +17,11 @@ rvcm vcm_src vcm 1k
 * static controls, active
 vpd pd_src 0 0
 rpd pd_src pd 1k
+
+* full power unless a row sets lp
+.param lp=0
+vlp lp_src 0 {lp * vccd}
+rlp lp_src lp_on 1k
 vclk clk_src 0 0
 rclk clk_src clk 1k
 vcal cal_src 0 0
@@ -36,7 +41,7 @@ rt0 t0_src trim0 1k
 
 * follower
 * vloop is 0 V in the noise runs and breaks the loop for the loop gain, as in the ac bench.
-xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n rajamp
+xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n lp_on rajamp
 vloop fb out dc 0 ac 0
 rfb fb inn 1
 cload out 0 5p
@@ -46,7 +51,7 @@ cload out 0 5p
 * gives the impedance of the mirror's diode node alone. The copy is not connected to out, so it
 * adds nothing to the noise.
 vinp_probe inp_probe 0 0.9
-xprobe vdda 0 vccd inp_probe inn_probe out_probe vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_probe vdda vbp_probe vbp_probe a_probe rajamp_split
+xprobe vdda 0 vccd inp_probe inn_probe out_probe vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_probe lp_on vdda vbp_probe vbp_probe a_probe rajamp_split
 lprobe out_probe inn_probe 1e6
 cprobe inn_probe 0 1
 cload_probe out_probe 0 5p

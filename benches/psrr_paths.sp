@@ -25,6 +25,8 @@ vt3 t3_src 0 0
 vt2 t2_src 0 0
 vt1 t1_src 0 0
 vt0 t0_src 0 0
+.param lp=0
+vlp lp_src 0 {lp * vccd}
 
 * whole macro, inputs and controls through 1 kOhm as in the psrr bench
 rin_w in_src inp_w 1k
@@ -38,7 +40,8 @@ rt3_w t3_src trim3_w 1k
 rt2_w t2_src trim2_w 1k
 rt1_w t1_src trim1_w 1k
 rt0_w t0_src trim0_w 1k
-xwhole vdda_whole 0 vccd inp_w inn_w out_w vcm_w pd_w clk_w cal_w trim0_w trim1_w trim2_w trim3_w trim4_w trim5_w cmp_n_w rajamp
+rlp_w lp_src lp_on_w 1k
+xwhole vdda_whole 0 vccd inp_w inn_w out_w vcm_w pd_w clk_w cal_w trim0_w trim1_w trim2_w trim3_w trim4_w trim5_w cmp_n_w lp_on_w rajamp
 rfb_w out_w inn_w 1
 cload_w out_w 0 5p
 
@@ -54,7 +57,8 @@ rt3_s t3_src trim3_s 1k
 rt2_s t2_src trim2_s 1k
 rt1_s t1_src trim1_s 1k
 rt0_s t0_src trim0_s 1k
-xsplit vdda 0 vccd inp_s inn_s out_s vcm_s pd_s clk_s cal_s trim0_s trim1_s trim2_s trim3_s trim4_s trim5_s cmp_n_s vdda_stage1 vbp_stage1 vbp_s a_s rajamp_split
+rlp_s lp_src lp_on_s 1k
+xsplit vdda 0 vccd inp_s inn_s out_s vcm_s pd_s clk_s cal_s trim0_s trim1_s trim2_s trim3_s trim4_s trim5_s cmp_n_s lp_on_s vdda_stage1 vbp_stage1 vbp_s a_s rajamp_split
 rfb_s out_s inn_s 1
 cload_s out_s 0 5p
 

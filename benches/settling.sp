@@ -17,6 +17,11 @@ rvcm vcm_src vcm 1k
 * static controls, active with code 32
 vpd pd_src 0 0
 rpd pd_src pd 1k
+
+* full power unless a row sets lp
+.param lp=0
+vlp lp_src 0 {lp * vccd}
+rlp lp_src lp_on 1k
 vclk clk_src 0 0
 rclk clk_src clk 1k
 vcal cal_src 0 0
@@ -36,7 +41,7 @@ rt0 t0_src trim0 1k
 
 * follower, 5 pF unless the sweep sets another load
 .param cload=5p
-xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n rajamp
+xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n lp_on rajamp
 rfb out inn 1
 cload out 0 {cload}
 

@@ -18,6 +18,11 @@ rvcm vcm_src vcm 1k
 vpd pd_src 0 pwl(0 {vccd} 1u {vccd} 1.002u 0)
 rpd pd_src pd 1k
 
+* full power unless a row sets lp
+.param lp=0
+vlp lp_src 0 {lp * vccd}
+rlp lp_src lp_on 1k
+
 * static controls, code 32
 .param code=32
 vclk clk_src 0 0
@@ -38,7 +43,7 @@ vt0 t0_src 0 {vccd * (floor(code / 1) - 2 * floor(code / 2))}
 rt0 t0_src trim0 1k
 
 * follower
-xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n rajamp
+xdut vdda 0 vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n lp_on rajamp
 rfb out inn 1
 cload out 0 5p
 

@@ -18,6 +18,11 @@ vload load_ref 0 0.9
 * static controls, active with code 32
 vpd pd_src 0 0
 rpd pd_src pd 1k
+
+* full power unless a row sets lp
+.param lp=0
+vlp lp_src 0 {lp * vccd}
+rlp lp_src lp_on 1k
 vclk clk_src 0 0
 rclk clk_src clk 1k
 vcal cal_src 0 0
@@ -41,7 +46,7 @@ rinv inv_src inv_in 1k
 xrin inv_in inv_sum vssa sky130_fd_pr__res_high_po w=1 l=70
 xrfb out inv_sum vssa sky130_fd_pr__res_high_po w=1 l=70
 vssa vssa 0 0
-xdut vdda 0 vccd ref inv_sum out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n rajamp
+xdut vdda 0 vccd ref inv_sum out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n lp_on rajamp
 rload out load_ref 2k
 cload out 0 5p
 

@@ -7,9 +7,11 @@ module rajamp_cal (
     input  logic       rst_n,
     input  logic       pd,
     input  logic       cmp_n,
+    input  logic       lp,
     output logic       cal,
     output logic [5:0] trim,
-    output logic       done
+    output logic       done,
+    output logic       lp_on
 );
 
     localparam logic [5:0] MIDSCALE = 6'b100000;
@@ -66,5 +68,10 @@ module rajamp_cal (
         end
 
     assign trim = cal ? trial : code;
+
+    // Low power after a finished search, never in power-down
+    // The search and any search after a reset run at full power, because the
+    // o1 preset and the decision strobe are timed by the bias current.
+    assign lp_on = lp & done & ~pd;
 
 endmodule

@@ -13,10 +13,12 @@ module rajamp_cal_tb;
     logic       clk_run   = 1'b1;
     logic       rst_n     = 1'b1;
     logic       pd        = 1'b0;
+    logic       lp        = 1'b0;
     logic       cmp_n;
     logic       cal;
     logic [5:0] trim;
     logic       done;
+    logic       lp_on;
 
     real        offset_mv      = 0.0;
     logic       force_unknown  = 1'b0;
@@ -35,9 +37,11 @@ module rajamp_cal_tb;
         .rst_n (rst_n),
         .pd    (pd),
         .cmp_n (cmp_n),
+        .lp    (lp),
         .cal   (cal),
         .trim  (trim),
-        .done  (done)
+        .done  (done),
+        .lp_on (lp_on)
     );
 
     // 1 MHz clock, rising edges on the half microsecond
@@ -71,10 +75,10 @@ module rajamp_cal_tb;
 
     task automatic check_known(input string where);
         // Reduce with XOR, because Icarus reads $isunknown of a concatenation wrongly
-        if ((^{cal, trim, done}) === 1'bx) begin
+        if ((^{cal, trim, done, lp_on}) === 1'bx) begin
             unknowns++;
-            $display("  UNKNOWN at %0t (%s): cal=%b trim=%b done=%b",
-                     $time, where, cal, trim, done);
+            $display("  UNKNOWN at %0t (%s): cal=%b trim=%b done=%b lp_on=%b",
+                     $time, where, cal, trim, done, lp_on);
         end
     endtask
 
@@ -96,6 +100,8 @@ module rajamp_cal_tb;
         forever begin
             if (pd === 1'b1 && cal !== 1'b0)
                 check(0, $sformatf("cal=%b while pd is high", cal));
+            if ((pd !== 1'b0 || done !== 1'b1) && lp_on !== 1'b0)
+                check(0, $sformatf("lp_on=%b with pd=%b and done=%b", lp_on, pd, done));
             #50;
         end
     end
@@ -117,6 +123,7 @@ module rajamp_cal_tb;
         check(cal === 1'b0,  {where, ": cal not 0 in reset"});
         check(done === 1'b0, {where, ": done not 0 in reset"});
         check(trim === 6'd32, $sformatf("%s: trim=%b in reset", where, trim));
+        check(lp_on === 1'b0, $sformatf("%s: lp_on=%b in reset", where, lp_on));
     endtask
 
     task automatic apply_reset(input logic pd_level, input string where);
@@ -329,6 +336,28 @@ module rajamp_cal_tb;
                                cal, done, trim));
         end
         check_known("pd after done");
+
+        // Low power only after done and out of power-down
+        section("low-power request");
+        lp = 1'b1;
+        full_search(-4.2, "search with lp high");
+        #1 check(lp_on === 1'b1, $sformatf("lp high after done: lp_on=%b", lp_on));
+        #300 pd = 1'b1;
+        #1 check(lp_on === 1'b0, $sformatf("pd with lp high: lp_on=%b", lp_on));
+        #600 pd = 1'b0;
+        #1 check(lp_on === 1'b1, $sformatf("pd released with lp high: lp_on=%b", lp_on));
+        #100 lp = 1'b0;
+        #1 check(lp_on === 1'b0, $sformatf("lp low after done: lp_on=%b", lp_on));
+        #100 lp = 1'b1;
+        apply_reset(1'b0, "reset with lp high");
+        lp = 1'bx;
+        #1 check(lp_on === 1'b0, $sformatf("reset with lp unknown: lp_on=%b", lp_on));
+        check_known("reset with lp unknown");
+        lp = 1'b1;
+        release_reset();
+        follow_search(best_code(-4.2), 6'd32, 1'b0, "search after reset with lp high");
+        #1 check(lp_on === 1'b1, $sformatf("lp high after the second search: lp_on=%b", lp_on));
+        lp = 1'b0;
 
         // Unknown comparator output at the last decision
         section("unknown cmp_n at the last decision");

@@ -11,6 +11,7 @@ vrst rst_src 0 pwl(0 0 4u 0 4.002u {vccd})
 rrst rst_src rst_n 1k
 
 vpd pd_src 0 0
+vlp lp 0 0
 rpd pd_src pd 1k
 
 * input and reference through 1 kOhm
@@ -21,7 +22,7 @@ rvcm vcm_src vcm 1k
 
 * logic after the macro, so the macro's devices draw their mismatch first
 {{logic}}
-xlogic vccd 0 clk rst_n pd cmp_n cal trim0 trim1 trim2 trim3 trim4 trim5 done rajamp_logic
+xlogic vccd 0 clk rst_n pd cmp_n lp cal trim0 trim1 trim2 trim3 trim4 trim5 done lp_on rajamp_logic
 rfb out inn 1
 cload out 0 5p
 

@@ -10,6 +10,7 @@ rvcm vcm_src vcm 1k
 
 * static controls, active with code 32
 vpd pd 0 0
+vlp lp_on 0 0
 vclk clk 0 0
 vcal cal 0 0
 vt0 trim0 0 0

@@ -10,6 +10,7 @@ rvcm vcm_src vcm 1k
 
 * calibration at a fixed code, Mz off, 1 MHz clock rising at 1 us
 vpd pd 0 0
+vlp lp_on 0 0
 vclk clk_src 0 pulse(0 {vccd} 1u 2n 2n 0.498u 1u)
 rclk clk_src clk 1k
 vcal cal 0 {vccd}

@@ -10,6 +10,7 @@ rvcm vcm_src vcm 1k
 
 * static controls, calibration with the clock low, so the o1 clamp is open
 vpd pd 0 0
+vlp lp_on 0 0
 vclk clk 0 0
 vcal cal 0 {vccd}
 vt0 trim0 0 0
