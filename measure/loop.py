@@ -11,10 +11,12 @@ from measure.wrdata import MeasureError, check_axis, read_table
 PHASE_LIMIT_DEG = 5.0
 
 
-def loop_figures(frequency, loop_gain):
+def loop_figures(frequency, loop_gain, margin=False):
     """Return gain_db, ugb_mhz and pm_deg of a return ratio L(j 2 pi f).
 
     frequency is in Hz and rising, loop_gain the complex L at each point.
+    With margin, gain_margin_db is added, and a loop whose phase never
+    crosses -180 deg above the unity-gain frequency fails.
     """
     frequency = check_axis(frequency, "frequency")
     loop_gain = np.asarray(loop_gain, complex)
@@ -52,18 +54,49 @@ def loop_figures(frequency, loop_gain):
     ugb = 10 ** (log_frequency[0] + weight * (log_frequency[1] - log_frequency[0]))
     phase_at_ugb = phase[index] + weight * (phase[index + 1] - phase[index])
 
-    return {"gain_db": gain_db, "ugb_mhz": ugb / 1e6, "pm_deg": 180 + phase_at_ugb}
+    figures = {"gain_db": gain_db, "ugb_mhz": ugb / 1e6, "pm_deg": 180 + phase_at_ugb}
+    if margin:
+        figures["gain_margin_db"] = gain_margin(frequency, magnitude, phase, ugb)
+    return figures
+
+
+def gain_margin(frequency, magnitude, phase, ugb):
+    """Smallest -20 log10 |L| where the unwrapped phase crosses -180 deg (mod 360) above ugb."""
+    turns = (phase + 180) / 360
+    log_frequency = np.log10(frequency)
+    log_magnitude = np.log10(magnitude)
+    margins = []
+    for index in range(len(frequency) - 1):
+        low, high = sorted(turns[index:index + 2])
+        for level in range(int(np.floor(low)) + 1, int(np.floor(high)) + 1):
+            # Interpolate in log frequency and log magnitude against the phase
+            weight = (level - turns[index]) / (turns[index + 1] - turns[index])
+            crossing = log_frequency[index] + weight * (log_frequency[index + 1] - log_frequency[index])
+            gain = log_magnitude[index] + weight * (log_magnitude[index + 1] - log_magnitude[index])
+            if 10 ** crossing > ugb:
+                margins.append(-20 * gain)
+
+    # Fail without a crossing
+    if not margins:
+        above = phase[frequency > ugb]
+        span = f"{above.max():.1f} to {above.min():.1f} deg" if len(above) else "no point"
+        raise MeasureError(
+            f"phase never crosses -180 deg (mod 360) above the unity-gain frequency of "
+            f"{ugb / 1e6:.4g} MHz ({span} up to {frequency[-1]:g} Hz), so there is no gain margin")
+    return min(margins)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.loop",
-        description="Print gain_db, ugb_mhz and pm_deg of a loop gain L taken as the return "
-                    "ratio, so positive and real at low frequency. gain_db is 20 log10 |L| at the "
-                    "lowest frequency of the file, where the phase must be within 5 deg of 0. "
-                    "ugb_mhz is the single frequency where |L| falls through 1, interpolated in log "
-                    "frequency and log magnitude, and pm_deg is 180 + arg L there, with the phase "
-                    "unwrapped from the low-frequency end.")
+        description="Print gain_db, ugb_mhz, pm_deg and gain_margin_db of a loop gain L taken as "
+                    "the return ratio, so positive and real at low frequency. gain_db is 20 log10 "
+                    "|L| at the lowest frequency of the file, where the phase must be within 5 deg "
+                    "of 0. ugb_mhz is the single frequency where |L| falls through 1, interpolated "
+                    "in log frequency and log magnitude, and pm_deg is 180 + arg L there, with the "
+                    "phase unwrapped from the low-frequency end. gain_margin_db is the smallest "
+                    "-20 log10 |L| at the crossings of -180 deg (mod 360) above ugb_mhz. A loop "
+                    "whose phase never crosses there fails.")
     parser.add_argument("file", help="wrdata file of one complex vector: frequency, real, imaginary")
     parser.add_argument("--prefix", default="", help="put before each figure name, e.g. drive_")
     args = parser.parse_args(argv)
@@ -72,7 +105,7 @@ def main(argv=None):
 
     try:
         table = read_table(args.file, columns=3)
-        figures = loop_figures(table[:, 0], table[:, 1] + 1j * table[:, 2])
+        figures = loop_figures(table[:, 0], table[:, 1] + 1j * table[:, 2], margin=True)
     except MeasureError as error:
         sys.exit(f"measure.loop: {args.file}: {error}")
 

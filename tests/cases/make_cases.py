@@ -61,19 +61,43 @@ def loop_rows(loop, frequency=LOOP_SWEEP):
     return np.column_stack([frequency, response.real, response.imag])
 
 
-def exact_figures(poles, zeros, frequency_low):
-    """Gain, UGB and margin from the closed forms of |L| and arg L, with a root solve on |L| = 1."""
+def exact_figures(poles, zeros, frequency_low, gain=A0):
+    """Gain, UGB and margins from the closed forms of |L| and arg L, with root solves.
+
+    The gain margin is left out when arg L never crosses -180 deg (mod 360)
+    above the UGB.
+    """
     def magnitude(f):
-        return (A0 * np.prod([np.hypot(1, f / z) for z in zeros])
+        return (gain * np.prod([np.hypot(1, f / z) for z in zeros])
                 / np.prod([np.hypot(1, f / p) for p in poles]))
 
     def phase(f):
-        return sum(np.arctan(f / z) for z in zeros) - sum(np.arctan(f / p) for p in poles)
+        return np.degrees(sum(np.arctan(f / z) for z in zeros) - sum(np.arctan(f / p) for p in poles))
 
     ugb = brentq(lambda f: np.log(magnitude(f)), 1e3, 1e9, xtol=1e-6, rtol=1e-14)
-    return {"gain_db": 20 * np.log10(magnitude(frequency_low)),
-            "ugb_mhz": ugb / 1e6,
-            "pm_deg": 180 + np.degrees(phase(ugb))}
+    figures = {"gain_db": 20 * np.log10(magnitude(frequency_low)),
+               "ugb_mhz": ugb / 1e6,
+               "pm_deg": 180 + phase(ugb)}
+
+    # Solve every crossing of -180 deg (mod 360) above the UGB
+    grid = np.logspace(np.log10(ugb), 10, 4000)
+    turns = np.floor((np.array([phase(f) for f in grid]) + 180) / 360)
+    margins = []
+    for index in np.flatnonzero(turns[:-1] != turns[1:]):
+        level = max(turns[index], turns[index + 1])
+        crossing = brentq(lambda f: phase(f) + 180 - 360 * level, grid[index], grid[index + 1],
+                          xtol=1e-9, rtol=1e-15)
+        margins.append(-20 * np.log10(magnitude(crossing)))
+    if margins:
+        figures["gain_margin_db"] = min(margins)
+    return figures
+
+
+def three_pole_margin(poles, gain=A0):
+    """Gain margin of three real poles: the phase is -180 deg at f^2 = p1 p2 + p2 p3 + p3 p1."""
+    first, second, third = poles
+    crossing = np.sqrt(first * second + second * third + third * first)
+    return 20 * np.log10(np.prod([np.hypot(1, crossing / p) for p in poles]) / gain)
 
 
 MEASURED_LOOPS = {
@@ -83,7 +107,27 @@ MEASURED_LOOPS = {
     "loop_lhp_zero": ([P1, 2 * GB], [3 * GB]),
     "loop_rhp_zero": ([P1, 3.6 * GB], [-5 * GB]),
     "loop_three_pole_unstable": ([P1, 0.2 * GB, 0.2 * GB], []),
+    "loop_three_pole": ([P1, 2 * GB, 3 * GB], []),
 }
+
+# Loops that cross -180 deg twice above the UGB, with unequal margins. Two
+# zeros at 22.6 MHz hold |L| near -10 dB up to the last poles, and all-pass
+# pairs (a pole and a right half-plane zero at one frequency) add lag alone:
+# one at 40 MHz for the crossing of -180 deg, two at 300 MHz for that of
+# -540 deg. The later loop lifts its plateau between 100 and 250 MHz, so its
+# second crossing is the worse.
+PLATEAU = 22.6e6
+ALL_PASS = [40e6, 300e6, 300e6]
+MARGIN_LOOPS = {
+    "loop_margin_first": ([P1, 2 * GB, 1e9, 1e9] + ALL_PASS,
+                          [PLATEAU, PLATEAU] + [-pole for pole in ALL_PASS]),
+    "loop_margin_later": ([P1, 2 * GB, 2e9, 2e9, 250e6] + ALL_PASS,
+                          [PLATEAU, PLATEAU, 100e6] + [-pole for pole in ALL_PASS]),
+}
+
+# Crossing below the UGB, where |L| is far above 1, then one above it
+BELOW_UGB_GAIN = 1e6
+BELOW_UGB = ([1e3, 1e3, 1e3, 2 * GB, 3 * GB], [1e4, 1e4])
 
 
 def make_loops(expected):
@@ -93,6 +137,26 @@ def make_loops(expected):
               + (f", zero {zeros[0]:g} Hz" if zeros else ""))
         for figure, value in exact_figures(poles, zeros, LOOP_SWEEP[0]).items():
             expected.append((name, figure, value))
+
+    # Check the root solve against the closed form of three poles
+    poles, _ = MEASURED_LOOPS["loop_three_pole"]
+    solved = exact_figures(poles, [], LOOP_SWEEP[0])["gain_margin_db"]
+    if abs(solved - three_pole_margin(poles)) > 1e-9:
+        raise SystemExit(f"three-pole margin {solved} dB against {three_pole_margin(poles)} dB")
+
+    # Write the loops with two crossings
+    for name, (poles, zeros) in MARGIN_LOOPS.items():
+        write(f"{name}.txt", loop_rows(loop_tf(poles, zeros)),
+              f"poles {', '.join(f'{p:g}' for p in poles)} Hz, "
+              f"zeros {', '.join(f'{z:g}' for z in zeros)} Hz (negative in the right half-plane)")
+        for figure, value in exact_figures(poles, zeros, LOOP_SWEEP[0]).items():
+            expected.append((name, figure, value))
+    poles, zeros = BELOW_UGB
+    write("loop_margin_below_ugb.txt", loop_rows(loop_tf(poles, zeros, BELOW_UGB_GAIN)),
+          f"A0 = {BELOW_UGB_GAIN:g}, poles {', '.join(f'{p:g}' for p in poles)} Hz, "
+          f"zeros {', '.join(f'{z:g}' for z in zeros)} Hz")
+    for figure, value in exact_figures(poles, zeros, LOOP_SWEEP[0], BELOW_UGB_GAIN).items():
+        expected.append(("loop_margin_below_ugb", figure, value))
 
     # Write the loops that must fail
     reference = loop_tf([P1, 3.6 * GB])
@@ -115,6 +179,9 @@ def make_loops(expected):
     text[100] = text[100].rsplit(None, 1)[0]
     write("loop_columns.txt", text, "one row short of a column")
     write("loop_two_vectors.txt", np.column_stack([rows, rows]), "two complex vectors")
+    write("loop_margin_cut.txt", loop_rows(loop_tf(MEASURED_LOOPS["loop_three_pole"][0]),
+                                           np.logspace(1, np.log10(15e6), 121)),
+          "three poles, sweep stops at 15 MHz, before the phase reaches -180 deg")
 
 
 # Transient steps
