@@ -82,7 +82,7 @@ test: build pytest logic-test signoff
 
 typ: build
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt --out build/typ
-	$(PYTHON) scripts/plot_macro.py build/typ/spec/macro/tt doc/macro_tt.png
+	$(PYTHON) scripts/plot_macro.py build/typ/spec/macro/tt build/typ/macro_tt.png
 
 # Every bench at every corner, without mismatch. Rows are judged at their own
 # corners only, because signoff sim --corner judges every row at the corners
