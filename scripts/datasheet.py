@@ -9,9 +9,9 @@ from pathlib import Path
 import datasheet_plots as plots
 from datasheet_document import supply_rows, write_document
 from datasheet_records import (ROOT, DatasheetError, check_png, corner_table, extracted_cells, load_config,
-                               read_model_values, read_noise_blocks, read_settling, read_signoff_run, read_sweep,
-                               read_wave, readme_block, readme_section, readme_table, record, record_revision,
-                               run_folder, spec_rows)
+                               macro_record, read_model_values, read_noise_blocks, read_settling,
+                               read_signoff_run, read_sweep, read_wave, readme_block, readme_section, readme_table,
+                               record, record_revision, run_folder, spec_rows)
 from datasheet_tables import (ROWS, SOURCES, Label, calsweep_summary, crossing_worsts, electrical_rows,
                               model_summary, number, source_text)
 
@@ -33,6 +33,8 @@ def main(argv=None):
     parser.add_argument("--model", default="build/model/values.csv")
     parser.add_argument("--model-doc", default="doc/model.rst")
     parser.add_argument("--model-image", default="doc/model_residual.png")
+    parser.add_argument("--macro-image", default="doc/macro_tt.png",
+                        help="picture of the sign-off run's macro bench at tt")
     parser.add_argument("--doc", default="doc/datasheet.md")
     args = parser.parse_args(argv)
     os.chdir(ROOT)
@@ -52,6 +54,10 @@ def main(argv=None):
         model = model_summary(read_model_values(args.model, corner_names), corner_names)
         check_png(args.model_image, "model")
         model_revision = record_revision(args.model_doc, "model")
+
+        # Check that the sign-off run holds the macro run at tt
+        print(f"datasheet: finding the macro run at tt in {args.signoff}", flush=True)
+        macro_record(ROOT / args.signoff)
 
         # Read the sign-off runs
         print(f"datasheet: reading {args.signoff} and {args.core}", flush=True)
@@ -124,6 +130,7 @@ def main(argv=None):
         plots.plot_spectrum(main_run, corner_names, "psrr", "psrr.txt", 1.0, "PSRR (dB)",
                             f"rajamp rejection of vdda, follower, {source['psrr']}", images["psrr"], False,
                             config_rows["psrr"])
+        plots.plot_macro_run(main_run, ROOT / args.macro_image)
 
         context = {
             "runs": runs, "corners": corners, "groups": groups, "summaries": summaries,

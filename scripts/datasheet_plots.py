@@ -8,7 +8,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from datasheet_records import GENERATOR, PNG_LIMIT, DatasheetError, read_wave, run_folder  # noqa: E402
+import plot_macro  # noqa: E402
+from datasheet_records import GENERATOR, PNG_LIMIT, DatasheetError, macro_record, read_wave, run_folder  # noqa: E402
 from datasheet_tables import limit_text  # noqa: E402
 from measure.wrdata import MeasureError, read_transient  # noqa: E402
 
@@ -23,6 +24,18 @@ def save(figure, path):
     if size > PNG_LIMIT:
         raise DatasheetError(f"{path} is {size} bytes, over {PNG_LIMIT}")
     print(f"datasheet: wrote {path} ({size // 1000} kB)", flush=True)
+
+
+def plot_macro_run(run, path):
+    """Redraw the macro bench's picture from the sign-off run's macro run at tt."""
+    record = macro_record(run.folder)
+    try:
+        plot_macro.main([str(record.parent), str(path)])
+    except SystemExit as error:
+        raise DatasheetError(str(error.code)) from None
+    size = Path(path).stat().st_size
+    if size > PNG_LIMIT:
+        raise DatasheetError(f"{path} is {size} bytes, over {PNG_LIMIT}")
 
 
 def plot_loop(run, corners, path, source):

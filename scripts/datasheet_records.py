@@ -367,6 +367,15 @@ def run_folder(run, bench, corner):
     return folder
 
 
+def macro_record(folder):
+    """macro.txt of the macro bench's run at tt in a sign-off run's folder."""
+    path = Path(folder) / "spec" / "macro" / "tt" / "macro.txt"
+    if not path.is_file():
+        raise DatasheetError(f"the macro run at tt of the last sign-off run is missing ({path}); "
+                             "run make test first")
+    return path
+
+
 def read_wave(path, columns):
     try:
         return read_table(path, columns)

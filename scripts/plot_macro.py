@@ -38,19 +38,22 @@ def window_mean(time_us, value, begin, end):
     return np.trapezoid(np.interp(points, time_us, value), points) / (end - begin)
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot out, inp, rst_n, cal, done, the code found "
                                                  "and the settled error of a macro bench run.")
     parser.add_argument("folder", help="output folder of signoff sim, searched for macro.txt")
     parser.add_argument("png", help="picture to write")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
     # Find the run
     runs = sorted(pathlib.Path(args.folder).rglob("macro.txt"))
     if len(runs) != 1:
         sys.exit(f"plot_macro: expected one macro.txt under {args.folder}, found {len(runs)}")
     print(f"plot_macro: reading {runs[0]}")
-    data = np.loadtxt(runs[0])
+    try:
+        data = np.loadtxt(runs[0])
+    except ValueError as error:
+        sys.exit(f"plot_macro: {runs[0]} is not a table of numbers ({error})")
     if data.ndim != 2 or data.shape[1] != 2 * len(VECTORS):
         sys.exit(f"plot_macro: {runs[0]} does not hold {', '.join(VECTORS)}")
     time_us = data[:, 0] * 1e6
@@ -120,6 +123,7 @@ def main():
     figure.suptitle("rajamp at tt: power-up, calibration, follower step (extracted core, scripts/plot_macro.py)")
     figure.tight_layout()
     figure.savefig(args.png, dpi=80)
+    plt.close(figure)
     print(f"plot_macro: wrote {args.png}")
 
 

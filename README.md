@@ -195,7 +195,7 @@ The sign-off runs, `make corners` and `make mc` start up to `JOBS` simulations a
 | `make tools` | checks ngspice, Icarus Verilog, Yosys, OpenROAD, signoff, `$PDK_ROOT` and `$FLOW_HOME` | |
 | `make test` | the tests above | `build/signoff/NAME/` (report.json, spec/table.md), `build/NAME.signoff.log` |
 | `make pytest` | the tests of the measurement code and of the make targets | |
-| `make typ` | the macro bench at tt (power-up, calibration, then a follower step), then redraws the committed `doc/macro_tt.png` | `build/typ/spec/`, `doc/macro_tt.png` |
+| `make typ` | the macro bench at tt (power-up, calibration, then a follower step) and its picture under build/ | `build/typ/spec/`, `build/typ/macro_tt.png` |
 | `make corners` | every bench of `signoff/rajamp.toml` at tt, slow_cold and fast_hot, without mismatch | `build/corners/` |
 | `make mc SEEDS=20` | the offset bench with 20 mismatch samples at each corner (SEEDS must be a whole number, 2 or more) | `build/mc/spec/` |
 | `make wake CORNER=ss VDD=1.62 TEMP=0` | the wake bench at one process corner (tt, ss or ff), with the supply and temperature given | `build/wake/spec/` |
@@ -207,9 +207,9 @@ The sign-off runs, `make corners` and `make mc` start up to `JOBS` simulations a
 | `make calsweep` | the calibration with a forced input offset from -15 to +15 mV at tt and slow_cold, outside CI, then rewrites `doc/calsweep.rst` and `doc/calsweep.png` | `build/sweeps/calsweep/`, `doc/calsweep.rst` |
 | `make model` | the model bench at 5 mismatch samples at each corner, and once on a copy with the planted trim DAC fault, then rewrites `doc/model.rst` and `doc/model_residual.png` | `build/model/`, `doc/model.rst` |
 | `make settling` | the follower step into 2, 4, 6, 8 and 10 pF at tt, slow_cold and fast_hot, outside CI, then redraws `doc/datasheet_settling.png` | `build/sweeps/settling/`, `doc/datasheet_settling.png` |
-| `make datasheet` | builds `doc/datasheet.md` and its plots from the last sign-off runs and the records of `make model`, `make crossings`, `make calsweep` and `make settling` in build/, and stops if one is missing, so on a fresh clone you run `make test`, `make model`, `make crossings`, `make calsweep` and `make settling` first (about an hour on 8 cores) | `doc/datasheet.md`, `doc/datasheet_*.png` |
+| `make datasheet` | builds `doc/datasheet.md` and its plots from the last sign-off runs and the records of `make model`, `make crossings`, `make calsweep` and `make settling` in build/, redraws `doc/macro_tt.png` from the macro run at tt of the last sign-off run, and stops if one is missing, so on a fresh clone you run `make test`, `make model`, `make crossings`, `make calsweep` and `make settling` first (about an hour on 8 cores) | `doc/datasheet.md`, `doc/datasheet_*.png`, `doc/macro_tt.png` |
 
-Each `spec/` folder holds `table.md` and `values.csv` of the rows judged in that run, and one folder for each run of a bench with its deck, log and waveforms. Note that `make typ` rewrites `doc/macro_tt.png`, so commit the picture with the change that moved it.
+Each `spec/` folder holds `table.md` and `values.csv` of the rows judged in that run, and one folder for each run of a bench with its deck, log and waveforms. `make typ` draws its picture in `build/typ/macro_tt.png` and changes no tracked file. The committed `doc/macro_tt.png` is drawn by `make datasheet` from the macro run at tt of the last sign-off run (`build/signoff/rajamp/spec/macro/tt/macro.txt`), and `make datasheet` stops with a message if that run is missing.
 
 `make corners` judges every row at its own corners and fails only on a row missed there. Its tables are in `build/corners/rows/spec/`. The bench runs that no row asks for, such as the supply bench at slow_cold and fast_hot (where the active current is not bound), go through `build/corners/plain.toml`, a copy of the configuration without rows, so nothing is judged in them. `build/corners/values.csv` lists every figure that each bench printed at every corner (a figure printed more than once in a run is given as least..greatest), and `build/corners/*.log` holds the output of each `signoff sim`. Mismatch is left to `make mc`.
 
