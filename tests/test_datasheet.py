@@ -1,7 +1,9 @@
 # Datasheet figure tests
 
+import shutil
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -9,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import datasheet  # noqa: E402
+import datasheet_plots  # noqa: E402
 import datasheet_records  # noqa: E402
 import datasheet_tables  # noqa: E402
 from datasheet_records import DatasheetError, Value, read_model_values, read_values  # noqa: E402
@@ -226,3 +229,41 @@ def test_settling_record_with_a_missing_load_fails(tmp_path):
     settling_log(tmp_path, [f"settling {corner} cload=2e-12: settle_us=0.2" for corner in CORNERS])
     with pytest.raises(DatasheetError, match="make settling: settling tt at 4 pF: no run printed"):
         datasheet_records.read_settling(tmp_path, CORNERS)
+
+
+def macro_run(folder, text=None):
+    """A sign-off run folder that holds only the macro run at tt."""
+    run = folder / "spec" / "macro" / "tt"
+    run.mkdir(parents=True)
+    if text is None:
+        shutil.copy2(CASES / "macro_tt.txt", run / "macro.txt")
+    else:
+        (run / "macro.txt").write_text(text)
+    return SimpleNamespace(folder=folder)
+
+
+def test_macro_picture_from_the_signoff_run(tmp_path, capsys):
+    picture = tmp_path / "macro_tt.png"
+    datasheet_plots.plot_macro_run(macro_run(tmp_path / "signoff"), picture)
+    output = capsys.readouterr().out
+    print(output)
+    assert f"reading {tmp_path}/signoff/spec/macro/tt/macro.txt" in output
+    assert "code 33" in output and "settled error 0.2000 mV" in output
+    assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_missing_macro_run_fails(tmp_path):
+    (tmp_path / "spec" / "macro" / "slow_cold").mkdir(parents=True)
+    with pytest.raises(DatasheetError, match="macro run at tt of the last sign-off run is missing"):
+        datasheet_plots.plot_macro_run(SimpleNamespace(folder=tmp_path), tmp_path / "macro_tt.png")
+    assert not (tmp_path / "macro_tt.png").exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0 0.4 0 0.4\n1e-6 0.4 1e-6 0.4\n", "does not hold out, inp"),
+    ("0 0.4 x\n", "not a table of numbers"),
+])
+def test_garbled_macro_run_fails(tmp_path, text, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet_plots.plot_macro_run(macro_run(tmp_path, text), tmp_path / "macro_tt.png")
+    assert not (tmp_path / "macro_tt.png").exists()

@@ -265,6 +265,30 @@ def make_errors(expected):
                          (name, "error_mv", abs(offset) * 1e3)])
 
 
+# Macro bench at tt, as benches/macro.sp writes it
+
+MACRO_TIME = np.linspace(0, 16e-6, 161)
+MACRO_CODE = 33
+MACRO_ERROR = 0.2e-3
+
+
+def make_macro(expected):
+    """Power-up, reset release at 1 us, done at 9.5 us and the follower step at 12 us."""
+    time = MACRO_TIME
+    vccd = 1.8 * np.clip(time / 0.5e-6, 0, 1)
+    rst_n = np.where(time > 1e-6, vccd, 0)
+    done = np.where(time > 9.5e-6, vccd, 0)
+    cal = np.where((time > 1.2e-6) & (time <= 9.5e-6), vccd, 0)
+    inp = np.where(time > 12e-6, 0.9, 0.4)
+    out = np.where(time > 12e-6, exponential(0.1e-6, 0.4, 0.9, time), 0.4) + MACRO_ERROR
+    bits = [np.where(time > 9.5e-6, vccd * ((MACRO_CODE >> bit) & 1), 0) for bit in range(6)]
+    vectors = [out, inp, cal, done, rst_n, vccd] + bits
+    columns = [column for value in vectors for column in (time, value)]
+    write("macro_tt.txt", np.column_stack(columns),
+          f"out, inp, cal, done, rst_n, vccd, trim0 to trim5, code {MACRO_CODE}")
+    expected.extend([("macro_tt", "code", MACRO_CODE), ("macro_tt", "error_mv", MACRO_ERROR * 1e3)])
+
+
 def main():
     global OUTPUT
     if len(sys.argv) > 1:
@@ -274,6 +298,7 @@ def main():
     make_loops(expected)
     make_steps(expected)
     make_errors(expected)
+    make_macro(expected)
     lines = [f"{case} {figure} {value:.12g}" for case, figure, value in expected]
     write("expected.txt", lines, "case, figure, exact value")
 
