@@ -30,7 +30,14 @@ xmn_ratio4 vbp vbn core_res vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 
 xmn_ratio5 vbp vbn core_res vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmn_ratio6 vbp vbn core_res vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmn_ratio7 vbp vbn core_res vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xr_core core_res vssa vssa sky130_fd_pr__res_high_po w=0.35 l=7.85 ; 10 uA at tt, width of xr_vgs so their ratio holds over corners
+xr_core core_res res_low vssa sky130_fd_pr__res_high_po w=0.35 l=7.85 ; 10 uA at tt, width of xr_vgs so their ratio holds over corners
+
+* low-power resistor
+* lp_n is high in power-down and until the bias is ready, so the core always starts at full power.
+* The core is not quite in weak inversion, so a quarter of the current takes 3.97 times the
+* resistance, not 4.
+xr_lp res_low vssa vssa sky130_fd_pr__res_high_po w=0.35 l=23.3 ; a quarter of the current at every corner, width of xr_core
+xmn_res_sw res_low lp_n vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 0.75 mV at 10 uA, so full power moves by 0.2%
 
 * start-up
 * The kick is cut by pd_n rather than by clearing start, which stays high in
@@ -50,13 +57,18 @@ xmn_start_kick_sw kick_mid pd_n vbn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1
 * Under the 0.42/2 um Mz gate diode the stack's feed has only 0.17 V left at slow_cold and 1.62 V,
 * where it gives 1.8 uA. The replica's feed is 6.7 um for that, and vg6r lies within 1.7 mV of o1's
 * quiescent level at tt, slow_cold and fast_hot (operating point on the schematic).
+* In the low-power mode the stack runs at a quarter of its current through a diode of a quarter
+* W/L, so vrz keeps its overdrive and Mz its gate drive when M6 sinks a 2 kOhm load. The switch
+* sits at the diode's foot, near vg6r, where an NMOS has overdrive.
 xmp_replica replica_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6.7 l=1.5 ad=1.943 as=1.943 pd=13.98 ps=13.98 ; 1.5 uA at tt, the stack adds the rest
 xmn_replica_sw vg6r pd_n replica_drain vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 mV on slow_cold, where an NMOS has little overdrive
 xmn_replica vg6r vg6r vssa vssa sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; one M6 finger at 4 uA, the o1 preset level in calibration
 xmp_stack stack_drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.5 l=1.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 ; 2.6 uA, returns through the replica
 xmp_stack_sw stack_mid pd stack_drain vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV, taken from the headroom
 xmp_stack_hold vrz start stack_mid vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV, taken from the headroom
-xmn_stack vrz vrz vg6r vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; W/L 0.21 in strong inversion, so Mz keeps its gate drive as o1 rises
+xmn_stack vrz vrz stack_low vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; W/L 0.21 in strong inversion, so Mz keeps its gate drive as o1 rises
+xmn_stack_lp stack_low vrz vg6r vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; makes the diode 0.42/8 um, a quarter W/L for a quarter current
+xmn_stack_sw stack_low lp_n vg6r vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 1 mV on vrz at full power
 
 * class-AB sink reference
 * A half-size copy of the Ib source and its switch, its drain held at the quiescent g7 by a copy of
@@ -99,9 +111,14 @@ xmn_vgs_clear vgs_gate pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xr_vgs vgs_gate vssa vssa sky130_fd_pr__res_high_po w=0.35 l=390 ; 1.2 uA at tt
 xmn_vgs_sw vgs_out pd_n follow_drain vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; power-down cut
 xmp_vgs_diode vgs_out vgs_out vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1:1 into the reference
+xmp_vgs_diode_lp vgs_out vgs_out vgs_lp_top vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; takes 60% of the VGS/R current in the low-power mode
+xmp_vgs_lp_sw vgs_lp_top lp_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regular Vt, off at full power and in power-down
 
 * trim reference, 150 units at 49 nA each
 * One code is 2 Iu/gm1, so 49 nA gives about 0.51 mV with gm1 near 190 uS at tt
+* In the low-power mode gm1 falls by 3.3 to 3.5, not 4, because the pair is in moderate inversion.
+* The reference falls to 0.30 of its value (the PTAT share with vbp, the VGS/R share through
+* xmp_vgs_diode_lp), so one code keeps its size within 5% at every corner.
 xmp_trim_ptat trim_sum vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25.4 l=1.5 ad=7.366 as=7.366 pd=51.38 ps=51.38 ; 5.7 uA at tt, the rising share
 xmp_trim_vgs trim_sum vgs_out vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; 1.6 uA at tt, the falling share
 xmn_trim_sw vbn_trim pd_n trim_sum vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 17 mV on slow_cold
