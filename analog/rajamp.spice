@@ -8,8 +8,8 @@
 
 .subckt rajamp vdda vssa vccd inp inn out vcm pd clk cal trim0 trim1 trim2 trim3 trim4 trim5 cmp_n lp_on
 
-xbias vdda vssa pd_a pd_an vbp vbn vbn_trim vg6r vrz vfn vfp vbn_ab vg7r lp_a lp_an rajamp_bias
-xswitches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 g7 out vfn vfp vbn_ab vg7r pd_a pd_an latch_open lp_on lp_a lp_an rajamp_switches
+xbias vdda vssa pd_a pd_an vbp vbn vbn_trim vg6r vrz vfn vfp vbn_ab vg7r lp_an rajamp_bias
+xswitches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 g7 out vfn vfp vbn_ab vg7r pd_a pd_an latch_open sample_on detect lp_on lp_an rajamp_switches
 xstage1 vdda vssa vbp inp_i inn_i o1 a rajamp_stage1
 xstage2 vdda vddsw vssa vbp vbn_ab vfn vfp pd_a o1 g7 out vrz_sw rajamp_stage2
 xtrimdac vdda vssa vbn_trim a o1 cal trim0 trim1 trim2 trim3 trim4 trim5 rajamp_trimdac
@@ -23,7 +23,7 @@ cw_g7 g7 vssa 10f
 
 * comparator sampling gate
 * cal drives B, the lower NMOS, so a mid-rail out draws no current from vccd while cal is low
-xsample out cal vssa vssa vccd vccd sample_n sky130_fd_sc_hd__nand2_1
+xsample detect sample_on vssa vssa vccd vccd sample_n sky130_fd_sc_hd__nand2_1
 
 * decision latch
 * It is open from the end of each o1 preset to the strobe, so every clock period sees the same

@@ -14,7 +14,7 @@ xm8 d d s s sky130_fd_pr__nfet_01v8 w=4.2 l=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.9
 xm9 d d s s sky130_fd_pr__nfet_01v8 w=4.2 l=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
 .ends rajamp_bias_unit_row
 
-.subckt rajamp_bias vdda vssa pd pd_n vbp vbn vbn_trim vg6r vrz vfn vfp vbn_ab vg7r lp lp_n
+.subckt rajamp_bias vdda vssa pd pd_n vbp vbn vbn_trim vg6r vrz vfn vfp vbn_ab vg7r lp_n
 
 
 * beta multiplier

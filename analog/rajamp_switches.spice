@@ -1,6 +1,6 @@
 * rajamp power-down and calibration switches
 
-.subckt rajamp_switches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 g7 out vfn vfp vbn_ab vg7r pd_a pd_an latch_open lp_on lp_a lp_an
+.subckt rajamp_switches vdda vssa vddsw pd cal clk inp inn vcm inp_i inn_i vbp vbn vbn_trim vg6r vrz vrz_sw o1 g7 out vfn vfp vbn_ab vg7r pd_a pd_an latch_open sample_on detect lp_on lp_an
 
 * buffer pd onto vdda
 * Local gates use L = 0.5, because at L = 0.15 each one leaks about 30 nA at fast_hot in power-down
@@ -62,60 +62,90 @@ xrzin rz_off rz_on vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.1
 xrzpass vrz rz_off vrz_sw vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrzpull vrz_sw rz_off vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* preset pulse after each rising clock edge
+* preset after each rising clock edge
 * dly is precharged while clk is low and discharged by a sink mirrored from vbn once clk rises,
-* so the clamp below opens about 0.11 us after the edge at tt (65 to 200 ns over the corners)
-* and o1 is free for the rest of the cycle.
+* so preset_n is low from each rising edge in calibration for a time that scales with the bias
+* (about 150 ns at slow_cold).
 * The sink runs in calibration only, because its switching kicks vbn and so the tail current at
 * every clock edge while the follower is in use.
 xdlyp dly clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdlyn dly clk dlyc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdlyc dlyc cal dlys vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdlyi dlys vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA, a twentieth of the vbn diode
-xcdly dly vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF at tt, 29 to 40 fF over the corners
+xcdly dly vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; short, so the clamps have time to settle before the next window
 
-* o1 clamp to vg6r, from each rising edge while dly is high
-* A decision starts from the replica's VGS6, not from the last saturated state. The clamp is kept
-* short because o1 recovers from the preset with a time constant near 0.5 us.
-xclk1p clampx cal vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclk2p clampx clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclk4p clampx dly vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclk1n clampx cal clampy vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclk2n clampy clk clampz vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclk4n clampz dly vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclk3p clamp clampx vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclk3n clamp clampx vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xclamp o1 clamp vg6r vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* out preset to vcm with o1
-* Without it out starts each decision from the last one's rail, and a small residue takes longer
-* than a cycle to carry it across the sampling gate's threshold, so the code followed the clock.
-xclampout out clamp vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt to pass 0.9 V at 1.62 V
-
-* g7 preset to its quiescent level with o1
-* After a decision g7 sits near a rail, and Ib alone takes it back in about a microsecond at
-* slow_cold. Until then the floating control pulls on o1, so the next decision leaned on the last
-* one. vg7r is the bias's diode-connected M7 finger, which sources strongly when g7 pulls it down.
-xclampg7 g7 clampx vg7r vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS, g7 sits 0.7 V below vdda
+* preset_n = not (cal and clk and dly)
+xpre1p preset_n cal vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre2p preset_n clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre3p preset_n dly vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre1n preset_n cal presety vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre2n presety clk presetz vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre3n presetz dly vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decision strobe
-* strobe is charged during each o1 preset and discharged after it by a sink mirrored from vbn, so
-* the latch on the sampling gate closes a fixed time after the preset, whatever the clock period.
-* The clock's falling edge plays no part. Outside calibration strobe is held low.
-xstrp strobe clampx vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstrn strobe clampx strc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* strobe is charged during each preset and discharged after it by a sink mirrored from vbn, so
+* the decision latch closes a fixed time after the preset, whatever the clock period. The
+* clock's falling edge plays no part. Outside calibration strobe is held low.
+xstrp strobe preset_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstrn strobe preset_n strc vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstrc strc cal strs vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstri strs vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA, as the preset's sink
 xstroff strobe cal_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcstr strobe vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; strobe about 2.5 presets after the edge
+xcstr strobe vssa sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 ; window of 0.4 us at slow_cold, so the latch closes 0.55 us after the edge
 
 * latch window, after the preset and before the strobe
-xwin1p windowx clampx vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwin1p windowx preset_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwin2p windowx strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwin1n windowx clampx windowy vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwin1n windowx preset_n windowy vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwin2n windowy strobe vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwin3p latch_open windowx vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwin3n latch_open windowx vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* clamps, on in calibration outside the latch window
+* They hold o1, g7 and out from the strobe to the end of the next preset, so every decision
+* starts from the same state whatever the clock period, and no node runs to a rail. They close
+* about 10 ns after the latch, through a slow inverter, because the clamp's kick on out reaches
+* the latch through the detector and must not win the race. sample_on, from the same slow
+* inverter, enables the sampling gate, so the latch's input stays still while it holds.
+xwd1p window_late windowx vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwd1n window_late windowx vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcwd window_late vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; about 10 ns
+xwd2p windowx_late window_late vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwd2n windowx_late window_late vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsmp1p sample_on windowx_late vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsmp1n sample_on windowx_late vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xclk1p clampx cal vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk2p clampx windowx vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk3p clampx windowx_late vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk1n clampx cal clampy vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk2n clampy windowx clampz vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk3n clampz windowx_late vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk4p clamp clampx vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclk4n clamp clampx vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* o1 to vg6r
+xclamp o1 clamp vg6r vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* g7 to out
+* M7 runs as a diode at M6's current, so out sits at g7's quiescent level with the output stage
+* balanced, where the level detector below switches, and the decision starts from rest.
+xclampg7 g7 clampx out vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS, g7 sits 0.7 V below vdda
+
+* out level detector for the sampling gate
+* A copy of the vfp stack's M7 finger, its gate on out, switches where out crosses vg7r, which is
+* where the g7 clamp leaves out, and gives the sampling gate a full swing. The kit gate's own
+* threshold (0.69 V at slow_cold to 0.91 V at fast_hot) lies 0.2 to 0.6 V below that level,
+* which the decision could not cross in time at fast_hot.
+* The sink has a diode of its own. On vbn_ab, the detector's swing kicked the class-AB sink and
+* the output stage rang through it.
+xdetp detect_n out vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one M7 finger
+xdetn detect_n detbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 uA at tt, the threshold moves 3 mV for 10%
+xdetd detbias detbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdetf detfeed vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=19 l=1.5 ad=5.51 as=5.51 pd=38.58 ps=38.58 ; 0.4 vbp units
+xdets detbias cal_n detfeed vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off outside calibration
+xdetoff detect_n cal vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds detect low outside calibration
+xdet1p detect detect_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet1n detect detect_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * low-power entry after the bias is up
 * ready_x is charged in power-down and discharged after release by a sink mirrored from vbn, so
@@ -127,13 +157,11 @@ xcrdy ready_x vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.35 us after th
 xrdy1p ready ready_x vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdy1n ready ready_x vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* lp_a = lp_on and ready
+* lp_an = not (lp_on and ready)
 xlp1p lp_an lp_on vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp2p lp_an ready vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp1n lp_an lp_on lpy vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp2n lpy ready vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlp3p lp_a lp_an vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlp3n lp_a lp_an vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire estimates
 cw_inp_i inp_i vssa 10f

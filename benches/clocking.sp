@@ -25,7 +25,9 @@ rrst rst_src rst_n 1k
 
 vpd pd_src 0 0
 rpd pd_src pd 1k
-vlp lp_src 0 0
+* low-power request high from power-on
+* The logic must hold full power through every search, so the three codes stay equal.
+vlp lp_src 0 pwl(0 0 0.5u {vccd})
 rlp lp_src lp 1k
 
 * input and reference through 1 kOhm
@@ -42,8 +44,8 @@ cload out 0 5p
 
 .control
 set num_threads=1
-save v(cmp_n) v(vccd) v(vdda) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-save v(xdut.xswitches.clamp)
+save v(cmp_n) v(vccd) v(vdda) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vccd)
+save v(xdut.xswitches.clamp) v(xdut.latch_open) v(xdut.sample_n)
 
 tran 5n 51u 0 5n
 
@@ -62,12 +64,41 @@ foreach bit 0 1 2 3 4 5
   let weight = 2 * weight
 end
 
-* distance of cmp_n from its nearer rail at each decision
-* The margin is the least distance from the threshold at vccd/2, where a flop is least sure.
+* vccd current through the 1 us search
+meas tran vccd_search avg i(vccd) from=2.6u to=8.4u
+let ivccd_cal_ua = -1e6 * vccd_search
+
+* preset, strobe and the sampling gate at the strobe, 1 us clock
+* The preset ends where the clamps open after the edge, and the strobe where the latch closes.
+* Each measure starts from -1, because a failed one keeps its old value, and a preset or
+* strobe that is not found in its cycle stops the run.
+meas tran vdda_end find v(vdda) at=9.9u
+let vdda_half = vdda_end / 2
+set vdda_half = "$&vdda_half"
+let preset_ns = 0
+let strobe_ns = 0
 let cmp_margin_v = vccd_end / 2
 let decision = 1
-foreach edge 3.5u 4.5u 5.5u 6.5u 7.5u 8.5u
-  meas tran level find v(cmp_n) at=$edge
+foreach edge 2.5u 3.5u 4.5u 5.5u 6.5u 7.5u
+  let edge_time = $edge
+  let clamp_off = -1
+  let latch_close = -1
+  meas tran clamp_off when v(xdut.xswitches.clamp)=$vdda_half fall=1 td=$edge
+  meas tran latch_close when v(xdut.latch_open)=$vdda_half fall=1 td=$edge
+  if clamp_off < edge_time or latch_close < clamp_off or latch_close > edge_time + 0.8u
+    echo "Error: no preset and strobe inside 0.8 us of the clock edge at $edge"
+    quit 1
+  end
+  if 1e9 * (clamp_off - edge_time) > preset_ns
+    let preset_ns = 1e9 * (clamp_off - edge_time)
+  end
+  if 1e9 * (latch_close - edge_time) > strobe_ns
+    let strobe_ns = 1e9 * (latch_close - edge_time)
+  end
+
+  * distance of the sampling gate's output from its nearer rail at the strobe
+  * The margin is the least distance from vccd/2, where the latch is least sure.
+  meas tran level find v(xdut.sample_n) at=$&latch_close
   let from_rail = abs(level)
   if abs(vccd_end - level) < from_rail
     let from_rail = abs(vccd_end - level)
@@ -104,34 +135,25 @@ foreach bit 0 1 2 3 4 5
   let weight = 2 * weight
 end
 
-* longest o1 preset in the 1 us calibration
-* The six pulses are those ahead of a decision. A failed measure keeps the
-* value set before it, so each one starts from -1, and a pulse that was not
-* found whole after its edge stops the run.
-meas tran vdda_end find v(vdda) at=9.9u
-let clamp_half = vdda_end / 2
-set clamp_half = "$&clamp_half"
-let preset_ns = 0
-foreach edge 2.5u 3.5u 4.5u 5.5u 6.5u 7.5u
+* strobe inside every 0.8 us cycle
+let strobe_0p8us_ns = 0
+foreach edge 45.3u 46.1u 46.9u 47.7u 48.5u 49.3u
   let edge_time = $edge
-  let clamp_on = -1
-  let clamp_off = -1
-  meas tran clamp_on when v(xdut.xswitches.clamp)=$clamp_half rise=1 td=$edge
-  meas tran clamp_off when v(xdut.xswitches.clamp)=$clamp_half fall=1 td=$edge
-  if clamp_on < edge_time or clamp_on > edge_time + 0.1u or clamp_off < clamp_on or clamp_off > edge_time + 1u
-    echo "Error: no whole o1 preset pulse after the clock edge at $edge"
+  let latch_close = -1
+  meas tran latch_close when v(xdut.latch_open)=$vdda_half fall=1 td=$edge
+  if latch_close < edge_time or latch_close > edge_time + 0.8u
+    echo "Error: the latch does not close inside the 0.8 us cycle from $edge"
     quit 1
   end
-  let width_ns = 1e9 * (clamp_off - clamp_on)
-  if width_ns > preset_ns
-    let preset_ns = width_ns
+  if 1e9 * (latch_close - edge_time) > strobe_0p8us_ns
+    let strobe_0p8us_ns = 1e9 * (latch_close - edge_time)
   end
 end
 
 let code_difference = code_4us - code_1us
 let code_difference_fast = code_0p8us - code_1us
 print code_1us code_4us code_difference cmp_margin_v cmp_rail1_v cmp_rail2_v cmp_rail3_v cmp_rail4_v cmp_rail5_v cmp_rail6_v
-print code_0p8us code_difference_fast preset_ns
+print code_0p8us code_difference_fast preset_ns strobe_ns strobe_0p8us_ns ivccd_cal_ua
 .endc
 
 .end
