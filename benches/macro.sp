@@ -19,7 +19,9 @@ rrst rst_src rst_n 1k
 
 vpd pd_src 0 0
 rpd pd_src pd 1k
-vlp lp_src 0 0
+* low-power request high from power-on to 10 us
+* The logic must hold full power through the search, and the follower step runs at full power.
+vlp lp_src 0 pwl(0 0 0.5u {vccd} 10u {vccd} 10.002u 0)
 rlp lp_src lp 1k
 
 * input and reference through 1 kOhm

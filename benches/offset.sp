@@ -1,4 +1,4 @@
-* rajamp offset of the follower at 0.9 V, before trim and after calibration
+* rajamp offset of the follower at 0.9 V, before trim, after calibration and in the low-power mode
 
 .include ../analog/rajamp.spice
 .include cal_logic.spice
@@ -19,7 +19,8 @@ rrst rst_src rst_n 1k
 
 vpd pd_src 0 0
 rpd pd_src pd 1k
-vlp lp_src 0 0
+* low-power request after the full-power offset, at 14 us
+vlp lp_src 0 pwl(0 0 14u 0 14.002u {vccd})
 rlp lp_src lp 1k
 
 * input and reference through 1 kOhm
@@ -36,7 +37,7 @@ cload out 0 5p
 
 .control
 save v(out) v(inp) v(done) v(vccd)
-tran 5n 14u 0 5n
+tran 5n 18u 0 5n
 
 * offset at code 32
 let difference = v(out) - v(inp)
@@ -53,7 +54,12 @@ meas tran done_at when v(done)=$half rise=1
 meas tran trimmed avg difference from=13u to=14u
 let offset_mv = 1000 * abs(trimmed)
 let signed_offset_mv = 1000 * trimmed
-print offset_raw_mv offset_mv signed_offset_mv
+
+* offset in the low-power mode with the same code
+meas tran trimmed_lp avg difference from=17u to=18u
+let offset_lp_mv = 1000 * abs(trimmed_lp)
+let signed_offset_lp_mv = 1000 * trimmed_lp
+print offset_raw_mv offset_mv signed_offset_mv offset_lp_mv signed_offset_lp_mv
 .endc
 
 .end

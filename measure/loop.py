@@ -56,16 +56,21 @@ def loop_figures(frequency, loop_gain, margin=False):
 
     figures = {"gain_db": gain_db, "ugb_mhz": ugb / 1e6, "pm_deg": 180 + phase_at_ugb}
     if margin:
-        figures["gain_margin_db"] = gain_margin(frequency, magnitude, phase, ugb)
+        figures["gain_margin_db"] = gain_margin(frequency, magnitude, phase, ugb, phase_at_ugb < -180)
     return figures
 
 
-def gain_margin(frequency, magnitude, phase, ugb):
-    """Smallest -20 log10 |L| where the unwrapped phase crosses -180 deg (mod 360) above ugb."""
+def gain_margin(frequency, magnitude, phase, ugb, unstable=False):
+    """Smallest -20 log10 |L| where the unwrapped phase crosses -180 deg (mod 360) above ugb.
+
+    A loop whose phase is already past -180 deg at ugb also counts the last
+    crossing below ugb, where |L| is above 1, so its margin is negative.
+    """
     turns = (phase + 180) / 360
     log_frequency = np.log10(frequency)
     log_magnitude = np.log10(magnitude)
     margins = []
+    below = []
     for index in range(len(frequency) - 1):
         low, high = sorted(turns[index:index + 2])
         for level in range(int(np.floor(low)) + 1, int(np.floor(high)) + 1):
@@ -75,6 +80,10 @@ def gain_margin(frequency, magnitude, phase, ugb):
             gain = log_magnitude[index] + weight * (log_magnitude[index + 1] - log_magnitude[index])
             if 10 ** crossing > ugb:
                 margins.append(-20 * gain)
+            else:
+                below.append(-20 * gain)
+    if unstable and below:
+        margins.append(below[-1])
 
     # Fail without a crossing
     if not margins:
@@ -95,8 +104,9 @@ def main(argv=None):
                     "of 0. ugb_mhz is the single frequency where |L| falls through 1, interpolated "
                     "in log frequency and log magnitude, and pm_deg is 180 + arg L there, with the "
                     "phase unwrapped from the low-frequency end. gain_margin_db is the smallest "
-                    "-20 log10 |L| at the crossings of -180 deg (mod 360) above ugb_mhz. A loop "
-                    "whose phase never crosses there fails.")
+                    "-20 log10 |L| at the crossings of -180 deg (mod 360) above ugb_mhz, and at the "
+                    "last one below it when pm_deg is negative. A loop whose phase never crosses "
+                    "there fails.")
     parser.add_argument("file", help="wrdata file of one complex vector: frequency, real, imaginary")
     parser.add_argument("--prefix", default="", help="put before each figure name, e.g. drive_")
     args = parser.parse_args(argv)

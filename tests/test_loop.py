@@ -176,7 +176,6 @@ def test_cli_reads_vector_names(tmp_path):
     ("loop_negated", "wrong sign"),
     ("loop_peak_after", "crosses 1"),
     ("loop_p2_3p6gb", "never crosses -180 deg"),
-    ("loop_three_pole_unstable", "never crosses -180 deg"),
     ("loop_margin_cut", "never crosses -180 deg"),
 ])
 def test_cli_fails_without_figure(tmp_path, case, message):

@@ -65,7 +65,8 @@ def exact_figures(poles, zeros, frequency_low, gain=A0):
     """Gain, UGB and margins from the closed forms of |L| and arg L, with root solves.
 
     The gain margin is left out when arg L never crosses -180 deg (mod 360)
-    above the UGB.
+    above the UGB, and takes the last crossing below it when the phase margin
+    is negative.
     """
     def magnitude(f):
         return (gain * np.prod([np.hypot(1, f / z) for z in zeros])
@@ -88,6 +89,18 @@ def exact_figures(poles, zeros, frequency_low, gain=A0):
         crossing = brentq(lambda f: phase(f) + 180 - 360 * level, grid[index], grid[index + 1],
                           xtol=1e-9, rtol=1e-15)
         margins.append(-20 * np.log10(magnitude(crossing)))
+
+    # Count the last crossing below the UGB too when the phase margin is negative
+    if figures["pm_deg"] < 0:
+        grid = np.logspace(np.log10(frequency_low), np.log10(ugb), 4000)
+        turns = np.floor((np.array([phase(f) for f in grid]) + 180) / 360)
+        changes = np.flatnonzero(turns[:-1] != turns[1:])
+        if len(changes):
+            index = changes[-1]
+            level = max(turns[index], turns[index + 1])
+            crossing = brentq(lambda f: phase(f) + 180 - 360 * level, grid[index], grid[index + 1],
+                              xtol=1e-9, rtol=1e-15)
+            margins.append(-20 * np.log10(magnitude(crossing)))
     if margins:
         figures["gain_margin_db"] = min(margins)
     return figures
