@@ -30,7 +30,8 @@ def main():
     env = spice.environment()
     folder = env["SIGNOFF_DIR"]
     vccd = float(env["SIGNOFF_VCCD"])
-    step(f"{env['SIGNOFF_CORNER']}, seed {env['SIGNOFF_SEED']}, in {folder}")
+    seed = env["SIGNOFF_SEED"] or "none, the nominal part"
+    step(f"{env['SIGNOFF_CORNER']}, seed {seed}, in {folder}")
 
     # Follower at code 32, and gm1 and the mirror from test currents
     step("follower offset and gm1 at code 32")

@@ -17,12 +17,15 @@ class SimulationError(Exception):
 
 def environment():
     """Return the paths and corner that signoff sets for a command bench."""
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_SEED",
-             "SIGNOFF_VCCD"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VCCD"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError(f"{', '.join(missing)} not set; run the bench through signoff")
-    return {name: os.environ[name] for name in names}
+    env = {name: os.environ[name] for name in names}
+
+    # A run without samples is the nominal part, which has no seed
+    env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
+    return env
 
 
 def flat_top(path=TOP, rewire=None):
@@ -81,7 +84,7 @@ def write_deck(folder, name, title, body, env, rewire=None):
         f"* {title}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        kit_cells(["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_2"]),
+        kit_cells(["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__buf_2"]),
         "",
         "* macro, flattened one level",
         *flat_top(rewire=rewire),
