@@ -25,6 +25,30 @@ def step(message):
     print(f"model: {message}", flush=True)
 
 
+def loop_figures_of(folder, env, gm1):
+    """Fit the stages to one loop run, and return the model's and the transistors' loop figures."""
+    response = runs.loop_gain(folder, env)
+    stages, fit = loop.fit_stages(response["frequency"], response["vd"], response["o1"], response["a"],
+                                  response["out"], response["g7"], gm1, LOAD)
+    model_loop = loop.margins(loop.loop_gain(stages))
+    try:
+        measured_loop = loop_figures(response["frequency"], response["loop"])
+    except MeasureError as error:
+        raise spice.SimulationError(f"loop gain: {error}") from None
+    return model_loop, measured_loop, stages, fit
+
+
+def trim_model(folder, env, follower):
+    """Return the trim DAC's model (bit weights and bend) and its groups, at the follower's levels."""
+    groups = runs.trimdac_groups(folder, env, follower["a"], follower["o1"])
+    weights = trimdac.bit_weights(groups["to_o1"], groups["to_a"], follower["slope_o1"], follower["slope_a"])
+    linear = TrimDac(follower["offset_v"], weights)
+    span = np.max(np.abs(linear.move(np.arange(64)))) / abs(follower["slope_o1"])
+    currents, offsets = runs.follower_bend(folder, env, span)
+    k2, k3 = trimdac.bend(currents, offsets, follower["offset_v"], follower["slope_o1"])
+    return TrimDac(follower["offset_v"], weights, k2, k3), linear, groups, span
+
+
 def main():
     started = time.monotonic()
     env = spice.environment()
@@ -39,41 +63,34 @@ def main():
     gm1 = follower["gm1"]
     mirror_gain = -follower["slope_a"] / follower["slope_o1"]
 
-    # Bit weights from the trim DAC's own groups
-    step("trim DAC groups at the follower's levels of a and o1")
-    groups = runs.trimdac_groups(folder, env, follower["a"], follower["o1"])
-    weights = trimdac.bit_weights(groups["to_o1"], groups["to_a"], follower["slope_o1"], follower["slope_a"])
+    # Bit weights from the trim DAC's own groups, and the bend of the pair over the trim span
+    step("trim DAC groups at the follower's levels of a and o1, and the follower's bend")
+    trim, linear, groups, span = trim_model(folder, env, follower)
+    weights, k2, k3 = trim.weights, trim.k2, trim.k3
     unit_current = np.sum(groups["to_o1"] + groups["to_a"]) / (2 * 63)
 
-    # Bend of the pair over the trim span, from large currents into o1 at code 32
-    linear = TrimDac(follower["offset_v"], weights)
-    span = np.max(np.abs(linear.move(np.arange(64)))) / abs(follower["slope_o1"])
-    step(f"follower bend with {1e9 * span:.0f} nA into o1")
-    currents, offsets = runs.follower_bend(folder, env, span)
-    k2, k3 = trimdac.bend(currents, offsets, follower["offset_v"], follower["slope_o1"])
-    trim = TrimDac(follower["offset_v"], weights, k2, k3)
-
-    # Trip at every code in calibration
-    step("comparator trip at every code")
+    # Balance at every code in calibration, without the clamps
+    step("comparator balance at every code")
     trips = runs.trip_currents(folder, env)
 
-    # Comparator held at the trip of the code nearest balance
+    # Comparator held at the balance of the code nearest it
     nearest = int(np.argmin(np.abs(trips["trip_a"])))
+    balance = trips["trip_a"][nearest]
     step(f"comparator gain, noise and recovery at code {nearest}")
-    small_signal = runs.comparator_small_signal(folder, env, nearest, trips["trip_a"][nearest], vccd)
-    recovery = runs.comparator_recovery(folder, env, nearest, trips["trip_a"][nearest], vccd)
-    comparator, recovery_figures = comparator_model.from_runs(trips["trip_a"], gm1, small_signal, recovery)
+    small_signal = runs.comparator_small_signal(folder, env, nearest, balance, vccd)
+    recovery = runs.comparator_recovery(folder, env, nearest, balance, vccd)
+    strobe = comparator_model.read_recovery(gm1, small_signal, recovery)
+
+    # Latch's trip, from where out alone puts it
+    start = balance - gm1 * strobe["out_shift_v"]
+    step(f"latch's trip at code {nearest}, from {1e9 * start:.3f} nA")
+    latch_current, _ = runs.latch_trip(folder, env, nearest, start, vccd, gm1, report=step)
+    comparator, recovery_figures = comparator_model.from_runs(trips["trip_a"], gm1, small_signal, strobe,
+                                                              latch_current, runs.NOISE_LOW_HZ)
 
     # Loop gain
     step("loop gain and stage fits")
-    response = runs.loop_gain(folder, env)
-    stages, fit = loop.fit_stages(response["frequency"], response["vd"], response["o1"], response["a"],
-                                  response["out"], response["g7"], gm1, LOAD)
-    model_loop = loop.margins(loop.loop_gain(stages))
-    try:
-        measured_loop = loop_figures(response["frequency"], response["loop"])
-    except MeasureError as error:
-        raise spice.SimulationError(f"loop gain: {error}") from None
+    model_loop, measured_loop, stages, fit = loop_figures_of(folder, env, gm1)
 
     # Mismatch statistics from the kit
     pair = kit.sigma_vth(*kit.group(STAGE1, "rajamp_stage1", "inp_i"))
@@ -84,6 +101,10 @@ def main():
                                          unit_length)
     sigma_unit = gm_over_id * kit.sigma_vth(unit_model, unit_width, unit_length)
     sigma_offset = draws.offset_sigma(pair, mirror, fit["mirror_gain"])
+
+    # Follower offset at which the comparator balances, at the code nearest the follower's balance
+    trip_code = int(np.clip(32 + np.floor(trim.offset_32 / trim.lsb + 0.5), 0, 63))
+    trip_error = trim.offset[trip_code] - comparator.trip[trip_code] + comparator.shift
 
     # Search of the model at this seed
     model_code, trials = search(comparator.out_high)
@@ -133,13 +154,23 @@ def main():
     show("trip_nearest_mv", 1e3 * comparator.trip[model_code])
     show("trip_distance_mv", 1e3 * np.mean(comparator.trip - trim.offset))
     show("trip_shift_mv", 1e3 * comparator.shift)
+    show("out_shift_mv", 1e3 * recovery_figures["out_shift_v"])
+    show("detector_lag_mv", 1e3 * recovery_figures["detector_lag_v"])
+    show("balance_code", nearest)
+    show("latch_trip_na", 1e9 * latch_current)
+    show("trip_error_code", trip_code)
+    show("trip_error_uv", 1e6 * trip_error)
+    show("strobe_ns", 1e9 * (recovery_figures["strobe_s"] - runs.CLOCK_EDGE))
+    show("window_ns", 1e9 * recovery_figures["window_s"])
     show("comparator_gain", comparator.gain)
     show("comparator_a1", recovery_figures["a1"])
     show("decision_gain", recovery_figures["decision_gain"])
-    show("decision_gain_share", recovery_figures["decision_gain"] / recovery_figures["a1"])
+    show("decision_gain_share", recovery_figures["decision_gain"] / comparator.gain)
     show("preset_error_mv", 1e3 * recovery_figures["preset_error_v"])
+    show("out_preset_error_mv", 1e3 * recovery_figures["out_preset_error_v"])
     show("recovery_left_mv", 1e3 * recovery_figures["left_v"])
     show("comparator_noise_mv", 1e3 * comparator.noise)
+    show("noise_bandwidth_mhz", 1e-6 * recovery_figures["noise_bandwidth_hz"])
     show("offset_sigma_mv", 1e3 * sigma_offset)
     show("unit_sigma_pct", 100 * sigma_unit)
     show("model_gain_db", model_loop["gain_db"])

@@ -5,15 +5,26 @@ from pathlib import Path
 import numpy as np
 
 from measure.wrdata import MeasureError, read_table, read_transient
-from model import spice
+from model import comparator, spice
 
 CODES = range(64)
 PROBE_CURRENT = 50e-9
 SERVO_GAIN = 1e-4
 NOISE_LOW_HZ = 100e3
 
-# Step into o1 for its gain at the decision, a tenth of a trim unit, so o1 stays linear
+# Step into o1 for out's gain at the strobe, a tenth of a trim unit, so out stays linear
 STEP_CURRENT = 3e-9
+
+# One decision from a clock edge at 50 ns, with room for the latest strobe
+CLOCK_EDGE = 50e-9
+RECOVERY_STOP = 0.9e-6
+
+# Latch bisection: first step and final width, at the pair's input
+LATCH_STEP_V = 20e-6
+LATCH_WIDTH_V = 0.5e-6
+
+# Switches' clamps moved off o1 and g7, for the balance without the clamps
+CLAMPS_OFF = {"xswitches": {"o1": "o1_clamp", "g7": "g7_clamp"}}
 
 
 def bits(code):
@@ -129,11 +140,12 @@ def follower_offsets(folder, env):
 
 
 def trip_currents(folder, env):
-    """Current into o1 that holds cmp_n at vccd/2 in calibration, at every code."""
-    lines = every_code(lambda code: ["op", f"let trip_{code} = {SERVO_GAIN:g} * (v(vccd) / 2 - v(cmp_n))",
+    """Current into o1 that holds out at the level detector's threshold in calibration, at every code."""
+    lines = every_code(lambda code: ["op", f"let trip_{code} = {SERVO_GAIN:g} * (v(detect) - v(vdda) / 2)",
                                      f"let o1_{code} = v(o1)", f"print trip_{code} o1_{code}"])
-    deck = spice.write_deck(folder, "trip", "rajamp model: comparator trip at every code",
-                            spice.template("trip", servo=f"{SERVO_GAIN:g}", steps="\n".join(lines)), env)
+    deck = spice.write_deck(folder, "trip", "rajamp model: comparator balance at every code",
+                            spice.template("trip", servo=f"{SERVO_GAIN:g}", steps="\n".join(lines)), env,
+                            rewire=CLAMPS_OFF)
     figures = spice.run(deck)
     trips = np.array(spice.need(figures, [f"trip_{code}" for code in CODES], deck.name))
     o1 = np.array(spice.need(figures, [f"o1_{code}" for code in CODES], deck.name))
@@ -144,40 +156,81 @@ def _fixed_code(code, vccd):
     return {f"trim{bit}": f"{vccd * value:g}" for bit, value in enumerate(bits(code))}
 
 
+def read_noise(path):
+    """Return the frequencies and the input noise density of a noise run's wrdata file."""
+    try:
+        frequency, vectors = read_transient(path)
+    except MeasureError as error:
+        raise spice.SimulationError(f"{Path(path).name}: {error}") from None
+    if len(vectors) != 1:
+        raise spice.SimulationError(f"{Path(path).name} holds {len(vectors)} vectors, not 1")
+    return frequency, vectors[0]
+
+
 def comparator_small_signal(folder, env, code, itrip, vccd):
-    """Gain, trip levels and o1 noise of the comparator held at its trip at one code."""
-    body = spice.template("comparator", itrip=f"{itrip:.6e}", noise_low=f"{NOISE_LOW_HZ:g}",
-                          **_fixed_code(code, vccd))
-    deck = spice.write_deck(folder, "comparator", "rajamp model: comparator gain and noise", body, env)
+    """Gain, balance levels and input noise of the comparator held at its balance at one code."""
+    body = spice.template("comparator", itrip=f"{itrip:.6e}", **_fixed_code(code, vccd))
+    deck = spice.write_deck(folder, "comparator", "rajamp model: comparator gain and noise", body, env,
+                            rewire=CLAMPS_OFF)
+    spectrum = Path(folder) / "comparator_noise.txt"
+    spectrum.unlink(missing_ok=True)
     figures = spice.run(deck)
-    names = ["o1_trip", "out_trip", "vg6r", "r1_ohm", "a2", "o1_noise_v"]
-    return dict(zip(names, spice.need(figures, names, deck.name)))
+    names = ["o1_trip", "out_trip", "vg6r", "r1_ohm", "a2"]
+    values = dict(zip(names, spice.need(figures, names, deck.name)))
+    values["frequency"], values["input_noise"] = read_noise(spectrum)
+    return values
+
+
+def read_decision(path):
+    """Return time, o1, out, latch_open, cmp_n and vccd of a decision run's wrdata file."""
+    names = ["o1", "out", "latch_open", "cmp_n", "vccd"]
+    try:
+        time, vectors = read_transient(path)
+    except MeasureError as error:
+        raise spice.SimulationError(f"{Path(path).name}: {error}") from None
+    if len(vectors) != len(names):
+        raise spice.SimulationError(f"{Path(path).name} holds {len(vectors)} vectors, not {len(names)}")
+    return dict(zip(["time", *names], [time, *vectors]))
+
+
+def comparator_transient(folder, env, code, current, vccd, name):
+    """One decision from the clamped state, with current into o1: o1, out, latch_open and cmp_n."""
+    body = spice.template("recovery", current=f"{current:.6e}", edge=f"{CLOCK_EDGE:g}",
+                          stop=f"{RECOVERY_STOP:g}", output=name, **_fixed_code(code, vccd))
+    deck = spice.write_deck(folder, name, "rajamp model: one comparator decision", body, env)
+
+    # Clear the file of an earlier run, so a run that writes nothing fails
+    path = Path(folder) / f"{name}.txt"
+    path.unlink(missing_ok=True)
+    spice.run(deck)
+    return read_decision(path)
 
 
 def comparator_recovery(folder, env, code, itrip, vccd):
-    """o1 through the preset and the next cycle, with Mz off, at the trip current and a step above it."""
-    body = spice.template("recovery", itrip=f"{itrip:.6e}", itrip_stepped=f"{itrip + STEP_CURRENT:.6e}",
-                          **_fixed_code(code, vccd))
-    deck = spice.write_deck(folder, "recovery", "rajamp model: comparator recovery from the preset",
-                            body, env)
-
-    # Clear the files of an earlier run, so a run that writes nothing fails
-    for name in ("recovery", "recovery_step"):
-        (Path(folder) / f"{name}.txt").unlink(missing_ok=True)
-    spice.run(deck)
-
-    # Read both runs
-    runs = {"step_a": STEP_CURRENT}
-    for name in ("recovery", "recovery_step"):
-        try:
-            time, vectors = read_transient(Path(folder) / f"{name}.txt")
-        except MeasureError as error:
-            raise spice.SimulationError(f"{deck.name}: {name}.txt: {error}") from None
-        if len(vectors) != 4:
-            raise spice.SimulationError(f"{deck.name}: {name}.txt holds {len(vectors)} vectors, not 4")
-        runs["trip" if name == "recovery" else "stepped"] = {
-            "time": time, "o1": vectors[0], "clk": vectors[1], "vg6r": vectors[2], "out": vectors[3]}
+    """Decisions at the balance current and a step above it, read at the strobe."""
+    runs = {"step_a": STEP_CURRENT, "current_a": itrip}
+    runs["trip"] = comparator_transient(folder, env, code, itrip, vccd, "recovery")
+    runs["stepped"] = comparator_transient(folder, env, code, itrip + STEP_CURRENT, vccd, "recovery_step")
     return runs
+
+
+def latch_trip(folder, env, code, start, vccd, gm1, report=print):
+    """Current into o1 at which the latch's decision changes, from start, to LATCH_WIDTH_V at the input."""
+    def out_high(current):
+        run = comparator_transient(folder, env, code, current, vccd, "latch")
+        try:
+            high = comparator.latch_reads_high(run["time"], run["latch_open"], run["cmp_n"], vccd)
+        except comparator.ComparatorError as error:
+            raise spice.SimulationError(f"latch.sp at {1e9 * current:.3f} nA: {error}") from None
+        report(f"latch at {1e9 * current:.3f} nA holds out {'high' if high else 'low'}")
+        return high
+
+    width = LATCH_WIDTH_V * gm1
+    try:
+        current, tried = comparator.find_trip(out_high, start, LATCH_STEP_V * gm1, width)
+    except comparator.ComparatorError as error:
+        raise spice.SimulationError(f"latch.sp: {error}") from None
+    return current, tried
 
 
 def loop_gain(folder, env):

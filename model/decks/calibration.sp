@@ -1,3 +1,7 @@
+* The latch's edges need the benches' tolerance. At ngspice's default the decision latch
+* was seen to flip its held state as its gate fell.
+.options reltol=1e-4
+
 * supplies, ramped in 0.5 us
 vdda vdda 0 pwl(0 0 0.5u {vdd})
 vccd vccd 0 pwl(0 0 0.5u {vccd})

@@ -8,7 +8,7 @@ rin in_src inp 1k
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 1k
 
-* calibration at a fixed code, clock low
+* calibration at a fixed code, clock low, clamps moved off o1 and g7
 vpd pd 0 0
 vlp lp_on 0 0
 vclk clk 0 0
@@ -23,7 +23,7 @@ vt5 trim5 0 {{trim5}}
 rfb out inn 1
 cload out 0 5p
 
-* trip current into o1, and the test signal
+* balance current into o1, and the test signal
 iinj 0 o1 dc {{itrip}} ac 1
 
 .control
@@ -40,9 +40,8 @@ let r1_ohm = abs(v(o1))
 let a2 = abs(v(out) / v(o1))
 print r1_ohm a2
 
-* o1 noise from {{noise_low}} Hz, where the search sees it as a random error
-noise v(o1) iinj dec 20 {{noise_low}} 1g
-setplot noise2
-let o1_noise_v = onoise_total
-print o1_noise_v
+* out's noise referred to the current into o1
+noise v(out) iinj dec 20 1k 1g
+setplot noise1
+wrdata comparator_noise.txt inoise_spectrum
 .endc

@@ -1,3 +1,6 @@
+* tolerance of the calibration deck, for the latch's edges
+.options reltol=1e-4
+
 * supplies
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
@@ -8,10 +11,12 @@ rin in_src inp 1k
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 1k
 
-* calibration at a fixed code, Mz off, 1 MHz clock rising at 1 us
+* calibration at a fixed code, Mz off, one rising clock edge
+* The operating point has the clock low, where the clamps hold o1, g7 and out as they do
+* between decisions.
 vpd pd 0 0
 vlp lp_on 0 0
-vclk clk_src 0 pulse(0 {vccd} 1u 2n 2n 0.498u 1u)
+vclk clk_src 0 pulse(0 {vccd} {{edge}} 2n 2n 0.498u 1u)
 rclk clk_src clk 1k
 vcal cal 0 {vccd}
 vt0 trim0 0 {{trim0}}
@@ -24,17 +29,12 @@ vt5 trim5 0 {{trim5}}
 rfb out inn 1
 cload out 0 5p
 
-* trip current into o1
-iinj 0 o1 dc {{itrip}}
+* current into o1
+iinj 0 o1 dc {{current}}
 
 .control
 set num_threads=1
-save v(o1) v(out) v(clk) v(vg6r)
-tran 2n 3u 0 2n
-wrdata recovery.txt v(o1) v(clk) v(vg6r) v(out)
-
-* again with a small step added to the trip current
-alter iinj dc = {{itrip_stepped}}
-tran 2n 3u 0 2n
-wrdata recovery_step.txt v(o1) v(clk) v(vg6r) v(out)
+save v(o1) v(out) v(latch_open) v(cmp_n) v(vccd)
+tran 1n {{stop}} 0 1n
+wrdata {{output}}.txt v(o1) v(out) v(latch_open) v(cmp_n) v(vccd)
 .endc

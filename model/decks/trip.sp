@@ -8,7 +8,7 @@ rin in_src inp 1k
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 1k
 
-* static controls, calibration with the clock low, so the o1 clamp is open
+* static controls, calibration with the clock low
 vpd pd 0 0
 vlp lp_on 0 0
 vclk clk 0 0
@@ -23,10 +23,11 @@ vt5 trim5 0 0
 rfb out inn 1
 cload out 0 5p
 
-* servo current into o1, holding cmp_n at the flop threshold
-* 0.1 mA/V leaves cmp_n within 10 mV of vccd/2 for a trip current of 1 uA,
-* which is under a microvolt at the pair's input.
-bservo 0 o1 i = {{servo}} * (v(vccd) / 2 - v(cmp_n))
+* servo current into o1, holding the level detector at its switching point
+* The clamps of the switches are moved off o1 and g7 in this deck, so the two stages run open
+* loop and out settles where the detector switches. Holding detect at vdda/2 rather than at
+* the sampling gate's threshold moves out by well under a millivolt, under 0.1 uV at the input.
+bservo 0 o1 i = {{servo}} * (v(detect) - v(vdda) / 2)
 
 .control
 set num_threads=1
