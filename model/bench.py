@@ -25,28 +25,38 @@ def step(message):
     print(f"model: {message}", flush=True)
 
 
-def loop_figures_of(folder, env, gm1):
+def loop_figures_of(folder, env, gm1, lp=False):
     """Fit the stages to one loop run, and return the model's and the transistors' loop figures."""
-    response = runs.loop_gain(folder, env)
+    response = runs.loop_gain(folder, env, lp)
     stages, fit = loop.fit_stages(response["frequency"], response["vd"], response["o1"], response["a"],
                                   response["out"], response["g7"], gm1, LOAD)
     model_loop = loop.margins(loop.loop_gain(stages))
     try:
         measured_loop = loop_figures(response["frequency"], response["loop"])
     except MeasureError as error:
-        raise spice.SimulationError(f"loop gain: {error}") from None
+        raise spice.SimulationError(f"loop gain{' in the low-power mode' if lp else ''}: {error}") from None
     return model_loop, measured_loop, stages, fit
 
 
-def trim_model(folder, env, follower):
+def trim_model(folder, env, follower, lp=False):
     """Return the trim DAC's model (bit weights and bend) and its groups, at the follower's levels."""
-    groups = runs.trimdac_groups(folder, env, follower["a"], follower["o1"])
+    groups = runs.trimdac_groups(folder, env, follower["a"], follower["o1"], lp)
     weights = trimdac.bit_weights(groups["to_o1"], groups["to_a"], follower["slope_o1"], follower["slope_a"])
     linear = TrimDac(follower["offset_v"], weights)
     span = np.max(np.abs(linear.move(np.arange(64)))) / abs(follower["slope_o1"])
-    currents, offsets = runs.follower_bend(folder, env, span)
+    currents, offsets = runs.follower_bend(folder, env, span, lp)
     k2, k3 = trimdac.bend(currents, offsets, follower["offset_v"], follower["slope_o1"])
     return TrimDac(follower["offset_v"], weights, k2, k3), linear, groups, span
+
+
+def low_power_figures(folder, env):
+    """Loop figures and code step of the model and the transistors with lp_on high."""
+    follower = runs.follower_midscale(folder, env, lp=True)
+    trim, _, _, _ = trim_model(folder, env, follower, lp=True)
+    ends = runs.follower_offsets(folder, env, codes=[0, 63], lp=True)
+    model_loop, measured_loop, stages, _ = loop_figures_of(folder, env, follower["gm1"], lp=True)
+    return {"gm1": follower["gm1"], "model_lsb": trim.lsb, "lsb": (ends[0] - ends[1]) / 63,
+            "model_loop": model_loop, "measured_loop": measured_loop, "stages": stages}
 
 
 def main():
@@ -88,9 +98,11 @@ def main():
     comparator, recovery_figures = comparator_model.from_runs(trips["trip_a"], gm1, small_signal, strobe,
                                                               latch_current, runs.NOISE_LOW_HZ)
 
-    # Loop gain
+    # Loop gain at full power and in the low-power mode
     step("loop gain and stage fits")
     model_loop, measured_loop, stages, fit = loop_figures_of(folder, env, gm1)
+    step("follower, trim DAC and loop gain in the low-power mode")
+    low_power = low_power_figures(folder, env)
 
     # Mismatch statistics from the kit
     pair = kit.sigma_vth(*kit.group(STAGE1, "rajamp_stage1", "inp_i"))
@@ -194,6 +206,15 @@ def main():
     show("rz_zero_mhz", stages.z / (2 * np.pi) / 1e6)
     show("mirror_pole_mhz", stages.mirror_hz / 1e6)
     show("fit_rms_pct", 100 * fit["fit_rms"])
+    show("gm1_lp_us", 1e6 * low_power["gm1"])
+    show("model_gain_lp_db", low_power["model_loop"]["gain_db"])
+    show("gain_lp_db", low_power["measured_loop"]["gain_db"])
+    show("model_ugb_lp_mhz", low_power["model_loop"]["ugb_mhz"])
+    show("ugb_lp_mhz", low_power["measured_loop"]["ugb_mhz"])
+    show("model_pm_lp_deg", low_power["model_loop"]["pm_deg"])
+    show("pm_lp_deg", low_power["measured_loop"]["pm_deg"])
+    show("model_lsb_lp_mv", 1e3 * low_power["model_lsb"])
+    show("lsb_lp_mv", 1e3 * low_power["lsb"])
     print("model: trials " + " ".join(f"{trial:06b}" for trial in trials))
     print("model: trip (mV) " + " ".join(f"{1e3 * value:.3f}" for value in comparator.trip))
     print("model: offset (mV) " + " ".join(f"{1e3 * value:.3f}" for value in trim.offset))

@@ -42,19 +42,24 @@ def supply_level(lines):
     lines += ["op", "let high = v(vccd)", 'set high = "$&high"']
 
 
-def every_code(steps):
+def every_code(steps, codes=CODES):
     """Control lines that set each code in turn and run the given steps there."""
     lines = []
     supply_level(lines)
     previous = -1
-    for code in CODES:
+    for code in codes:
         code_steps(code, previous, lines)
         previous = code
         lines += steps(code)
     return lines
 
 
-def follower_midscale(folder, env):
+def mode(lp):
+    """Return the lp_on level of the decks and the suffix of their names."""
+    return ("{vccd}", "_lp") if lp else ("0", "")
+
+
+def follower_midscale(folder, env, lp=False):
     """Follower offset at 0.9 V at code 32, with its slopes against test currents into o1 and a."""
     lines = []
     supply_level(lines)
@@ -67,8 +72,9 @@ def follower_midscale(folder, env):
                       f"let probe_{node}_{name} = v(out) - v(inp)", f"print probe_{node}_{name}"]
         lines.append(f"alter {source} dc = 0")
 
-    deck = spice.write_deck(folder, "follower", "rajamp model: follower at code 32",
-                            spice.template("follower", steps="\n".join(lines)), env)
+    level, suffix = mode(lp)
+    deck = spice.write_deck(folder, f"follower{suffix}", "rajamp model: follower at code 32",
+                            spice.template("follower", lp=level, steps="\n".join(lines)), env)
     figures = spice.run(deck)
     names = ["offset_32", "o1_follower", "a_follower", "vbn_trim",
              "probe_o1_up", "probe_o1_down", "probe_a_up", "probe_a_down"]
@@ -83,7 +89,7 @@ def follower_midscale(folder, env):
             "o1": values["o1_follower"], "a": values["a_follower"], "vbn_trim": values["vbn_trim"]}
 
 
-def trimdac_groups(folder, env, a_level, o1_level):
+def trimdac_groups(folder, env, a_level, o1_level, lp=False):
     """Current that each bit's group sinks from a and from o1, and the centring sink's, in the trim DAC.
 
     The trim DAC's a and o1 are held at the follower's levels, and each group is
@@ -102,8 +108,10 @@ def trimdac_groups(folder, env, a_level, o1_level):
     code_steps(0, previous, lines)
     lines += ["alter vcal dc = $high", "op", "let dac_o1_cal = -i(vdac_o1)", "print dac_o1_cal"]
 
-    body = spice.template("trimdac", a=f"{a_level:.6f}", o1=f"{o1_level:.6f}", steps="\n".join(lines))
-    deck = spice.write_deck(folder, "trimdac", "rajamp model: trim DAC groups at the follower's levels",
+    level, suffix = mode(lp)
+    body = spice.template("trimdac", lp=level, a=f"{a_level:.6f}", o1=f"{o1_level:.6f}",
+                          steps="\n".join(lines))
+    deck = spice.write_deck(folder, f"trimdac{suffix}", "rajamp model: trim DAC groups at the follower's levels",
                             body, env, rewire={"xtrimdac": {"a": "dac_a", "o1": "dac_o1"}})
     figures = spice.run(deck)
     codes = [0] + [1 << bit for bit in range(6)]
@@ -114,7 +122,7 @@ def trimdac_groups(folder, env, a_level, o1_level):
     return {"to_a": to_a, "to_o1": to_o1, "centring": values["dac_o1_cal"] - values["dac_o1_0"]}
 
 
-def follower_bend(folder, env, span):
+def follower_bend(folder, env, span, lp=False):
     """Follower offset at code 32 with test currents into o1 of half and all of span, both ways."""
     currents = np.array([sign * share * span for share in (0.5, 1.0) for sign in (1, -1)])
     lines = []
@@ -123,20 +131,23 @@ def follower_bend(folder, env, span):
     for number, current in enumerate(currents):
         lines += [f"alter iprobe dc = {current:.6e}", "op", f"let bend_{number} = v(out) - v(inp)",
                   f"print bend_{number}"]
-    deck = spice.write_deck(folder, "bend", "rajamp model: follower offset against a large current into o1",
-                            spice.template("follower", steps="\n".join(lines)), env)
+    level, suffix = mode(lp)
+    deck = spice.write_deck(folder, f"bend{suffix}", "rajamp model: follower offset against a large current into o1",
+                            spice.template("follower", lp=level, steps="\n".join(lines)), env)
     figures = spice.run(deck)
     offsets = np.array(spice.need(figures, [f"bend_{number}" for number in range(len(currents))], deck.name))
     return currents, offsets
 
 
-def follower_offsets(folder, env):
-    """Follower offset at 0.9 V at every code, the transistors' figure to hold the prediction against."""
-    lines = every_code(lambda code: ["op", f"let offset_{code} = v(out) - v(inp)", f"print offset_{code}"])
-    deck = spice.write_deck(folder, "codes", "rajamp model: follower offset at every code",
-                            spice.template("follower", steps="\n".join(lines)), env)
+def follower_offsets(folder, env, codes=CODES, lp=False):
+    """Follower offset at 0.9 V at the codes given, the transistors' figure to hold the prediction against."""
+    lines = every_code(lambda code: ["op", f"let offset_{code} = v(out) - v(inp)", f"print offset_{code}"],
+                       codes)
+    level, suffix = mode(lp)
+    deck = spice.write_deck(folder, f"codes{suffix}", "rajamp model: follower offset at each code",
+                            spice.template("follower", lp=level, steps="\n".join(lines)), env)
     figures = spice.run(deck)
-    return np.array(spice.need(figures, [f"offset_{code}" for code in CODES], deck.name))
+    return np.array(spice.need(figures, [f"offset_{code}" for code in codes], deck.name))
 
 
 def trip_currents(folder, env):
@@ -233,13 +244,16 @@ def latch_trip(folder, env, code, start, vccd, gm1, report=print):
     return current, tried
 
 
-def loop_gain(folder, env):
+def loop_gain(folder, env, lp=False):
     """Loop gain of the follower and the node voltages for the stage fits."""
-    deck = spice.write_deck(folder, "loop", "rajamp model: loop gain and stage responses",
-                            spice.template("loop"), env)
+    level, suffix = mode(lp)
+    deck = spice.write_deck(folder, f"loop{suffix}", "rajamp model: loop gain and stage responses",
+                            spice.template("loop", lp=level, output=f"loop{suffix}"), env)
+    table_path = Path(folder) / f"loop{suffix}.txt"
+    table_path.unlink(missing_ok=True)
     spice.run(deck)
     try:
-        table = read_table(Path(folder) / "loop.txt", columns=18)
+        table = read_table(table_path, columns=18)
     except MeasureError as error:
         raise spice.SimulationError(f"{deck.name}: {error}") from None
     frequency = table[:, 0]

@@ -8,9 +8,9 @@ rin in_src inp 1k
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 1k
 
-* static controls, active with code 32
+* static controls, active with code 32, at full power or in the low-power mode
 vpd pd 0 0
-vlp lp_on 0 0
+vlp lp_on 0 {{lp}}
 vclk clk 0 0
 vcal cal 0 0
 vt0 trim0 0 0
@@ -34,5 +34,5 @@ let vo1 = v(o1)
 let va = v(a)
 let vout = v(out)
 let vg7 = v(g7)
-wrdata loop.txt tloop vd vo1 va vout vg7
+wrdata {{output}}.txt tloop vd vo1 va vout vg7
 .endc

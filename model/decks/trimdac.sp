@@ -8,9 +8,9 @@ rin in_src inp 1k
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 1k
 
-* static controls, active
+* static controls, active, at full power or in the low-power mode
 vpd pd 0 0
-vlp lp_on 0 0
+vlp lp_on 0 {{lp}}
 vclk clk 0 0
 vcal cal 0 0
 vt0 trim0 0 0
