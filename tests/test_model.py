@@ -1,14 +1,18 @@
 # Model tests
 
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure.loop import loop_figures
-from model import loop, trimdac
-from model.comparator import (Comparator, ComparatorError, at_decision, decision_gain, decision_shift,
-                              first_rising_edge, from_runs)
+from model import loop, runs, spice, trimdac
+from model.comparator import (Comparator, ComparatorError, at_time, band_noise, decision_gain, decision_shift,
+                              find_trip, from_runs, latch_reads_high, latch_window, read_recovery)
+from model.runs import read_decision, read_noise
+from model.spice import SimulationError, flat_top
 from model.search import search
 from model.trimdac import TrimDac
 
@@ -51,177 +55,373 @@ def test_recovery_shift_moves_a_close_decision():
     assert code == 35
 
 
-# Comparator recovery
-GM1 = 130e-6
-R1 = 370e3
-O1_TRIP = 0.556
-SMALL_SIGNAL = {"r1_ohm": R1, "a2": 60.0, "o1_noise_v": 0.5e-3, "o1_trip": O1_TRIP}
-RELEASE = 0.11e-6
-TAU = 0.9e-6
+# Comparator decision at the strobe
+GM1 = 200e-6
+R1 = 250e3
+A2 = 100.0
+O1_TRIP = 0.549
+OUT_TRIP = 1.2214
+SMALL_SIGNAL = {"r1_ohm": R1, "a2": A2, "o1_trip": O1_TRIP, "out_trip": OUT_TRIP, "vg6r": 0.552}
+RELEASE = 170e-9
+STROBE = 420e-9
+TAU = 80e-9
 STEP = 3e-9
 
+# Out falls 2.6 mV for each nA more into o1 at the strobe, so the decision gain is GM1 * 2.6e6 = 520
+OUT_PER_AMPERE = 2.6e6
 
-def recovery_run(preset, current, drift=0.0, period=1e-6, points=1501):
-    """o1 as one pole, clamped to preset for RELEASE after each rising edge.
 
-    current is the current into o1 above the trip, and drift a move of o1 per
-    second after the release that the current does not change.
+def latch_pulse(time, release=RELEASE, strobe=STROBE):
+    """latch_open rising over 2 ns from release and falling over 2 ns from strobe."""
+    return 1.8 * (np.clip((time - release) / 2e-9, 0, 1) - np.clip((time - strobe) / 2e-9, 0, 1))
+
+
+def decision_run(left, current, strobe=STROBE, points=1801):
+    """out from its preset 17 mV below its threshold, ending left above it at the strobe's half level.
+
+    current is the current into o1 above the balance current, which lowers
+    out at the strobe by OUT_PER_AMPERE times it.
     """
-    time = np.linspace(0, 3e-6, points)
-    since = time - 1e-6
-    phase = np.mod(since, period)
-    clock = np.where(since < 0, 0.0, np.clip(phase / 2e-9, 0, 1) * np.where(phase < period / 2, 1.8, 0))
-    free = np.clip(phase - RELEASE, 0, None)
-    level = O1_TRIP + R1 * current
-    o1 = level + (preset - level) * np.exp(-free / TAU) + drift * free
-    o1 = np.where(since < 0, O1_TRIP, o1)
-    return {"time": time, "o1": o1, "clk": clock}
+    time = np.linspace(0, 0.9e-6, points)
+    free = np.clip(time - RELEASE, 0, None)
+    settled = 1 - np.exp(-free / TAU)
+    at_strobe = 1 - np.exp(-(strobe + 1e-9 - RELEASE) / TAU)
+    preset = OUT_TRIP - 17e-3
+    target = OUT_TRIP + left - OUT_PER_AMPERE * current
+    out = preset + (target - preset) * settled / at_strobe
+    return {"time": time, "out": out, "latch_open": latch_pulse(time, strobe=strobe)}
 
 
-def recovery(preset, drift=0.0, step=STEP):
-    return {"trip": recovery_run(preset, 0.0, drift), "stepped": recovery_run(preset, step, drift),
-            "step_a": step}
+def decision_runs(left, step=STEP, current=66e-9):
+    return {"trip": decision_run(left, 0.0), "stepped": decision_run(left, step), "step_a": step,
+            "current_a": current}
 
 
-def expected(preset, drift=0.0):
-    """Left, input-referred gain and shift of the one-pole o1 at the decision."""
-    decision = 1.001e-6 + 1e-6 - 5e-9
-    free = decision - 1e-6 - RELEASE
-    kept = np.exp(-free / TAU)
-    left = (preset - O1_TRIP) * kept + drift * free
-    gain = GM1 * R1 * (1 - kept)
-    return left, gain, left / gain
+def test_latch_window_of_a_known_pulse():
+    print("model: latch_open rising at 170 ns and falling at 420 ns, 2 ns edges")
+    time = np.linspace(0, 0.9e-6, 901)
+    release, strobe = latch_window(time, latch_pulse(time))
+    assert release == pytest.approx(171e-9, abs=1e-13)
+    assert strobe == pytest.approx(421e-9, abs=1e-13)
 
 
-def build(preset, drift=0.0):
-    return from_runs(np.linspace(1e-6, -1e-6, 64), GM1, dict(SMALL_SIGNAL, vg6r=preset),
-                     recovery(preset, drift))
+def test_latch_window_takes_the_fall_after_the_rise():
+    print("model: latch_open high at the start, falling, then a window from 300 to 500 ns")
+    time = np.linspace(0, 0.9e-6, 901)
+    level = latch_pulse(time, 300e-9, 500e-9) + 1.8 * (time < 50e-9)
+    assert latch_window(time, level) == pytest.approx((301e-9, 501e-9), abs=1e-13)
 
 
-def test_clock_edge_is_read_at_half_level():
-    print("model: first rising edge of a 2 ns clock ramp from 1 us")
-    run = recovery_run(O1_TRIP, 0.0)
-    assert first_rising_edge(run["time"], run["clk"]) == pytest.approx(1.001e-6, abs=1e-12)
+def test_latch_that_never_closes_fails():
+    print("model: a run that ends with the latch open")
+    time = np.linspace(0, 0.9e-6, 901)
+    with pytest.raises(ComparatorError, match="ends before the strobe"):
+        latch_window(time, latch_pulse(time, strobe=1e-6))
 
 
-def test_decision_level_of_a_ramp():
-    print("model: o1 read 5 ns before the next edge")
-    time = np.linspace(0, 3e-6, 3001)
-    assert at_decision(time, 2 * time, 1e-6, 1e-6) == pytest.approx(2 * 1.995e-6, rel=1e-9)
+def test_latch_that_never_opens_fails():
+    print("model: latch_open flat at zero")
+    time = np.linspace(0, 0.9e-6, 901)
+    with pytest.raises(ComparatorError, match="never opens"):
+        latch_window(time, np.zeros_like(time))
 
 
-@pytest.mark.parametrize("left, gain, shift", [(1e-3, 20.0, 50e-6), (-1e-3, 20.0, -50e-6), (0.0, 20.0, 0.0)])
+def test_coarse_window_fails():
+    print("model: a run with 20 points over 0.9 us")
+    time = np.linspace(0, 0.9e-6, 20)
+    with pytest.raises(ComparatorError, match="points between the release and the strobe"):
+        latch_window(time, latch_pulse(time))
+
+
+def test_reading_outside_the_run_fails():
+    print("model: out read at 1 us in a run that ends at 0.9 us")
+    time = np.linspace(0, 0.9e-6, 901)
+    with pytest.raises(ComparatorError, match="not 1e-06 s"):
+        at_time(time, time, 1e-6)
+
+
+@pytest.mark.parametrize("left, gain, shift", [(55e-3, 500.0, -110e-6), (-55e-3, 500.0, 110e-6), (0.0, 500.0, 0.0)])
 def test_decision_shift_sign(left, gain, shift):
-    print(f"model: shift of o1 left {1e3 * left:g} mV from its trip with a gain of {gain:g}")
+    print(f"model: out left {1e3 * left:g} mV from its threshold with a gain of {gain:g}")
     assert decision_shift(left, gain) == pytest.approx(shift, abs=1e-12)
 
 
 def test_decision_gain_of_known_step():
-    print("model: o1 0.5 mV higher for 3 nA more")
-    assert decision_gain(0.5560, 0.5565, 3e-9, GM1, 50.0) == pytest.approx(GM1 * 0.5e-3 / 3e-9, rel=1e-9)
+    print("model: out 7.8 mV lower for 3 nA more")
+    assert decision_gain(1.2000, 1.1922, 3e-9, GM1, 5000.0) == pytest.approx(GM1 * 7.8e-3 / 3e-9, rel=1e-9)
 
 
-@pytest.mark.parametrize("preset", [O1_TRIP + 2e-3, O1_TRIP - 3e-3])
-def test_recovery_of_one_pole(preset):
-    print(f"model: one-pole o1 preset {1e3 * (preset - O1_TRIP):+g} mV from its trip")
-    comparator, figures = build(preset)
-    left, gain, shift = expected(preset)
-    assert figures["left_v"] == pytest.approx(left, rel=1e-3)
-    assert figures["decision_gain"] == pytest.approx(gain, rel=1e-3)
-    assert comparator.shift == pytest.approx(shift, rel=1e-3)
-
-    # The shift of a one-pole o1 is the share f of the preset error left, over A1 (1 - f)
-    kept = left / (preset - O1_TRIP)
-    assert comparator.shift == pytest.approx(left / (GM1 * R1 * (1 - kept)), rel=1e-3)
-
-
-def test_recovery_with_tiny_preset_error_and_drift():
-    print("model: o1 preset 0.5 uV from its trip, drifting 0.4 mV below it by the decision")
-    preset = O1_TRIP + 0.5e-6
-    drift = -0.4e-3 / 0.885e-6
-    comparator, figures = build(preset, drift)
-    left, gain, shift = expected(preset, drift)
-    assert left < -0.39e-3
-    assert figures["left_v"] == pytest.approx(left, rel=1e-3)
-    assert figures["decision_gain"] == pytest.approx(gain, rel=1e-3)
-    assert comparator.shift == pytest.approx(shift, rel=1e-3)
-    assert comparator.shift < 0
-    assert figures["preset_error_v"] == pytest.approx(0.5e-6, abs=1e-12)
+@pytest.mark.parametrize("left", [-55e-3, 30e-3])
+def test_recovery_of_known_run(left):
+    print(f"model: out {1e3 * left:+g} mV from its threshold at a strobe of 421 ns")
+    figures = read_recovery(GM1, SMALL_SIGNAL, decision_runs(left))
+    assert figures["release_s"] == pytest.approx(171e-9, abs=1e-12)
+    assert figures["strobe_s"] == pytest.approx(421e-9, abs=1e-12)
+    assert figures["window_s"] == pytest.approx(250e-9, abs=1e-12)
+    assert figures["left_v"] == pytest.approx(left, abs=2e-6)
+    assert figures["decision_gain"] == pytest.approx(GM1 * OUT_PER_AMPERE, rel=1e-3)
+    assert figures["out_shift_v"] == pytest.approx(-left / (GM1 * OUT_PER_AMPERE), rel=1e-3)
+    assert figures["gain"] == pytest.approx(GM1 * R1 * A2, rel=1e-12)
+    assert figures["preset_error_v"] == pytest.approx(3e-3, abs=1e-12)
+    assert figures["out_preset_error_v"] == pytest.approx(-17e-3, abs=1e-9)
 
 
-def test_recovery_shift_is_felt_by_a_decision():
-    print("model: o1 drifting below its trip keeps out high at a code just below its trip")
-    comparator, _ = build(O1_TRIP, drift=-2e-3 / 0.885e-6)
-    assert comparator.shift < 0
-    comparator.trip[5] = comparator.shift / 2
-    assert comparator.out_high(5)
-    assert not Comparator(comparator.trip, 0.0, 0.0, 1.0).out_high(5)
+def test_recovery_read_at_the_release_would_differ():
+    print("model: the shift read at the strobe and not where the latch opens")
+    figures = read_recovery(GM1, SMALL_SIGNAL, decision_runs(-55e-3))
+    run = decision_run(-55e-3, 0.0)
+    at_release = at_time(run["time"], run["out"], figures["release_s"]) - OUT_TRIP
+    assert abs(at_release - figures["left_v"]) > 10e-3
 
 
 def test_gain_against_the_current_fails():
-    print("model: o1 falls at the decision for more current")
-    runs = recovery(O1_TRIP, step=-STEP)
+    print("model: out rises at the strobe for more current")
+    runs = decision_runs(-55e-3, step=-STEP)
     runs["step_a"] = STEP
     with pytest.raises(ComparatorError, match="not positive"):
-        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+        read_recovery(GM1, SMALL_SIGNAL, runs)
 
 
 def test_gain_without_a_move_fails():
-    print("model: o1 the same at the decision in both runs")
-    runs = recovery(O1_TRIP)
+    print("model: out the same at the strobe in both runs")
+    runs = decision_runs(-55e-3)
     runs["stepped"] = runs["trip"]
     with pytest.raises(ComparatorError, match="not positive"):
-        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+        read_recovery(GM1, SMALL_SIGNAL, runs)
 
 
 def test_gain_above_dc_gain_fails():
-    print("model: o1 gains more at the decision than the first stage at DC")
-    runs = recovery(O1_TRIP, step=10 * STEP)
+    print("model: out gains more at the strobe than the comparator at DC")
+    runs = decision_runs(-55e-3, step=20 * STEP)
     runs["step_a"] = STEP
-    with pytest.raises(ComparatorError, match="above the first stage's DC gain"):
-        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+    with pytest.raises(ComparatorError, match="above the comparator's DC gain"):
+        read_recovery(GM1, SMALL_SIGNAL, runs)
 
 
-def test_short_recovery_run_fails():
-    print("model: a recovery run with 20 points over 3 us")
-    runs = {"trip": recovery_run(O1_TRIP, 0.0, points=20), "stepped": recovery_run(O1_TRIP, STEP, points=20),
-            "step_a": STEP}
-    with pytest.raises(ComparatorError, match="points of o1 between two clock edges"):
-        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+def test_strobe_that_moves_with_the_step_fails():
+    print("model: the stepped run's strobe 20 ns later")
+    runs = decision_runs(-55e-3)
+    runs["stepped"] = decision_run(-55e-3, STEP, strobe=STROBE + 20e-9)
+    with pytest.raises(ComparatorError, match="strobe moves"):
+        read_recovery(GM1, SMALL_SIGNAL, runs)
 
 
 def test_missing_vector_fails():
-    print("model: a stepped run without o1")
-    runs = recovery(O1_TRIP)
-    del runs["stepped"]["o1"]
-    with pytest.raises(ComparatorError, match="stepped run has no o1"):
-        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+    print("model: a stepped run without out")
+    runs = decision_runs(-55e-3)
+    del runs["stepped"]["out"]
+    with pytest.raises(ComparatorError, match="stepped run has no out"):
+        read_recovery(GM1, SMALL_SIGNAL, runs)
 
 
 def test_missing_run_fails():
     print("model: a recovery with the trip run alone")
-    runs = recovery(O1_TRIP)
+    runs = decision_runs(-55e-3)
     del runs["stepped"]
     with pytest.raises(ComparatorError, match="no stepped run"):
-        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+        read_recovery(GM1, SMALL_SIGNAL, runs)
+
+
+def test_missing_current_fails():
+    print("model: a recovery that does not give its balance current")
+    runs = decision_runs(-55e-3)
+    del runs["current_a"]
+    with pytest.raises(ComparatorError, match="does not give its currents"):
+        read_recovery(GM1, SMALL_SIGNAL, runs)
 
 
 def test_garbled_level_fails():
-    print("model: a trip run with a value of o1 that is not a number")
-    runs = recovery(O1_TRIP)
-    runs["trip"]["o1"][700] = np.nan
+    print("model: a trip run with a value of out that is not a number")
+    runs = decision_runs(-55e-3)
+    runs["trip"]["out"][700] = np.nan
     with pytest.raises(ComparatorError, match="not a number"):
-        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+        read_recovery(GM1, SMALL_SIGNAL, runs)
 
 
-def test_single_clock_edge_fails():
-    print("model: a recovery run that ends before the second clock edge")
-    runs = recovery(O1_TRIP)
-    for run in (runs["trip"], runs["stepped"]):
-        for name in run:
-            run[name] = run[name][:900]
-    with pytest.raises(ComparatorError, match="fewer than two rising clock edges"):
-        from_runs(np.zeros(64), GM1, dict(SMALL_SIGNAL, vg6r=O1_TRIP), runs)
+# Latch's decision
+def test_decision_case_reads_out_low():
+    print("model: tests/cases/model_decision.wrdata, cmp_n high after the strobe")
+    run = read_decision(CASES / "model_decision.wrdata")
+    assert sorted(run) == ["cmp_n", "latch_open", "o1", "out", "time", "vccd"]
+    assert latch_window(run["time"], run["latch_open"]) == pytest.approx((171e-9, 421e-9), abs=1e-13)
+    assert at_time(run["time"], run["out"], 421e-9) == pytest.approx(1.160 + 0.044 * np.exp(-251 / 80),
+                                                                   abs=1e-6)
+    assert not latch_reads_high(run["time"], run["latch_open"], run["cmp_n"], 1.8)
+    assert latch_reads_high(run["time"], run["latch_open"], 1.8 - run["cmp_n"], 1.8)
+
+
+def test_latch_is_read_after_the_strobe():
+    print("model: cmp_n falls 10 ns after the strobe, and rises again 30 ns after it")
+    run = read_decision(CASES / "model_decision.wrdata")
+    time = run["time"]
+    cmp_n = np.where((time > 431e-9) & (time < 451e-9), 0.0, 1.8)
+    assert latch_reads_high(time, run["latch_open"], cmp_n, 1.8)
+
+
+def test_undecided_latch_fails():
+    print("model: cmp_n at 0.95 V after the strobe")
+    run = read_decision(CASES / "model_decision.wrdata")
+    with pytest.raises(ComparatorError, match="between the rails"):
+        latch_reads_high(run["time"], run["latch_open"], np.full_like(run["time"], 0.95), 1.8)
+
+
+def test_garbled_decision_file_fails():
+    print("model: tests/cases/model_decision_garbled.wrdata")
+    with pytest.raises(SimulationError, match="not a number"):
+        read_decision(CASES / "model_decision_garbled.wrdata")
+
+
+def test_decision_file_without_a_vector_fails():
+    print("model: tests/cases/model_decision_four.wrdata")
+    with pytest.raises(SimulationError, match="holds 4 vectors, not 5"):
+        read_decision(CASES / "model_decision_four.wrdata")
+
+
+def test_missing_decision_file_fails(tmp_path):
+    print("model: a decision run that wrote nothing")
+    with pytest.raises(SimulationError, match="cannot read"):
+        read_decision(tmp_path / "latch.txt")
+
+
+@pytest.mark.parametrize("start", [45e-9, 30e-9, 43.1e-9, -80e-9, 160e-9])
+def test_trip_search_finds_known_trip(start):
+    print(f"model: latch trip at 43.1 nA, searched from {1e9 * start:g} nA")
+    found, tried = find_trip(lambda current: current < 43.1e-9, start, 4e-9, 0.1e-9)
+    assert found == pytest.approx(43.1e-9, abs=0.05e-9)
+    assert tried[0][0] == start
+    assert all(decision == (current < 43.1e-9) for current, decision in tried)
+
+
+def test_trip_search_steps_towards_the_trip():
+    print("model: out low at the start, so the search steps down")
+    _, tried = find_trip(lambda current: current < 43.1e-9, 45e-9, 4e-9, 0.1e-9)
+    assert [current for current, _ in tried[:2]] == pytest.approx([45e-9, 41e-9], abs=1e-15)
+
+
+def test_trip_search_with_swapped_sense_fails():
+    print("model: out high above the trip, against a current into o1")
+    with pytest.raises(ComparatorError, match="does not change"):
+        find_trip(lambda current: current > 43.1e-9, 45e-9, 4e-9, 0.1e-9)
+
+
+def test_trip_search_out_of_reach_fails():
+    print("model: a trip 1 uA away with six doublings of 4 nA")
+    with pytest.raises(ComparatorError, match="does not change within 128 nA"):
+        find_trip(lambda current: current < 1e-6, 0.0, 4e-9, 0.1e-9)
+
+
+# Noise of a decision
+def test_noise_of_white_density():
+    print("model: 10 pA/rtHz from 100 kHz to 2 MHz")
+    frequency = np.logspace(3, 9, 121)
+    noise = band_noise(frequency, np.full(121, 10e-12), 100e3, 2e6)
+    assert noise == pytest.approx(10e-12 * np.sqrt(1.9e6), rel=1e-6)
+
+
+def test_noise_case_with_flicker_corner():
+    print("model: tests/cases/model_noise.wrdata, 40 nV/rtHz with a 20 kHz corner, times 200 uS")
+    frequency, density = read_noise(CASES / "model_noise.wrdata")
+    noise = band_noise(frequency, density, 100e3, 2e6) / GM1
+    expected = 40e-9 * np.sqrt(1.9e6 + 20e3 * np.log(20))
+    assert noise == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [(100.0, 2e6), (100e3, 2e9), (2e6, 100e3)])
+def test_noise_band_outside_the_sweep_fails(low, high):
+    print(f"model: noise from {low:g} to {high:g} Hz over a sweep of 1 kHz to 1 GHz")
+    frequency = np.logspace(3, 9, 121)
+    with pytest.raises(ComparatorError, match="not inside the sweep"):
+        band_noise(frequency, np.full(121, 10e-12), low, high)
+
+
+def test_garbled_noise_density_fails():
+    print("model: a noise density that is not a number")
+    frequency = np.logspace(3, 9, 121)
+    density = np.full(121, 10e-12)
+    density[50] = np.nan
+    with pytest.raises(ComparatorError, match="not a number"):
+        band_noise(frequency, density, 100e3, 2e6)
+
+
+def test_noise_file_with_two_vectors_fails():
+    print("model: tests/cases/model_decision.wrdata read as a noise run")
+    with pytest.raises(SimulationError, match="holds 5 vectors, not 1"):
+        read_noise(CASES / "model_decision.wrdata")
+
+
+# Comparator from its runs
+def test_comparator_from_runs():
+    print("model: balance 66 nA, latch trip 43 nA, window 250 ns, 10 pA/rtHz of input noise")
+    frequency = np.logspace(3, 9, 121)
+    small_signal = dict(SMALL_SIGNAL, frequency=frequency, input_noise=np.full(121, 10e-12))
+    figures = read_recovery(GM1, small_signal, decision_runs(-55e-3))
+    balance = np.linspace(3e-6, -3e-6, 64)
+    comparator, figures = from_runs(balance, GM1, small_signal, figures, 43e-9, 100e3)
+    assert comparator.shift == pytest.approx(23e-9 / GM1, rel=1e-9)
+    assert figures["detector_lag_v"] == pytest.approx(comparator.shift - figures["out_shift_v"], rel=1e-9)
+    assert figures["noise_bandwidth_hz"] == pytest.approx(2e6, rel=1e-9)
+    assert comparator.noise == pytest.approx(10e-12 * np.sqrt(1.9e6) / GM1, rel=1e-6)
+    assert comparator.trip == pytest.approx(balance / GM1, rel=1e-12)
+    assert comparator.gain == pytest.approx(GM1 * R1 * A2, rel=1e-12)
+
+
+def test_shift_keeps_out_low_just_above_balance():
+    print("model: W of 50 uV at code 5 with a shift of 115 uV")
+    trips = np.zeros(64)
+    trips[5] = 50e-6
+    assert not Comparator(trips, 115e-6, 0.0, 5000.0).out_high(5)
+    assert Comparator(trips, 0.0, 0.0, 5000.0).out_high(5)
+    assert Comparator(trips, -115e-6, 0.0, 5000.0).out_high(5)
+
+
+def test_model_cases_are_current(tmp_path):
+    print("model: tests/cases/make_model_cases.py against the committed cases")
+    subprocess.run([sys.executable, CASES / "make_model_cases.py", tmp_path],
+                   check=True, capture_output=True, timeout=60)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == sorted(path.name for path in CASES.glob("model_*.wrdata"))
+    for name in written:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
+# Decks
+def test_clamps_are_moved_off_o1_and_g7_alone():
+    print("model: the macro flattened with the switches' o1 and g7 on their own nets")
+    body = flat_top(rewire=runs.CLAMPS_OFF)
+    lines = {line.split()[0]: line.split()[1:] for line in body}
+    switches = lines["xswitches"]
+    assert "o1" not in switches and "g7" not in switches
+    assert switches.count("o1_clamp") == 1 and switches.count("g7_clamp") == 1
+    assert "out" in switches and "detect" in switches
+    assert "o1" in lines["xstage1"] and "o1" in lines["xstage2"] and "g7" in lines["xstage2"]
+    assert switches.index("o1_clamp") + 1 == switches.index("g7_clamp")
+
+
+def test_rewire_of_an_unknown_net_fails():
+    print("model: the switches' port o2 moved")
+    with pytest.raises(SimulationError, match="no net to move"):
+        flat_top(rewire={"xswitches": {"o2": "o2_clamp"}})
+
+
+def filled(deck, lp):
+    """The deck's body in one mode, with its other fields filled with placeholders."""
+    text = (spice.DECKS / f"{deck}.sp").read_text()
+    fields = {name: "0" for name in ("steps", "a", "o1", "output") if "{{" + name + "}}" in text}
+    return spice.template(deck, lp=runs.mode(lp)[0], **fields).splitlines()
+
+
+@pytest.mark.parametrize("deck", ["follower", "trimdac", "loop"])
+def test_low_power_decks_raise_lp_on(deck):
+    print(f"model: the {deck} deck in the low-power mode and at full power")
+    assert "vlp lp_on 0 {vccd}" in filled(deck, True)
+    assert "vlp lp_on 0 0" in filled(deck, False)
+    assert runs.mode(True)[1] == "_lp" and runs.mode(False)[1] == ""
+
+
+def test_deck_without_its_mode_fails():
+    print("model: the follower deck with lp left open")
+    with pytest.raises(SimulationError, match="fields not filled: lp"):
+        spice.template("follower", steps="")
 
 
 # Loop gain
