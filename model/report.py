@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sweeps"))
 from record import revision  # noqa: E402
 
-from model import kit, runs as block_runs  # noqa: E402
+from model import comparator, kit, runs as block_runs  # noqa: E402
 
 PRINTED = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+|nan|inf)$")
 FOLDER = re.compile(r"^(tt|slow_cold|fast_hot)(?:_sample_(\d+))?$")
@@ -24,6 +24,10 @@ COMPARED = [
     ("ugb_mhz", "model_ugb_mhz", "ugb_mhz", "MHz"),
     ("pm_deg", "model_pm_deg", "pm_deg", "deg"),
     ("lsb_mv", "model_lsb_mv", "lsb_mv", "mV"),
+    ("gain_lp_db", "model_gain_lp_db", "gain_lp_db", "dB"),
+    ("ugb_lp_mhz", "model_ugb_lp_mhz", "ugb_lp_mhz", "MHz"),
+    ("pm_lp_deg", "model_pm_lp_deg", "pm_lp_deg", "deg"),
+    ("lsb_lp_mv", "model_lsb_lp_mv", "lsb_lp_mv", "mV"),
     ("residual_mv", "model_residual_mv", "transistor_residual_mv", "mV"),
     ("residual_sigma_mv", "residual_sigma_mv", None, "mV"),
 ]
@@ -32,6 +36,8 @@ NEEDED = sorted({name for _, model, transistor, _ in COMPARED for name in (model
                    "a1", "a2", "gm1_us", "gm6_us", "gm7_us", "g7_gain", "g7_pole_mhz", "cc_pf", "c1_pf", "c2_pf", "rz_kohm", "gb_mhz",
                    "output_pole_mhz", "rz_zero_mhz", "mirror_pole_mhz", "unit_na",
                    "trip_distance_mv", "trip_shift_mv", "comparator_gain", "decision_gain",
+                   "out_shift_mv", "detector_lag_mv", "trip_error_uv", "strobe_ns", "window_ns",
+                   "out_preset_error_mv", "noise_bandwidth_mhz", "gm1_lp_us",
                    "model_raw_mv", "prediction_error_max_mv", "prediction_error_code", "linear_error_max_mv", "mirror_gain", "centring_mv", "bend_k2",
                    "bend_k3", *[f"weight{bit}_mv" for bit in range(6)],
                    "decision_gain_share", "fit_rms_pct",
@@ -208,6 +214,15 @@ def write_doc(runs, path, image, command, tree, fault=""):
         loop_rows.append([corner] + [mean(runs, corner, name, 4 if "gain" in name else 3) for name in
                                      ("model_gain_db", "gain_db", "model_ugb_mhz", "ugb_mhz",
                                       "model_pm_deg", "pm_deg", "model_lsb_mv", "lsb_mv")])
+    low_power_rows = [["Corner", "Gain model (dB)", "Gain transistors (dB)", "GB model (MHz)",
+                       "GB transistors (MHz)", "PM model (deg)", "PM transistors (deg)", "Code step model (mV)",
+                       "Code step transistors (mV)", "gm1 (uS)"]]
+    for corner in corners:
+        low_power_rows.append([corner] + [mean(runs, corner, name, 4 if "gain" in name else 3) for name in
+                                          ("model_gain_lp_db", "gain_lp_db", "model_ugb_lp_mhz", "ugb_lp_mhz",
+                                           "model_pm_lp_deg", "pm_lp_deg", "model_lsb_lp_mv", "lsb_lp_mv",
+                                           "gm1_lp_us")])
+    pm_gap_lp = max(run["pm_lp_deg"] - run["model_pm_lp_deg"] for run in runs)
     parameters = [["Parameter"] + corners]
     for label, name in [("A1", "a1"), ("A2", "a2"), ("gm1 (uS)", "gm1_us"), ("gm6 (uS)", "gm6_us"),
                         ("gm7 (uS)", "gm7_us"), ("v(g7)/v(o1) at DC", "g7_gain"),
@@ -220,11 +235,18 @@ def write_doc(runs, path, image, command, tree, fault=""):
                         *[(f"Bit {bit} weight (mV)", f"weight{bit}_mv") for bit in range(6)],
                         ("Mirror gain m", "mirror_gain"), ("Bend k2 (1/V)", "bend_k2"),
                         ("Bend k3 (1/V2)", "bend_k3"), ("Centring sink over gm1 (mV)", "centring_mv"),
-                        ("Trip less follower offset (mV)", "trip_distance_mv"),
-                        ("Recovery shift s (mV)", "trip_shift_mv"),
+                        ("Balance less follower offset (mV)", "trip_distance_mv"),
+                        ("Strobe after the clock edge (ns)", "strobe_ns"),
+                        ("Latch window (ns)", "window_ns"),
+                        ("out at rest less its balance level (mV)", "out_preset_error_mv"),
+                        ("Shift s from the latch (mV)", "trip_shift_mv"),
+                        ("Shift from out at the strobe (mV)", "out_shift_mv"),
+                        ("Detector lag (mV)", "detector_lag_mv"),
+                        ("Balance as a follower offset (uV)", "trip_error_uv"),
                         ("Comparator gain", "comparator_gain"),
-                        ("o1's gain at the decision", "decision_gain"),
-                        ("Gain at the decision over A1,cal", "decision_gain_share"),
+                        ("out's gain at the strobe", "decision_gain"),
+                        ("Gain at the strobe over the DC gain", "decision_gain_share"),
+                        ("Noise bandwidth 1/2T (MHz)", "noise_bandwidth_mhz"),
                         ("Comparator noise a decision (mV rms)", "comparator_noise_mv"),
                         ("Input offset sigma (mV)", "offset_sigma_mv"),
                         ("Trim unit sigma (%)", "unit_sigma_pct")]:
@@ -241,10 +263,10 @@ def write_doc(runs, path, image, command, tree, fault=""):
         differ = (f"The codes differ at {len(apart)} of {len(runs)} samples. The closest decision column is "
                   "the least distance of W(c) - s from zero over the model's six trials. Where the codes "
                   f"differ it is at most {closest:.3f} mV, against a comparator noise of up to {noise:.3f} mV "
-                  f"rms a decision, {cause}. The shift s is measured from a comparator that rests at its "
-                  "trip before the first preset, while in the search each preset starts from the previous "
-                  "decision. What the preset leaves of that decision on o1 moves the next one, and the "
-                  "model does not carry it.")
+                  f"rms a decision, {cause}. The shift s is measured from the clamped state with the code "
+                  "held, while in the search the code changes just after each edge and the previous decision "
+                  "has left out at a rail before the clamps closed. What the clamps leave of either moves the "
+                  "next decision, and the model does not carry it.")
     else:
         differ = f"The model and the transistors find the same code at all {len(runs)} samples."
     seconds = max(run["model_seconds"] for run in runs)
@@ -257,6 +279,13 @@ def write_doc(runs, path, image, command, tree, fault=""):
     step_na = f"{1e9 * block_runs.STEP_CURRENT:g}"
     step_share = block_runs.STEP_CURRENT / (1e-9 * min(run["unit_na"] for run in runs))
     pm_gap = max(run["pm_deg"] - run["model_pm_deg"] for run in runs)
+    presets = [run["strobe_ns"] - run["window_ns"] for run in runs]
+    preset_range = f"{min(presets):.0f} to {max(presets):.0f} ns in the runs below"
+    latch_step_uv = 1e6 * block_runs.LATCH_STEP_V
+    latch_width_uv = 1e6 * block_runs.LATCH_WIDTH_V
+    settle_ns = 1e9 * comparator.LATCH_SETTLE
+    noise_low_khz = block_runs.NOISE_LOW_HZ / 1e3
+    low_power_table = table(low_power_rows)
 
     text = f""".. Generated by model/report.py from the runs in this page; edit the generator, not this file.
 
@@ -352,37 +381,69 @@ The mean unit current :math:`I_u` is the sum of the groups' currents on both sid
 
 The centring sink is on o1 in calibration only, and it does not enter :math:`V(c)`. Its current, from
 the same run with cal high, over :math:`g_{{m1}}` is printed as ``centring_mv`` beside
-``trip_distance_mv``, the mean of the trip less the follower's offset, which it makes up for the
-most part.
+``trip_distance_mv``, the mean of the balance :math:`W(c)` below less the follower's offset, which it
+makes up for the most part.
 
-In calibration the two stages are a comparator. A DC run in calibration mode at each code finds the
-current :math:`I_{{trip}}(c)` into o1 that holds cmp_n at vccd/2, the flop's threshold, so the sampling
-gate's own threshold is part of the trip. The comparator's input-referred trip is
-:math:`W(c) = I_{{trip}}(c)/g_{{m1}}`, and out is high with no current where :math:`W(c) > 0`.
+In calibration the two stages are a comparator with Mz off. Outside a latch window the switches clamp
+o1 to vg6r and tie g7 to out, so M7 runs as a diode at M6's current and out rests near vg7r. After each
+rising clock edge the clamps stay closed through a preset ({preset_range}), then open for the
+window, and a strobe closes the kit latch a fixed time after the edge (``strobe_ns``). A
+level detector, a copy of one M7 finger with its gate on out, switches where out crosses about vg7r
+and drives the sampling gate, and the latch holds the gate's output for the logic at the next edge.
+The comparator's threshold on out is the detector's, and its decision is the latch's state at the
+strobe. The model takes the comparator in three parts: a balance at every code, a shift of that balance
+to the decision at the strobe, and the noise of one decision.
 
-During the search o1 is held at vg6r and out at vcm for a short time after each rising clock edge (the
-preset_length row of the specification reports it), and o1 is free for the rest of the cycle until the next edge samples out. vg6r lies within a few mV of
-o1's trip level, so o1 can end the cycle on either side of its trip, or drift away from it after the
-release, and what it keeps of the preset's error is not a useful measure. The model therefore measures
-the decision directly. A transient at the trip with Mz off and the clock running follows o1 through the
-preset and the next cycle, and a second one adds :math:`\\Delta I` = {step_na} nA into o1 ({step_share:.2f} of the smallest
-trim unit of these runs, small enough for o1 to stay linear). At the decision instant :math:`t_d`, 5 ns before the sampling edge,
-o1 is left at :math:`r = v_{{o1}}(t_d) - v_{{o1,trip}}`, and its gain referred to the pair's input is
+At DC in calibration the clamps are closed, so an operating point of the macro as drawn shows only the
+clamped state. The balance run therefore moves the switches' o1 and g7 ports onto nets of their own
+(``rewire`` of ``model/spice.py``), so the clamps act on nothing while the detector still watches out,
+and a servo current into o1 holds detect at vdda/2. The detector's gain from out to detect is large,
+so the choice of that level moves out by well under a millivolt. The current :math:`I_{{bal}}(c)`
+found at each code gives the balance :math:`W(c) = I_{{bal}}(c)/g_{{m1}}`, and out settles high with
+no current where :math:`W(c) > 0`.
+
+The decision is then measured at the code nearest the balance. A transient of the macro as drawn
+starts from the operating point with the clock low, which is the clamped state that every decision
+starts from, and runs through one rising edge, the preset, the window and the strobe, taken where
+latch_open falls through half its top level. With :math:`I_{{bal}}` into o1, out is left at
+:math:`r = v_{{out}}(t_s) - v_{{out,bal}}` at the strobe :math:`t_s`, and a second run adds
+:math:`\\Delta I` = {step_na} nA ({step_share:.2f} of the smallest trim unit of these runs, small enough for
+out to stay linear). Out's gain at the strobe, referred to the pair's input, is
 
 .. math::
 
-   A_d = g_{{m1}} \\frac{{v_{{o1}}(t_d; I_{{trip}} + \\Delta I) - v_{{o1}}(t_d; I_{{trip}})}}{{\\Delta I}}
+   A_d = g_{{m1}} \\frac{{v_{{out}}(t_s; I_{{bal}}) - v_{{out}}(t_s; I_{{bal}} + \\Delta I)}}{{\\Delta I}}
 
-A signal must bring o1 back to its trip level at :math:`t_d`, which moves the decision by
-:math:`s = r / A_d`. :math:`A_d` must be positive and cannot exceed :math:`A_{{1,cal}}`, the first
-stage's gain in calibration from an AC run at the trip, and a run that breaks either bound stops the
-bench. For a one-pole o1 that keeps a share :math:`f` of a large preset error, :math:`A_d` equals
-:math:`A_{{1,cal}} (1 - f)`, so :math:`A_d / A_{{1,cal}}` is the share of the settled gain that the
-decision sees.
+:math:`A_d` must be positive and cannot exceed the comparator's DC gain :math:`A_{{1,cal}} A_{{2,cal}}`
+from an AC run at the balance, and a run that breaks either bound stops the bench. Out alone puts the
+decision at :math:`s_{{out}} = -r / A_d` from the balance (``out_shift_mv``).
+
+The detector lags out at the small overdrive of a close decision, so the latch does not decide exactly
+where out meets the threshold at the strobe. The shift is therefore taken from the latch itself. From
+the current that :math:`s_{{out}}` implies, the bench steps the current into o1 by
+{latch_step_uv:g} uV at the input, doubling the step, until the latch's state {settle_ns:g} ns after the
+strobe changes, and then bisects to {latch_width_uv:g} uV. The latch's trip :math:`I_{{latch}}` gives the
+shift :math:`s = (I_{{bal}} - I_{{latch}})/g_{{m1}}` (``trip_shift_mv``), and ``detector_lag_mv`` prints
+:math:`s - s_{{out}}`. These transients use a relative tolerance of 1e-4, as the benches do, because at
+ngspice's default the latch was seen to flip its held state as its gate fell.
 
 The comparator's gain is :math:`A_{{1,cal}} A_{{2,cal}}`. A bit is kept when :math:`W(c) - s + n > 0`,
 with :math:`n` the comparator noise, and the search decides one bit a cycle from 100000 exactly as
 rtl/rajamp_cal.sv does. The residual offset is the predicted :math:`V(c)` at the code found.
+
+``trip_error_uv`` is the follower offset at which the comparator balances, :math:`V(c) - W(c) + s`, at
+the code nearest the follower's balance. The trip bench (``benches/trip.sp``) measures the same figure
+on transistors directly, by bisecting a current into the mirror's node a at a held code with the logic's
+edges, and you can hold the two against each other on the nominal part with
+``signoff sim`` of the model bench and of a configuration that adds the trip bench, each with
+``--samples 0``.
+
+The window integrates the comparator's input over its length :math:`T_w`, from the release to the
+strobe, so the noise of one decision is taken as the input noise density integrated from
+{noise_low_khz:g} kHz to :math:`1/(2 T_w)`. Noise below {noise_low_khz:g} kHz changes little over the six
+decisions of a search, and acts on it as offset. The density is out's noise from a ``.noise`` run at the
+balance, referred to the current into o1 and divided by :math:`g_{{m1}}`. This is an estimate, because
+the kit's devices are silent in a transient and the transistor calibration holds no noise at all.
 
 Draws
 -----
@@ -391,7 +452,7 @@ The residual's spread (``residual_sigma_mv``) comes from 1000 draws with a fixed
 an input offset as :math:`V(32)`, bit weights of the mean unit weight :math:`\\sum w_k / \\sum n_k` times
 each group's units :math:`n_k` (counted in the trim DAC's netlist) with a relative error for each
 group, the bend of this seed and fresh comparator noise at each decision, and runs the search on
-:math:`V(c)` and :math:`W(c) = V(c) + \\overline{{W - V}}`.
+:math:`V(c)` and :math:`W(c) = V(c) + \\overline{{W - V}}` with the shift :math:`s` of this seed.
 
 .. list-table::
    :header-rows: 1
@@ -409,9 +470,9 @@ group, the bend of this seed and fresh comparator noise at each decision, and ru
      - ``sw_mm_vth0_sky130_fd_pr__{unit['model']}`` for one {unit['size']} unit, times its gm/Id from an operating
        point at the reference's gate voltage, divided by the square root of the group's units
    * - Comparator noise
-     - ``.noise`` of o1 in calibration at the trip, from 100 kHz to 1 GHz, referred to the input by
-       :math:`A_{{1,cal}}`. This is an estimate, because the kit's devices are silent in a transient and
-       the transistor calibration holds no noise at all
+     - ``.noise`` of out in calibration at the balance, referred to the input, from {noise_low_khz:g} kHz to
+       :math:`1/(2 T_w)` of the latch window. This is an estimate, because the kit's devices are silent
+       in a transient and the transistor calibration holds no noise at all
 
 Only Vth mismatch is drawn, because it is the only mismatch term that the kit's models enable. The trim
 reference's mismatch scales every unit alike and moves the code step, not the residual's spread, so it
@@ -442,6 +503,20 @@ The loop figures and the code step are the means over the samples at each corner
 .. image:: {Path(image).name}
 
 {fault}
+Low-power mode
+--------------
+
+With lp_on high the bias runs at a quarter of its current and the trim reference follows gm1, so one
+code keeps its size in millivolts. The logic holds full power until the search is done, so the
+comparator is not fitted again. The follower's slopes at code 32, the trim DAC's groups at the
+follower's levels, the bend and the loop's AC run are repeated with lp_on at vccd, and the model's
+loop gain and code step come from them as at full power. The transistors' figures come from the same
+AC run and from the follower's offsets at codes 0 and 63 in that mode. The figures are the means over
+the samples at each corner, and the model's phase margin reads up to {pm_gap_lp:.1f} deg below the
+transistors' for the reasons given under Loop gain.
+
+{low_power_table}
+
 Fitted parameters
 -----------------
 
@@ -463,10 +538,12 @@ To run one corner while you work:
 
    signoff sim signoff/rajamp.toml model --corner tt --samples 2 --out build/model/try
 
-Each run folder holds the decks (follower, trimdac, bend, trip, comparator, recovery, loop, unit,
-calibration and codes),
-their logs, recovery.txt and recovery_step.txt (o1, the clock, vg6r and out at the trip current and
-{step_na} nA above it), and draws.txt, the 1000 residuals in mV.
+Each run folder holds the decks (follower, trimdac, bend, trip, comparator, recovery, recovery_step,
+latch, loop, unit, calibration and codes, and the follower, trimdac, bend, codes and loop decks again
+with the suffix _lp), their logs, recovery.txt and recovery_step.txt (o1, out, latch_open, cmp_n and
+vccd at the balance current and {step_na} nA above it), latch.txt (the last run of the latch's
+bisection), comparator_noise.txt (the input noise density of the current into o1) and draws.txt, the
+1000 residuals in mV.
 """
     Path(path).write_text(text)
 

@@ -138,7 +138,7 @@ In the tt drive run the settled error rises almost linearly with the distance of
 
 ## Model
 
-`model/` holds a Python model of the amplifier and its calibration: the loop gain as a transfer function of the stages' small-signal parameters, the follower's offset at each code predicted from its offset at code 32 and the six bit weights of the trim DAC, the comparator in calibration with its recovery from the preset and its noise, and the search exactly as `rtl/rajamp_cal.sv` runs it. The bit weights come from a run of the trim DAC block with its a and o1 held at the follower's levels, each group's current referred to the input through gm1 and the mirror's gain, and a bend term for gm1's shift as the pair's currents part. The model bench fits the model to block simulations at the same corner and seed and compares its residual offset with a transistor calibration of that seed; the follower's 64-code offset table is still run, but only to check the prediction. The loop carries gm6 + gm7 and the pole at g7, and the comparator the shift of o1 at the decision. In `make model` of revision c37a0f1 the predicted offset was within 11 uV of the transistors' at every code, 14 of the 15 samples ended on the same code in the model and the transistors, and one sample at fast_hot whose decision lay 4 uV from its trip ended one code apart (0.503 mV against the 0.6 mV row). The spread of the residual over 1000 model draws was 0.15 to 0.18 mV. The comparator noise in the draws is an estimate from .noise, because ngspice's devices are silent in a transient. `doc/model.rst` gives the equations, which figures are measured on transistors and which are predicted, and the comparison.
+`model/` holds a Python model of the amplifier and its calibration: the loop gain as a transfer function of the stages' small-signal parameters, the follower's offset at each code predicted from its offset at code 32 and the six bit weights of the trim DAC, the comparator in calibration with its balance at every code, the shift of that balance to the latch's decision at the strobe and its noise, and the search exactly as `rtl/rajamp_cal.sv` runs it. It also gives the loop gain and the code step in the low-power mode. The bit weights come from a run of the trim DAC block with its a and o1 held at the follower's levels, each group's current referred to the input through gm1 and the mirror's gain, and a bend term for gm1's shift as the pair's currents part. The model bench fits the model to block simulations at the same corner and seed and compares its residual offset with a transistor calibration of that seed; the follower's 64-code offset table is still run, but only to check the prediction. The loop carries gm6 + gm7 and the pole at g7. In `make model` of revision c37a0f1 the predicted offset was within 11 uV of the transistors' at every code, 14 of the 15 samples ended on the same code in the model and the transistors, and one sample at fast_hot whose decision lay 4 uV from its trip ended one code apart (0.503 mV against the 0.6 mV row). The spread of the residual over 1000 model draws was 0.15 to 0.18 mV. The comparator noise in the draws is an estimate from .noise, because ngspice's devices are silent in a transient. `doc/model.rst` gives the equations, which figures are measured on transistors and which are predicted, and the comparison.
 
 ![Residual offset, model draws and transistor samples](doc/model_residual.png)
 
