@@ -436,7 +436,10 @@ the code nearest the follower's balance. The trip bench (``benches/trip.sp``) me
 on transistors directly, by bisecting a current into the mirror's node a at a held code with the logic's
 edges, and you can hold the two against each other on the nominal part with
 ``signoff sim`` of the model bench and of a configuration that adds the trip bench, each with
-``--samples 0``.
+``--samples 0``. The model's transient starts from rest in the clamped state with the code held, so it
+does not carry what the previous decision leaves behind the clamps. The trip bench takes its previous
+decision two codes below or above the code under test (its parameter prior, -2 or 2), and the
+difference between the two shows how much that is.
 
 The window integrates the comparator's input over its length :math:`T_w`, from the release to the
 strobe, so the noise of one decision is taken as the input noise density integrated from
