@@ -303,8 +303,9 @@ same seed with the logic in the loop, and prints the difference of the two resid
 The following figures are measured on transistors at each corner and seed: the follower's offset at
 code 32, gm1 and the mirror's gain from test currents into o1 and a, the bend of the offset under a
 large current into o1, the six bit weights of the trim DAC from a run of the trim DAC with its
-reference, the comparator's trip at each code in calibration, its gain and noise, and its recovery
-from the preset. The model predicts the follower's offset at every other code, the code that the
+reference, the comparator's balance at each code in calibration, its gain and noise, and the
+latch's trip at the strobe at one code. The same figures are measured again in the low-power mode,
+apart from the comparator's, which only runs at full power. The model predicts the follower's offset at every other code, the code that the
 search finds and the residual offset at that code. The follower's offset at every code is also run
 on transistors, but only to hold the prediction against, and the model never reads it.
 
