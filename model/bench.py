@@ -25,12 +25,47 @@ def step(message):
     print(f"model: {message}", flush=True)
 
 
+def loop_figures_of(folder, env, gm1, lp=False):
+    """Fit the stages to one loop run, and return the model's and the transistors' loop figures."""
+    response = runs.loop_gain(folder, env, lp)
+    stages, fit = loop.fit_stages(response["frequency"], response["vd"], response["o1"], response["a"],
+                                  response["out"], response["g7"], gm1, LOAD)
+    model_loop = loop.margins(loop.loop_gain(stages))
+    try:
+        measured_loop = loop_figures(response["frequency"], response["loop"])
+    except MeasureError as error:
+        raise spice.SimulationError(f"loop gain{' in the low-power mode' if lp else ''}: {error}") from None
+    return model_loop, measured_loop, stages, fit
+
+
+def trim_model(folder, env, follower, lp=False):
+    """Return the trim DAC's model (bit weights and bend) and its groups, at the follower's levels."""
+    groups = runs.trimdac_groups(folder, env, follower["a"], follower["o1"], lp)
+    weights = trimdac.bit_weights(groups["to_o1"], groups["to_a"], follower["slope_o1"], follower["slope_a"])
+    linear = TrimDac(follower["offset_v"], weights)
+    span = np.max(np.abs(linear.move(np.arange(64)))) / abs(follower["slope_o1"])
+    currents, offsets = runs.follower_bend(folder, env, span, lp)
+    k2, k3 = trimdac.bend(currents, offsets, follower["offset_v"], follower["slope_o1"])
+    return TrimDac(follower["offset_v"], weights, k2, k3), linear, groups, span
+
+
+def low_power_figures(folder, env):
+    """Loop figures and code step of the model and the transistors with lp_on high."""
+    follower = runs.follower_midscale(folder, env, lp=True)
+    trim, _, _, _ = trim_model(folder, env, follower, lp=True)
+    ends = runs.follower_offsets(folder, env, codes=[0, 63], lp=True)
+    model_loop, measured_loop, stages, _ = loop_figures_of(folder, env, follower["gm1"], lp=True)
+    return {"gm1": follower["gm1"], "model_lsb": trim.lsb, "lsb": (ends[0] - ends[1]) / 63,
+            "model_loop": model_loop, "measured_loop": measured_loop, "stages": stages}
+
+
 def main():
     started = time.monotonic()
     env = spice.environment()
     folder = env["SIGNOFF_DIR"]
     vccd = float(env["SIGNOFF_VCCD"])
-    step(f"{env['SIGNOFF_CORNER']}, seed {env['SIGNOFF_SEED']}, in {folder}")
+    seed = env["SIGNOFF_SEED"] or "none, the nominal part"
+    step(f"{env['SIGNOFF_CORNER']}, seed {seed}, in {folder}")
 
     # Follower at code 32, and gm1 and the mirror from test currents
     step("follower offset and gm1 at code 32")
@@ -38,41 +73,36 @@ def main():
     gm1 = follower["gm1"]
     mirror_gain = -follower["slope_a"] / follower["slope_o1"]
 
-    # Bit weights from the trim DAC's own groups
-    step("trim DAC groups at the follower's levels of a and o1")
-    groups = runs.trimdac_groups(folder, env, follower["a"], follower["o1"])
-    weights = trimdac.bit_weights(groups["to_o1"], groups["to_a"], follower["slope_o1"], follower["slope_a"])
+    # Bit weights from the trim DAC's own groups, and the bend of the pair over the trim span
+    step("trim DAC groups at the follower's levels of a and o1, and the follower's bend")
+    trim, linear, groups, span = trim_model(folder, env, follower)
+    weights, k2, k3 = trim.weights, trim.k2, trim.k3
     unit_current = np.sum(groups["to_o1"] + groups["to_a"]) / (2 * 63)
 
-    # Bend of the pair over the trim span, from large currents into o1 at code 32
-    linear = TrimDac(follower["offset_v"], weights)
-    span = np.max(np.abs(linear.move(np.arange(64)))) / abs(follower["slope_o1"])
-    step(f"follower bend with {1e9 * span:.0f} nA into o1")
-    currents, offsets = runs.follower_bend(folder, env, span)
-    k2, k3 = trimdac.bend(currents, offsets, follower["offset_v"], follower["slope_o1"])
-    trim = TrimDac(follower["offset_v"], weights, k2, k3)
-
-    # Trip at every code in calibration
-    step("comparator trip at every code")
+    # Balance at every code in calibration, without the clamps
+    step("comparator balance at every code")
     trips = runs.trip_currents(folder, env)
 
-    # Comparator held at the trip of the code nearest balance
+    # Comparator held at the balance of the code nearest it
     nearest = int(np.argmin(np.abs(trips["trip_a"])))
+    balance = trips["trip_a"][nearest]
     step(f"comparator gain, noise and recovery at code {nearest}")
-    small_signal = runs.comparator_small_signal(folder, env, nearest, trips["trip_a"][nearest], vccd)
-    recovery = runs.comparator_recovery(folder, env, nearest, trips["trip_a"][nearest], vccd)
-    comparator, recovery_figures = comparator_model.from_runs(trips["trip_a"], gm1, small_signal, recovery)
+    small_signal = runs.comparator_small_signal(folder, env, nearest, balance, vccd)
+    recovery = runs.comparator_recovery(folder, env, nearest, balance, vccd)
+    strobe = comparator_model.read_recovery(gm1, small_signal, recovery)
 
-    # Loop gain
+    # Latch's trip, from where out alone puts it
+    start = balance - gm1 * strobe["out_shift_v"]
+    step(f"latch's trip at code {nearest}, from {1e9 * start:.3f} nA")
+    latch_current, _ = runs.latch_trip(folder, env, nearest, start, vccd, gm1, report=step)
+    comparator, recovery_figures = comparator_model.from_runs(trips["trip_a"], gm1, small_signal, strobe,
+                                                              latch_current, runs.NOISE_LOW_HZ)
+
+    # Loop gain at full power and in the low-power mode
     step("loop gain and stage fits")
-    response = runs.loop_gain(folder, env)
-    stages, fit = loop.fit_stages(response["frequency"], response["vd"], response["o1"], response["a"],
-                                  response["out"], response["g7"], gm1, LOAD)
-    model_loop = loop.margins(loop.loop_gain(stages))
-    try:
-        measured_loop = loop_figures(response["frequency"], response["loop"])
-    except MeasureError as error:
-        raise spice.SimulationError(f"loop gain: {error}") from None
+    model_loop, measured_loop, stages, fit = loop_figures_of(folder, env, gm1)
+    step("follower, trim DAC and loop gain in the low-power mode")
+    low_power = low_power_figures(folder, env)
 
     # Mismatch statistics from the kit
     pair = kit.sigma_vth(*kit.group(STAGE1, "rajamp_stage1", "inp_i"))
@@ -83,6 +113,10 @@ def main():
                                          unit_length)
     sigma_unit = gm_over_id * kit.sigma_vth(unit_model, unit_width, unit_length)
     sigma_offset = draws.offset_sigma(pair, mirror, fit["mirror_gain"])
+
+    # Follower offset at which the comparator balances, at the code nearest the follower's balance
+    trip_code = int(np.clip(32 + np.floor(trim.offset_32 / trim.lsb + 0.5), 0, 63))
+    trip_error = trim.offset[trip_code] - comparator.trip[trip_code] + comparator.shift
 
     # Search of the model at this seed
     model_code, trials = search(comparator.out_high)
@@ -132,13 +166,23 @@ def main():
     show("trip_nearest_mv", 1e3 * comparator.trip[model_code])
     show("trip_distance_mv", 1e3 * np.mean(comparator.trip - trim.offset))
     show("trip_shift_mv", 1e3 * comparator.shift)
+    show("out_shift_mv", 1e3 * recovery_figures["out_shift_v"])
+    show("detector_lag_mv", 1e3 * recovery_figures["detector_lag_v"])
+    show("balance_code", nearest)
+    show("latch_trip_na", 1e9 * latch_current)
+    show("trip_error_code", trip_code)
+    show("trip_error_uv", 1e6 * trip_error)
+    show("strobe_ns", 1e9 * (recovery_figures["strobe_s"] - runs.CLOCK_EDGE))
+    show("window_ns", 1e9 * recovery_figures["window_s"])
     show("comparator_gain", comparator.gain)
     show("comparator_a1", recovery_figures["a1"])
     show("decision_gain", recovery_figures["decision_gain"])
-    show("decision_gain_share", recovery_figures["decision_gain"] / recovery_figures["a1"])
+    show("decision_gain_share", recovery_figures["decision_gain"] / comparator.gain)
     show("preset_error_mv", 1e3 * recovery_figures["preset_error_v"])
+    show("out_preset_error_mv", 1e3 * recovery_figures["out_preset_error_v"])
     show("recovery_left_mv", 1e3 * recovery_figures["left_v"])
     show("comparator_noise_mv", 1e3 * comparator.noise)
+    show("noise_bandwidth_mhz", 1e-6 * recovery_figures["noise_bandwidth_hz"])
     show("offset_sigma_mv", 1e3 * sigma_offset)
     show("unit_sigma_pct", 100 * sigma_unit)
     show("model_gain_db", model_loop["gain_db"])
@@ -162,6 +206,15 @@ def main():
     show("rz_zero_mhz", stages.z / (2 * np.pi) / 1e6)
     show("mirror_pole_mhz", stages.mirror_hz / 1e6)
     show("fit_rms_pct", 100 * fit["fit_rms"])
+    show("gm1_lp_us", 1e6 * low_power["gm1"])
+    show("model_gain_lp_db", low_power["model_loop"]["gain_db"])
+    show("gain_lp_db", low_power["measured_loop"]["gain_db"])
+    show("model_ugb_lp_mhz", low_power["model_loop"]["ugb_mhz"])
+    show("ugb_lp_mhz", low_power["measured_loop"]["ugb_mhz"])
+    show("model_pm_lp_deg", low_power["model_loop"]["pm_deg"])
+    show("pm_lp_deg", low_power["measured_loop"]["pm_deg"])
+    show("model_lsb_lp_mv", 1e3 * low_power["model_lsb"])
+    show("lsb_lp_mv", 1e3 * low_power["lsb"])
     print("model: trials " + " ".join(f"{trial:06b}" for trial in trials))
     print("model: trip (mV) " + " ".join(f"{1e3 * value:.3f}" for value in comparator.trip))
     print("model: offset (mV) " + " ".join(f"{1e3 * value:.3f}" for value in trim.offset))
