@@ -25,9 +25,11 @@ cw_g7 g7 vssa 10f
 * cal drives B, the lower NMOS, so a mid-rail out draws no current from vccd while cal is low
 xsample detect sample_on vssa vssa vccd vccd sample_n sky130_fd_sc_hd__nand2_1
 
-* decision latch
-* It is open from the end of each o1 preset to the strobe, so every clock period sees the same
-* decision time. The logic reads it at the next rising edge, while the latch is still closed.
-xlatch sample_n latch_open vssa vssa vccd vccd cmp_n sky130_fd_sc_hd__dlxtp_1
+* decision latches
+* The first is open from the end of each o1 preset to the strobe, so every clock period sees the
+* same decision time. The second copies it while the first holds, so cmp_n changes only just after
+* a strobe and stays still across the next rising edge, where the logic reads it.
+xlatch sample_n latch_open vssa vssa vccd vccd decision_n sky130_fd_sc_hd__dlxtp_1
+xhold decision_n latch_open vssa vssa vccd vccd cmp_n sky130_fd_sc_hd__dlxtn_1
 
 .ends rajamp

@@ -17,6 +17,7 @@ cw_out out vssa 30f
 cw_g7 g7 vssa 10f
 
 xsample detect sample_on vssa vssa vccd vccd sample_n sky130_fd_sc_hd__nand2_1
-xlatch sample_n latch_open vssa vssa vccd vccd cmp_n sky130_fd_sc_hd__dlxtp_1
+xlatch sample_n latch_open vssa vssa vccd vccd decision_n sky130_fd_sc_hd__dlxtp_1
+xhold decision_n latch_open vssa vssa vccd vccd cmp_n sky130_fd_sc_hd__dlxtn_1
 
 .ends rajamp_split

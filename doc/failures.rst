@@ -314,3 +314,67 @@ now four rows of four fingers, the outer two rows alike and the inner two swappe
 common centroid. The sink's degeneration resistors, first drawn inside stage 2's ring above the sink,
 widened the ring so that Mfn lay more than 15 um from a p-tap (LU.2). They now sit outside the ring,
 where poly needs no tap.
+
+Out preset that did not reach out at slow_cold
+----------------------------------------------
+
+The out preset to vcm was an nfet_01v8_lvt of 2/0.15 um with its source on vcm. At slow_cold with
+1.62 V and its source at 0.9 V, body effect left it almost off: it carried about 2 uA, and out stayed
+at 1.48 to 1.6 V through the preset after a decision with out high. With the first strobe trial, a
+decision after code 0 then tripped 2.3 mV away from one after code 63 (trip bench at slow_cold). The
+o1 and g7 presets to their replicas also left the output stage unbalanced, so out could only be held
+by a strong source. out is now preset by tying g7 to out, so M7 runs as a diode at M6's current and
+out rests at g7's quiescent level.
+
+Threshold copy of the sampling gate too weak to hold out
+--------------------------------------------------------
+
+A copy of the sampling nand2_1 with its input on its output gave the gate's threshold (0.69 V at
+slow_cold), but at 1.62 V and 0 C both of its devices sit near their threshold, and out dragged the
+copy's output from 0.69 V to 0.88 V through the preset switch. Presetting out with M7 as a diode
+instead leaves out 0.2 V (slow_cold) to 0.6 V (fast_hot) above the gate's threshold, which the
+decision could not cross in the window at fast_hot: the trip lay beyond 1.2 uA into the mirror,
+about 5 mV. The gate now reads a level detector, a copy of one M7 finger with its gate on out, which
+switches at vg7r, the level at which the preset leaves out.
+
+Detector sink on vbn_ab made the comparator ring
+------------------------------------------------
+
+The first level detector drew its current from a copy of the vfp stack's sink on vbn_ab. As its output
+swung, the sink fell into triode and its gate capacitance kicked vbn_ab by about 10 mV, which moved
+the class-AB sink on o1 and the reference stacks, and the open-loop output stage rang at about 5 MHz
+through the whole window at slow_cold. The detector's sink now has a small diode of its own, fed from
+vbp in calibration only.
+
+References still moving at the next decision
+--------------------------------------------
+
+When the clamps close at the strobe after a decision that left out at a rail, g7 jumps by up to 0.9 V
+and kicks vfp, vfn and vbn_ab. vbn_ab, the degenerated sink reference, settles with a tail of about
+0.2 us. With a 0.45 us window and a 0.2 us preset at slow_cold, a decision after code 0 tripped 70 uV
+later with the 4 us clock than with the 1 us clock. 1.8 pF on each of vfn, vfp and vbn_ab cut the
+kicks but slowed the tail, and left 11.7 uV. The preset's delay capacitor is now 3 x 3 um in place of
+4 x 4 um, which shortens the preset to about 150 ns at slow_cold and gives the references that time
+back, and no decoupling capacitors were kept.
+
+Latch overtaken by the clamp's kick
+-----------------------------------
+
+The clamps first closed on the same edge that closed the latch. When out had run far from the preset
+level, the clamp's kick crossed the detector within a nanosecond and the latch took the new level, so
+a forced offset of -300 nA at slow_cold read as out high, and the bisection of the trip bench landed on
+a false trip (1.85 mV of shift). The clamps and the sampling gate now follow the latch by about 10 ns
+through a slow inverter. In the same runs the latch's output also flipped while the latch was closed,
+when its input pulsed with a 2 ns time step; with a 0.2 ns step it held, so that flip came from the
+simulation. The sampling gate is now enabled by the same late window (sample_on), so the latch's input
+stays still while it holds.
+
+Loaded follower ringing in the low-power mode
+---------------------------------------------
+
+A quarter of the bias current from a four-times beta-multiplier resistor alone left the Mz gate stack
+at a quarter of its current with its diode unchanged, and the loaded follower at 0.4 V had a phase
+margin of -15.8 deg at tt (drive bench with lp high, schematic), as the review predicted. An extra
+feed that kept the stack's full current mended it (89 to 99 deg) but cost 1.9 uA, which took the
+low-power supply current above 50 uA at tt. The stack's diode is now switched to 0.42/8 um, a quarter
+of its W/L, in the low-power mode, so its overdrive holds at a quarter of the current.

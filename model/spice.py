@@ -80,14 +80,19 @@ def kit_cells(names):
 
 def write_deck(folder, name, title, body, env, rewire=None):
     """Write folder/name.sp: header, blocks, kit cells, flat top level, then the deck body."""
+    # Take the kit cells that the top level places, and the logic's buffers
+    top = flat_top(rewire=rewire)
+    cells = {line.split()[-1] for line in top if line.split()[-1].startswith("sky130_fd_sc_hd__")}
+    cells.add("sky130_fd_sc_hd__buf_2")
+
     text = [
         f"* {title}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        kit_cells(["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__buf_2"]),
+        kit_cells(sorted(cells)),
         "",
         "* macro, flattened one level",
-        *flat_top(rewire=rewire),
+        *top,
         "",
         body.replace("$ROOT", str(ROOT)),
         ".end",
