@@ -129,7 +129,10 @@ xclamp o1 clamp vg6r vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * g7 to out
 * M7 runs as a diode at M6's current, so out sits at g7's quiescent level with the output stage
 * balanced, where the level detector below switches, and the decision starts from rest.
-xclampg7 g7 clampx out vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS, g7 sits 0.7 V below vdda
+* PMOS and lvt, because g7 sits 0.7 V below vdda. L 0.7 keeps its leak in power-down, from
+* g7's pull-up through out into M6, near 10 nA at fast_hot and 70 C; W 1.5 gives the clamp
+* enough current at slow_cold and little charge on its release.
+xclampg7 g7 clampx out vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.7 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * out level detector for the sampling gate
 * A copy of the vfp stack's M7 finger, its gate on out, switches where out crosses vg7r, which is

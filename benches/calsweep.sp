@@ -3,7 +3,9 @@
 .include ../analog/rajamp.spice
 .include cal_logic.spice
 
-.options reltol=1e-4
+* Gear integration, because with the trapezoidal rule and a 2 to 5 ns step the kit latch that
+* holds each decision flips as its gate falls, with its input still
+.options reltol=1e-4 method=gear
 
 * forced offset in mV, given by the sweep
 * There is no default on purpose, so a run without --at forced_mv=... stops.

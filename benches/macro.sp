@@ -3,7 +3,9 @@
 .include ../analog/rajamp.spice
 .include cal_logic.spice
 
-.options reltol=1e-4
+* Gear integration, because with the trapezoidal rule and a 2 to 5 ns step the kit latch that
+* holds each decision flips as its gate falls, with its input still
+.options reltol=1e-4 method=gear
 
 * supplies, ramped in 0.5 us
 vdda vdda 0 pwl(0 0 0.5u {vdd})

@@ -3,7 +3,9 @@
 .include ../analog/rajamp.spice
 .include rajamp_split.spice
 
-.options reltol=1e-4
+* Gear integration, because with the trapezoidal rule and a 2 to 5 ns step the kit latch that
+* holds each decision flips as its gate falls, with its input still
+.options reltol=1e-4 method=gear
 
 * supplies
 vdda vdda 0 {vdd}
@@ -135,9 +137,11 @@ let prior = v(prior)
 set prior = "$&prior"
 alter vcal dc = $high
 
-* trip of each clock, bisected to a tenth of a nA
+* trip of each clock, bisected until the bracket spans 1 uV at the input
 * The decision is read 0.79 us after the second edge, where the latch holds it until the next
 * edge of even the 0.8 us clock.
+let resolution = 1 / $uv_per_na * 1e-9
+set resolution = "$&resolution"
 let rest = $code + $prior
 foreach bit 0 1 2 3 4 5
   let level = rest - 2 * floor(rest / 2)
@@ -165,12 +169,13 @@ foreach clock 1 2 3
   let stop = $read_at + 5e-9
   set stop = "$&stop"
 
-  * bracket near the follower's balance, then near the 1 us trip, else 0.4 uA either way
-  let low = -1e-9 * $offset_code_uv / $uv_per_na - 100e-9
-  let upper = low + 200e-9
+  * bracket within 50 nA of the follower's balance (the trip lies within 40 nA of it at every
+  * corner), then within 1.5 nA of the 1 us trip (10 uV at the input), else 0.4 uA either way
+  let low = -1e-9 * $offset_code_uv / $uv_per_na - 50e-9
+  let upper = low + 100e-9
   if $clock > 1
-    let low = $trip_1 - 5e-9
-    let upper = $trip_1 + 5e-9
+    let low = $trip_1 - 1.5e-9
+    let upper = $trip_1 + 1.5e-9
   end
   set low = "$&low"
   set upper = "$&upper"
@@ -203,7 +208,7 @@ foreach clock 1 2 3
 
   * bisect
   let width = $upper - $low
-  while width > 0.1e-9
+  while width > $resolution
     let middle = ($low + $upper) / 2
     set middle = "$&middle"
     alter iforce dc = $middle

@@ -133,7 +133,7 @@ def main(argv=None):
         plots.plot_macro_run(main_run, ROOT / args.macro_image)
 
         context = {
-            "runs": runs, "corners": corners, "groups": groups, "summaries": summaries,
+            "runs": runs, "corners": corners, "groups": groups, "summaries": summaries, "config_rows": config_rows,
             "diagram": diagram, "ports": ports,
             "supply_rows": supply_rows(main_run, corner_names),
             "crossings": {"worsts": worsts, "rows": figure_rows,

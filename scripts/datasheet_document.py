@@ -72,13 +72,22 @@ def write_document(args, context):
     out += ["## Operating modes", ""]
     out += table_lines(["Mode", "pd", "rst_n", "cal", "Bias", "Inputs", "out"], [
         ["Reset", "0", "0", "0", "on", "pins, code 32", "follower"],
-        ["Calibration", "0", "1", "1", "on", "pair gates on vcm, pins open", "comparator, sampled by a NAND2"],
+        ["Calibration", "0", "1", "1", "on", "pair gates on vcm, pins open",
+         "comparator, read into a kit latch at the strobe"],
         ["Active", "0", "1", "0", "on", "pins, code held", "follower"],
+        ["Low power", "0", "1", "0", "a quarter, lp high", "pins, code held", "follower"],
         ["Power-down", "1", "x", "0", "off", "pins", "high impedance"],
     ]) + [""]
     cal_time = summaries["cal_time"]
-    paragraph("The calibration starts when rst_n is released. The logic samples cmp_n on every rising edge "
-              "of clk and decides one bit a cycle, from bit 5 down to bit 0, starting from code 100000.",
+    strobe, trip_shift = summaries["strobe_time"], summaries["trip_shift"]
+    paragraph("The calibration starts when rst_n is released. Each rising edge of clk starts a preset of o1, g7 "
+              "and out and a strobe delay, both timed from the edge. At the strobe a kit latch takes the "
+              "comparator's decision, and a second latch holds it as cmp_n until the next strobe, so the "
+              "logic, which samples cmp_n at the next rising edge, reads a decision taken a fixed time after "
+              f"the preset whatever the clock period. The strobe falls at most {number(strobe.maximum)} ns "
+              "after the edge, so the clock's period must be longer than that; the benches run 0.8, 1 and "
+              f"4 us, whose trips lie within {number(trip_shift.maximum)} uV of each other at every corner.",
+              "The logic decides one bit a cycle, from bit 5 down to bit 0, starting from code 100000.",
               "A higher code pulls out down, so a bit is kept while out stays high.",
               "After the last decision the code is loaded into the register, cal falls and done rises.",
               f"With the supply ramped from 0 to 0.5 us, rst_n released at 1 us and a 1 MHz clock, done rises "
@@ -102,6 +111,48 @@ def write_document(args, context):
               "unfinished search starts again from 100000, and a finished one keeps its code.",
               f"The offset after an interrupted search is at most {number(interrupted.maximum)} mV.")
     out += [f"![Wake from power-down]({links['wake']})", ""]
+
+    # Low-power mode
+    out += ["## Low-power mode", ""]
+    wake_lp, mode_change = summaries["wake_lp"], summaries["mode_change"]
+    mode_offset, lsb, lsb_lp = summaries["mode_offset_change"], summaries["lsb"], summaries["lsb_lp"]
+    paragraph("The pin lp, on vccd, selects a quarter of the bias current. The logic passes it on as "
+              "lp_on = lp and done and not pd: the macro calibrates at full power, power-down overrides lp, "
+              "and an lp held high through reset and the search takes effect when done rises. After pd falls "
+              "the macro wakes at full power and enters the low-power mode once its bias is up, by a delay "
+              "in the switches that the bias starts.",
+              f"With lp high it settles to 0.1% of a 0.5 V step within {number(wake_lp.maximum)} us of the "
+              "release at the worst corner.",
+              "The code found at full power holds in the low-power mode, because the trim unit follows the "
+              f"input pair's transconductance: one code is {span_text(lsb_lp, 'mV')} with lp high against "
+              f"{span_text(lsb, 'mV')} at full power.")
+    out += table_lines(["Event", "Behaviour"], [
+        ["lp while done is low (reset, search)", "ignored: the macro calibrates at full power"],
+        ["lp while pd is high", "ignored: power-down overrides it"],
+        ["pd falls with lp high", f"full power until the bias is up, then low power; settled within "
+                                  f"{number(wake_lp.maximum)} us"],
+        ["lp changes while active", f"out moves by {span_text(mode_offset, 'mV')} (full power to low power) "
+                                    f"and stays within 0.5 mV of its final value after "
+                                    f"{number(mode_change.maximum)} us at most"],
+    ]) + [""]
+    paragraph("The two modes compare as follows; typical is tt, and worst is the worst corner (for the offset "
+              "the worst mismatch sample of the corner).")
+    mode_rows = []
+    for text, unit, full, low in (("Active current of vdda", "uA", "idd_active", "idd_lp"),
+                                  ("Unity-gain bandwidth", "MHz", "ugb", "ugb_lp"),
+                                  ("Phase margin, unity-gain follower", "deg", "phase_margin", "pm_lp"),
+                                  ("Input noise at 1 kHz", "nV/rtHz", "noise", "noise_lp"),
+                                  ("Wake to 0.1% of a 0.5 V step", "us", "wake", "wake_lp"),
+                                  ("Offset after calibration", "mV", "offset", "offset_lp")):
+        cells = []
+        for name in (full, low):
+            summary, row = summaries[name], context["config_rows"][name]
+            worst = summary.minimum if row.get("min") is not None else summary.maximum
+            cells += [number(summary.typical) if summary.typical is not None else "",
+                      number(worst) if len(summary.per_corner) > 1 else ""]
+        mode_rows.append([text, unit, *cells])
+    out += table_lines(["Figure", "Unit", "Full power, typ", "Full power, worst", "Low power, typ",
+                        "Low power, worst"], mode_rows) + [""]
 
     # Electrical characteristics
     out += ["## Electrical characteristics", ""]

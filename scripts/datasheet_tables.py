@@ -9,7 +9,7 @@ from measure.figures import judge, read_runs
 from measure.wrdata import MeasureError
 
 GROUPS = ["Amplifier", "Offset and calibration", "Power-down and wake", "Follower and input range", "Resistive load",
-          "Supply current", "Noise and rejection", "Calibration logic"]
+          "Supply current", "Noise and rejection", "Low-power mode", "Calibration logic"]
 
 
 @dataclass
@@ -35,6 +35,12 @@ ROWS = {
     "clock_independence": Label("Offset and calibration", "Code with a 4 us clock less code with a 1 us clock"),
     "clock_independence_fast": Label("Offset and calibration",
                                      "Code with a 0.8 us clock less code with a 1 us clock"),
+    "strobe_time": Label("Offset and calibration", "Longest time from a rising clock edge to the decision latch's close",
+                         "high"),
+    "calibration_vccd": Label("Offset and calibration", "Mean vccd current through the 1 us search", "high"),
+    "trip_shift": Label("Offset and calibration", "Trip with a 0.8 us or 4 us clock less trip with a 1 us clock"),
+    "trip_error": Label("Offset and calibration", "Follower offset at the comparator's trip, at the same code",
+                        "high"),
     "preset_length": Label("Offset and calibration", "Longest o1 preset after a clock edge", "high"),
     "comparator_margin": Label("Offset and calibration", "Least distance of cmp_n from vccd/2 at a decision",
                                "low"),
@@ -58,6 +64,9 @@ ROWS = {
     "input_range_fast_low_supply": Label("Follower and input range",
                                          "Lowest input, both supplies at 1.62 V"),
     "pm_mismatch": Label("Amplifier", "Phase margin with mismatch, worst of 10 samples"),
+    "gain_margin": Label("Amplifier", "Gain margin, unity-gain follower", "low"),
+    "gain_margin_heavy": Label("Amplifier", "Gain margin with 6 pF, both supplies at 1.62 V", "low"),
+    "lsb": Label("Offset and calibration", "One trim code referred to the input", "high"),
     "mirror_pole": Label("Amplifier", "Pole of the mirror's diode node over the unity-gain frequency"),
     "mirror_pole_frequency": Label("Amplifier", "Pole of the mirror's diode node", "low"),
     "zout": Label("Amplifier", "Closed-loop output impedance of the follower at 100 kHz", "high"),
@@ -97,6 +106,22 @@ ROWS = {
     "psrr_paths_sum_error": Label("Noise and rejection", "Sum of the paths less the whole, below the input", "high"),
     "psrr_vbp_ripple": Label("Noise and rejection", "Ripple of vbp relative to vdda", "high"),
     "cmrr": Label("Noise and rejection", "CMRR at 1 kHz", "low"),
+    "idd_lp": Label("Low-power mode", "Active current of vdda with lp high"),
+    "idd_lp_hot": Label("Low-power mode", "Active current of vdda with lp high at 70 C", "high"),
+    "gain_lp": Label("Low-power mode", "DC open-loop gain with lp high"),
+    "ugb_lp": Label("Low-power mode", "Unity-gain bandwidth with lp high"),
+    "pm_lp": Label("Low-power mode", "Phase margin, unity-gain follower, lp high"),
+    "pm_lp_heavy": Label("Low-power mode", "Phase margin with 6 pF, both supplies at 1.62 V, lp high"),
+    "drive_pm_lp": Label("Low-power mode", "Phase margin into 2 kOhm and 5 pF, input at 0.4 V, lp high"),
+    "offset_lp": Label("Low-power mode", "Offset with lp high, code found at full power, worst sample"),
+    "wake_lp": Label("Low-power mode", "Wake to 0.1% of a 0.5 V step with lp high"),
+    "mode_change": Label("Low-power mode", "Settling to 0.5 mV after lp changes either way"),
+    "mode_offset_change": Label("Low-power mode", "Change of the output at 0.9 V from full power to lp high",
+                                "high"),
+    "mirror_pole_lp": Label("Low-power mode", "Pole of the mirror's diode node over the unity-gain frequency, lp high",
+                            "low"),
+    "noise_lp": Label("Low-power mode", "Input noise at 1 kHz with lp high", "high"),
+    "lsb_lp": Label("Low-power mode", "One trim code referred to the input with lp high", "high"),
     "logic_bench": Label("Calibration logic", "Failed checks of the logic testbench", source="RTL",
                          where="once, at RTL"),
     "logic_reset": Label("Calibration logic", "Unknown outputs after reset", source="RTL", where="once, at RTL"),

@@ -1,6 +1,6 @@
-* The latch's edges need the benches' tolerance. At ngspice's default the decision latch
-* was seen to flip its held state as its gate fell.
-.options reltol=1e-4
+* Gear integration, because with the trapezoidal rule and a 2 to 5 ns step the kit latch that
+* holds each decision flips as its gate falls, with its input still
+.options reltol=1e-4 method=gear
 
 * supplies, ramped in 0.5 us
 vdda vdda 0 pwl(0 0 0.5u {vdd})

@@ -1,5 +1,6 @@
-* tolerance of the calibration deck, for the latch's edges
-.options reltol=1e-4
+* Gear integration, because with the trapezoidal rule and a 2 to 5 ns step the kit latch that
+* holds each decision flips as its gate falls, with its input still
+.options reltol=1e-4 method=gear
 
 * supplies
 vdda vdda 0 {vdd}
