@@ -3,9 +3,10 @@
 .include ../analog/rajamp.spice
 .include cal_logic.spice
 
-* Gear integration, because with the trapezoidal rule and a 2 to 5 ns step the kit latch that
-* holds each decision flips as its gate falls, with its input still
-.options reltol=1e-4 method=gear
+* Gear integration, because with the trapezoidal rule the kit latch that holds each decision
+* flips as its gate falls, with its input still. At the default tolerance the offset bench gave
+* the offsets of a reltol of 1e-4 within 1 nV (tt, sample 1), in about a third of the time.
+.options method=gear
 
 * forced offset in mV, given by the sweep
 * There is no default on purpose, so a run without --at forced_mv=... stops.

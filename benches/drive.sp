@@ -1,4 +1,4 @@
-* rajamp resistive load: 2 kOhm and 5 pF returned to a stiff 0.9 V
+* rajamp resistive load, loop, sweep and transients: 2 kOhm and 5 pF returned to a stiff 0.9 V
 
 .include ../analog/rajamp.spice
 
@@ -8,25 +8,7 @@
 
 .control
 set num_threads=1
-save v(inv_out) v(inv_src) v(ref) v(fol_out) v(fol_in) v(xfol.g7) v(xfol.o1) v(vdda) v(xforce.vddsw) i(vforce)
-
-* quiescent point of the output stage, no load current
-op
-let iq_ua = 1e6 * @m.xfol.xswitches.xhead.msky130_fd_pr__pfet_01v8[id]
-print iq_ua
-
-* peak sink at 0.2 V and source at vdda - 0.2 V
-op
-let sink_peak_ma = -1000 * vforce#branch
-print sink_peak_ma
-alterparam high=1
-reset
-op
-let source_peak_ma = 1000 * vforce#branch
-let header_drop_mv = 1000 * (v(vdda) - v(xforce.vddsw))
-print source_peak_ma header_drop_mv
-alterparam high=0
-reset
+save v(fol_out) v(fol_in) v(fol_inn) v(xfol.g7) v(xfol.o1) v(inv_out) v(ref) v(inv_in)
 
 * loop gain of the loaded follower, and the pole at g7
 ac dec 40 1 1g
@@ -46,26 +28,6 @@ ac dec 40 1 1g
 let tloop = -v(fol_out) / v(fol_inn)
 wrdata driveloop_low.txt tloop
 alterparam folstart=0.9
-reset
-
-* inverting error at 0.2 V, then at vdda - 0.2 V
-* Each op starts a plot of its own, so the larger error is carried in a variable.
-set largest = 0
-foreach side 0 1
-  alterparam side=$side
-  reset
-  op
-  let ideal = 2 * v(ref) - v(inv_in)
-  let error_mv = 1000 * abs(v(inv_out) - ideal)
-  let out_v = v(inv_out)
-  print out_v error_mv
-  if error_mv > $largest
-    set largest = "$&error_mv"
-  end
-end
-let drive_error_mv = $largest
-print drive_error_mv
-alterparam side=0
 reset
 
 * settled error across the output range, for the datasheet

@@ -3,8 +3,10 @@
 .include ../analog/rajamp.spice
 .include rajamp_split.spice
 
-* Gear integration, because with the trapezoidal rule and a 2 to 5 ns step the kit latch that
-* holds each decision flips as its gate falls, with its input still
+* Gear integration, because with the trapezoidal rule the kit latch that holds each decision
+* flips as its gate falls, with its input still. A reltol of 1e-4, because at the default the
+* trip shift at tt moved from 0.2 to 6.7 uV. The step may grow to 20 ns between edges, which left
+* that shift within 0.01 uV in half the time.
 .options reltol=1e-4 method=gear
 
 * supplies
@@ -183,14 +185,14 @@ foreach clock 1 2 3
   foreach attempt 1 2
     if $bracketed = 0
       alter iforce dc = $low
-      tran 2n $stop 0 2n
+      tran 2n $stop 0 20n
       meas tran level find v(cmp_n) at=$read_at
       set low_reads_low = 0
       if level > $half
         set low_reads_low = 1
       end
       alter iforce dc = $upper
-      tran 2n $stop 0 2n
+      tran 2n $stop 0 20n
       meas tran level find v(cmp_n) at=$read_at
       if level < $half
         set bracketed = $low_reads_low
@@ -212,7 +214,7 @@ foreach clock 1 2 3
     let middle = ($low + $upper) / 2
     set middle = "$&middle"
     alter iforce dc = $middle
-    tran 2n $stop 0 2n
+    tran 2n $stop 0 20n
     meas tran level find v(cmp_n) at=$read_at
     if level < $half
       set upper = "$middle"

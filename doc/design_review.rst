@@ -336,7 +336,8 @@ on revision 8a95dea, on the extracted core.
        o1's quiescent level, so each decision starts from a defined state and not from the last one. The clocking bench prints the preset length and also calibrates with a 0.8 us
        clock. clock_independence_fast is 0 at every corner. clock_independence is -1 at slow_cold,
        where the nominal part lies within 20 uV of the boundary between codes 32 and 33 (see
-       doc/failures.rst), and stands in signoff/pending.
+       doc/failures.rst), and stood in signoff/pending until the decision moved to a strobe at a
+       fixed time after the preset (R30); it is now 0 at every corner.
      - clocking at every corner (clock_independence, clock_independence_fast, preset_length)
    * - R27
      - The dummies of the mirror and the pair sat on separate diffusion, so with the kit's sa and sb
@@ -373,3 +374,128 @@ The make targets tried as a new user would
        and the allowed form. A supply outside 1.62 to 1.98 V or a temperature outside 0 to 70 C runs
        with a note.
      - tests/test_targets.py (refusals and notes)
+
+Review of the class-AB stage and the noise redesign
+---------------------------------------------------
+
+The revision with the class-AB stage and the redesigned first stage was run on a clean clone, and its
+calibration was run on the extracted core with a forced offset: a current of -60 to +60 nA in 4 nA
+steps into the mirror node a, in a copy of the clocking bench with its 1 us, 4 us and 0.8 us clocks.
+Findings R30, R37 and R38 follow. The figures of the fixes are those of the sign-off run of
+signoff/rajamp.toml on revision @REV@, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 28 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - The decision's trip moved with the clock: the trips of the 1, 4 and 0.8 us clocks lay 4 nA
+       apart at tt, 12 nA at slow_cold and at least 20 nA at fast_hot (up to about 100 uV), because
+       the logic read the comparator at the next clock edge while o1 was still relaxing from its
+       preset. A preset of out to a copy of the sampling gate's threshold mended slow_cold only.
+     - a calibration result that depends on the clock, and a row once met in signoff/pending
+     - The decision is taken at a fixed time after the preset. Each rising clock edge starts the
+       preset and a strobe delay of its own (a MIM capacitor charged in the preset and discharged by a
+       sink mirrored from vbn). o1, g7 and out are clamped outside a latch window (o1 to vg6r, g7 to
+       out so that M7 runs as a diode and out rests at g7's quiescent level), a copy of one M7 finger
+       with its gate on out detects the level, the sampling gate feeds a kit latch (dlxtp_1) that the
+       strobe closes, and a second latch (dlxtn_1) holds cmp_n from strobe to strobe, so the logic
+       reads the same decision at the next edge of any clock. The trip bench holds the code nearest
+       the follower's balance, forces a current into a and bisects each clock's trip until its bracket
+       spans 1 uV, after a decision two codes below and one two codes above. trip_shift is at most
+       @TRIPSHIFT@; clock_independence and clock_independence_fast are 0 at every corner, and
+       clock_independence has left signoff/pending. The strobe falls @STROBE@ after the edge, and
+       vccd draws @IVCCD@ through the search. The planted fault strobe_charged_by_clock (the strobe's
+       line charged and discharged by the clock, as the preset's line is, so with a short clock the
+       latch window opens again and the decision is taken at the next edge) fails trip_shift.
+     - trip at every corner after a decision below and above (trip_shift, trip_error); clocking at every
+       corner (clock_independence, clock_independence_fast, strobe_time, calibration_vccd); the model's
+       comparator at the strobe (model_agreement)
+   * - R37
+     - The gain margin was not printed. The loop phase crossed -180 deg at 17 to 30 MHz with 11.5 to
+       12.3 dB of gain margin, and 9.9 dB at fast_hot with both supplies at 1.62 V and 6 pF.
+     - a margin that no table shows
+     - The ac bench prints gain_margin_db, the least -20 log10 abs(T) where the loop phase crosses
+       -180 deg (modulo 360) above the unity-gain frequency, negative for an unstable loop. It is
+       @GM@, and @GMHEAVY@ at the heavy crossing.
+     - ac at every corner (gain_margin) and at fast_hot with 1.62 V and 6 pF (gain_margin_heavy)
+   * - R38
+     - make typ, the first command that the README gives, rewrote the committed doc/macro_tt.png, so a
+       fresh clone was dirty after it, and the picture was stale.
+     - a user's tree changed by a simulation target, and a picture that no run made
+     - make typ draws its picture in build/typ/macro_tt.png. make datasheet draws doc/macro_tt.png
+       from the macro run at tt of the last sign-off run and stops if that run is missing.
+     - tests/test_targets.py (the recipe of make typ in a scratch clone leaves git status clean)
+
+Review of the third-phase plan
+------------------------------
+
+The third phase of the plan (the decision threshold, the low-power mode, the blocks still to be
+drawn) was read against the specification, the netlists and the measured results, case by case by
+hand, with nothing simulated. Findings R31 to R36 follow; the blocks still to be drawn are open in
+signoff/pending. The figures are those of the sign-off run of signoff/rajamp.toml on revision @REV@,
+on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 28 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - A preset of out to the sampling gate's threshold alone leaves the clock dependence, because with
+       Mz off out relaxes within about 0.25 us toward the level that the o1 and g7 presets set.
+     - high
+     - Upheld by the forced-offset run of R30. The decision is taken at the strobe (R30), and the
+       shift is measured directly by the trip bench and never judged from one part's code.
+     - trip at every corner (trip_shift)
+   * - R32
+     - In the low-power mode the Mz gate stack's diode at a quarter current leaves Mz almost without
+       gate drive into 2 kOhm at 0.4 V, and the loaded follower rings.
+     - oscillation in a legal mode
+     - The stack's diode is switched to 0.42/8 um, a quarter of its W/L, in the low-power mode, so its
+       overdrive holds (see doc/failures.rst for the first cut, at -15.8 deg). drive_pm_lp is
+       @DRIVEPMLP@. The planted fault mz_diode_switch_tied_on (the diode left at its full-power W/L)
+       fails drive_pm_lp.
+     - drive_loop with lp high at every corner (drive_pm_lp)
+   * - R33
+     - A wake into the low-power mode at a quarter current would take about 3.7, 4.7 and 2.9 us.
+     - a budget that cannot be met
+     - The macro wakes at full power and enters the low-power mode once a delay in the switches,
+       started by the bias, has run out. wake_lp is @WAKELP@, and mode_change @MODECHANGE@.
+     - wake with lp high at every corner (wake_lp); modes at every corner (mode_change)
+   * - R34
+     - The pair is in moderate inversion, so at a quarter current gm1 falls by about 2.8, and with a
+       trim unit that follows the bias current one code shrinks to 0.70 of its size.
+     - thin offset margin, and a false premise in the plan
+     - The trim reference sums a beta-multiplier current and a VGS/R current. In the low-power mode
+       the first falls with vbp and a second diode takes 60% of the second, so the reference falls to
+       0.30 of its value while gm1 falls by 3.3 to 3.5, and one code is @LSBLP@ with lp high against
+       @LSB@ at full power. offset_lp, with the code found at full power and measured in the same
+       transient as the offset, is at most @OFFSETLP@ over 10 samples.
+     - offset with 10 samples at every corner (offset_lp); trim with lp high and at full power (lsb_lp, lsb)
+   * - R35
+     - With lp high from power-on, a bias near a quarter of its current at the first edges would
+       stretch the o1 preset far into the cycle.
+     - a search that starts slow
+     - rtl/rajamp_cal.sv gives lp_on = lp and done and not pd, so the bias is at full power while done
+       is low and power-down overrides lp. The logic testbench checks lp_on, also with lp unknown in
+       reset, and the clocking and macro benches raise lp from power-on; clock_independence and
+       cal_time hold there.
+     - logic_bench and logic_reset; clocking and macro at every corner with lp high from power-on
+   * - R36
+     - In the low-power mode Rz follows about 1/sqrt(I) while 1/(gm6 + gm7) grows by about 2.6, so the
+       zero moves from about 2.9 to 4.3 GB and the mirror pole falls to about 2.4 GB at fast_hot.
+     - thin phase margin at the heavy-load crossing
+     - Rows at the crossing where the margin is least. pm_lp_heavy is @PMLPHEAVY@ and pm_lp @PMLP@;
+       the mirror pole over GB with lp high is @MPLP@.
+     - ac with lp high at every corner and at fast_hot with 1.62 V and 6 pF (pm_lp, pm_lp_heavy);
+       noise with lp high (mirror_pole_lp)

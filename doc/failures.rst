@@ -378,3 +378,40 @@ margin of -15.8 deg at tt (drive bench with lp high, schematic), as the review p
 feed that kept the stack's full current mended it (89 to 99 deg) but cost 1.9 uA, which took the
 low-power supply current above 50 uA at tt. The stack's diode is now switched to 0.42/8 um, a quarter
 of its W/L, in the low-power mode, so its overdrive holds at a quarter of the current.
+
+Latch decision flipped by the trapezoidal rule
+----------------------------------------------
+
+In the CI run of revision 3a439a9 the trip bench at tt, after a decision two codes above, gave a
+trip shift of 172.8 uV: with a 2 ns time step the kit latch that holds each decision changed its
+output as its gate fell, with its input still, and the bisection followed the false reads. With a
+0.2 ns step or with Gear's rule it held, so the flip came from the integration. The benches that run
+a calibration (trip, offset, clocking, macro, interrupt, range, calsweep and the model's decks) now
+use Gear's rule. The trip bench keeps a reltol of 1e-4, because at the default tolerance the same trip
+run gave a shift of 6.7 uV in place of 0.2 uV. The others run at the default tolerance, which in a copy
+of the offset run at tt, sample 1, gave the offsets of a reltol of 1e-4 within 1 nV in about a third of
+the time. With Gear's rule at 1e-4 the offset bench had taken 60 to 70 s a run and the trip bench
+6 minutes, which took the sign-off run over its time; the trip bench now lets its step grow to 20 ns
+between edges, which left its shift at tt within 0.01 uV in half the time.
+
+Power-down leak through the g7 clamp
+------------------------------------
+
+The first g7 clamp, a pfet_01v8_lvt of 4/0.35 um between g7 and out, leaked in power-down from g7's
+pull-up to vdda through out into M6: the CI run of revision 3a439a9 gave a power-down current of
+240.4 nA at fast_hot and 70 C, against 52 nA before the clamp. At W = 0.42 um and L = 0.35 um it still
+leaked 160 nA. Larger or stacked devices (8/0.7, 12/1, and stacks of 4/1 to 16/1 um) cut the leak but
+their charge on release moved the code found at fast_hot to 26 to 31, and pulling g7 to vddsw in
+place of vdda took the peak of vddsw at power-down entry to 53.6 mV, above its 50 mV row. The clamp is
+now 1.5/0.7 um, which gives 63 nA with the codes 33, 33 and 32 at tt, slow_cold and fast_hot (supply
+and clocking benches on the schematic switches).
+
+CI over its time and short of its locked files
+----------------------------------------------
+
+The CI run of revision 3a439a9 failed after 3907 s. The drive bench ran its whole transient with lp
+high to give one phase margin, 16 minutes at slow_cold in the rows and again in the planted fault of
+the Mz gate stack, where the faulty follower never settled and the bench gave an error in place of a
+failing figure, so the fault was not caught. The loaded loop in the low-power mode is now a bench of
+its own (drive_loop), which runs the loop's ac analysis alone. The same run also failed the lock check,
+because the locked limits of the bias, the trim DAC and the switches had not been copied into signoff/.

@@ -233,7 +233,8 @@ def write_document(args, context):
     out += ["### Resistive load", ""]
     error, gain = summaries["drive_error"], summaries["drive_gain"]
     sink, source_current = summaries["sink_peak"], summaries["source_peak"]
-    paragraph("The drive bench loads the output with 2 kOhm and 5 pF returned to its own stiff 0.9 V source. "
+    paragraph("The drive benches (drive_dc for the operating points, drive for the loop, the sweep and "
+              "the transients) load the output with 2 kOhm and 5 pF returned to their own stiff 0.9 V source. "
               "An inverting gain of -1 with two 20 kOhm res_high_po resistors drives the output at code 32; "
               f"its settled error at 0.2 V and at vdda - 0.2 V is at most {number(error.maximum)} mV, and the "
               f"loop gain of the loaded follower is at least {number(gain.minimum)} dB.",

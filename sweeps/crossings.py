@@ -19,7 +19,7 @@ BLOCK_CROSSINGS = ["slow_cold", "ff_rclow_1v62_70c", "ss_rclow_1v62_0c", "ss_rcl
                    "ff_rchigh_1v98_70c", "ff_rchigh_1v62_70c"]
 SKEWED_CROSSINGS = [f"{process}_{vdd}_{temp}" for process in ("sf", "fs")
                     for vdd in ("1v62", "1v98") for temp in ("0c", "70c")]
-WHOLE_BENCHES = ["macro", "range", "drive"]
+WHOLE_BENCHES = ["macro", "range", "drive", "drive_dc"]
 
 # Figures that no row holds yet but that the record must show
 UNBOUND_FIGURES = {"range": ["input_low_v"]}
@@ -78,7 +78,7 @@ def run_all(args, benches, out):
         ("blocks", sorted(benches), BLOCK_CROSSINGS),
         ("macro", ["macro"], BLOCK_CROSSINGS + SKEWED_CROSSINGS),
         ("range", ["range"], BLOCK_CROSSINGS + SKEWED_CROSSINGS),
-        ("drive", ["drive"], BLOCK_CROSSINGS + SKEWED_CROSSINGS),
+        ("drive", ["drive", "drive_dc"], BLOCK_CROSSINGS + SKEWED_CROSSINGS),
     ]
     results = []
     for name, group_benches, group_corners in groups:

@@ -2,7 +2,7 @@
 
 rajamp is a duty-cycled, self-calibrating two-stage CMOS amplifier hard macro on SKY130 (sky130A). It is the general-purpose op amp of a low-power microcontroller, and it buffers ADC inputs and DAC outputs into 5 pF. The microcontroller powers it down between conversions, and it wakes and settles within 2 us. At power-on a successive-approximation search sets a 6-bit trim code that holds the offset within 1.5 mV, and the code is kept in an always-on register through power-down.
 
-A PMOS input pair with an NMOS mirror load drives a class-AB second stage. The NMOS output device M6 takes its gate from the first stage's output o1, and the PMOS output device M7 takes its gate from g7, which a floating class-AB control (Mfn and Mfp between g7 and o1, fed by a current Ib from vdda and a matched sink on o1) couples to o1. Replicas of the control devices over one output finger set the quiescent current of the output stage as a device ratio times Ib. The Miller capacitor (cap_mim_m3_1, about 3.5 pF) is in series with a triode nfet_01v8_lvt whose gate comes from a replica of the second stage, so its resistance tracks 1/gm6. During the search the inputs are shorted to vcm, Mz is off, and the two stages act as an open-loop comparator whose output a kit NAND gate samples.
+A PMOS input pair with an NMOS mirror load drives a class-AB second stage. The NMOS output device M6 takes its gate from the first stage's output o1, and the PMOS output device M7 takes its gate from g7, which a floating class-AB control (Mfn and Mfp between g7 and o1, fed by a current Ib from vdda and a matched sink on o1) couples to o1. Replicas of the control devices over one output finger set the quiescent current of the output stage as a device ratio times Ib. The Miller capacitor (cap_mim_m3_1, about 3.5 pF) is in series with a triode nfet_01v8_lvt whose gate comes from a replica of the second stage, so its resistance tracks 1/gm6. During the search the inputs are shorted to vcm, Mz is off, and the two stages act as an open-loop comparator. Each rising clock edge starts a preset of o1, g7 and out and a strobe delay; at the strobe, a fixed time after the edge, a kit latch takes the decision from a level detector on out through a kit NAND gate, and a second kit latch holds it for the logic until the next strobe, so the decision does not depend on the clock period. A pin lp selects a low-power mode at a quarter of the bias current, which the macro enters only after its calibration and once its bias is up after power-down.
 
 ## Block diagram
 
@@ -29,15 +29,15 @@ A PMOS input pair with an NMOS mirror load drives a class-AB second stage. The N
                                    +--------------+
 ```
 
-Each block is one hand-written SPICE subcircuit in `analog/`, except `analog/rajamp_trimdac.spice`, which `analog/gen_trimdac.py` writes. `analog/rajamp.spice` wires the blocks together with the sampling gate. The calibration logic is `rtl/rajamp_cal.sv`, and in ngspice it runs through d_cosim with Icarus (`benches/cal_logic.spice`).
+Each block is one hand-written SPICE subcircuit in `analog/`, except `analog/rajamp_trimdac.spice`, which `analog/gen_trimdac.py` writes. `analog/rajamp.spice` wires the blocks together with the sampling gate (nand2_1) and the two decision latches (dlxtp_1 and dlxtn_1), kit cells on vccd. The calibration logic is `rtl/rajamp_cal.sv`, and in ngspice it runs through d_cosim with Icarus (`benches/cal_logic.spice`).
 
 | Block | Contents | Current at tt |
 |---|---|---|
-| rajamp_bias | Beta multiplier with a start-up branch, replica of one M6 finger (vg6r, the o1 preset level), stacked lvt diode (0.42/2 um) for the Mz gate (vrz), trim reference summing a beta-multiplier and a VGS/R current, and the class-AB references: a half-size copy of the Ib source whose drain a copy of Mfp holds at the quiescent g7 (vbn_ab), and one replica stack each for vfn and vfp over one output finger (the vfp stack's M7 finger gives vg7r, the g7 preset level) | 51 uA, the rest of the 160.0 uA of vdda (operating point on the schematic) |
+| rajamp_bias | Beta multiplier with a start-up branch, replica of one M6 finger (vg6r, the o1 preset level), stacked lvt diode (0.42/2 um) for the Mz gate (vrz), trim reference summing a beta-multiplier and a VGS/R current, and the class-AB references: a half-size copy of the Ib source whose drain a copy of Mfp holds at the quiescent g7 (vbn_ab), and one replica stack each for vfn and vfp over one output finger (the vfp stack's M7 finger gives vg7r, the level at which the detector on out switches), and for the low-power mode a second beta-multiplier resistor, a Mz gate diode of a quarter of the W/L and a second VGS/R diode, switched by lp_n | 51 uA, the rest of the 160.0 uA of vdda (operating point on the schematic) |
 | rajamp_stage1 | pfet_01v8_lvt pair (8 fingers of 41/2.5 um a side) with its n-well on vdda, nfet_01v8_lvt mirror (4 fingers of 11/2.25 um a side with two dummies at each end), 24 uA tail | 24 uA |
 | rajamp_stage2 | M6 (18 fingers of nfet_01v8_lvt 3.6/1 um), M7 (18 fingers of pfet_01v8_lvt 8/1 um on vddsw), Mfn (4 fingers of nfet_01v8_lvt 8/4 um) and Mfp (4 fingers of pfet_01v8_lvt 8/1 um, well on g7) between g7 and o1, Ib source (6 fingers of pfet_01v8_lvt 24/4.5 um from vdda behind a regular-Vt switch), Ib sink on o1 (2 fingers of nfet_01v8_lvt 8/8 um over two res_high_po of 0.35/30 um), Mz (nfet_01v8_lvt 2.5/0.5 um), Cc (42 x 42 um MIM) | 78 uA output stage, 8 uA Ib |
 | rajamp_trimdac | 63 unit sinks (nfet_01v8 4.2/4.2 um, 49 nA) in binary groups, steered to a or o1 by their bits, and a centring sink of 0.83 unit on o1 in calibration | 2 uA |
-| rajamp_switches | Power-down pulls, M7 supply header with a slow gate driver, lvt input and vcm gates, Mz gate switch, presets of o1 to vg6r, g7 to vg7r and out to vcm after each rising clock edge in calibration, local gates for pd, cal and clk | 0.5 uA in calibration, else 0 |
+| rajamp_switches | Power-down pulls, M7 supply header with a slow gate driver, lvt input and vcm gates, Mz gate switch, in calibration the preset and strobe delay lines started by each rising clock edge, clamps of o1 to vg6r and of g7 to out outside the latch window, a level detector on out (a copy of one M7 finger), and the ready delay that lets the low-power mode in after power-down, local gates for pd, cal and clk | 0.5 uA in calibration, else 0 |
 
 ## Results
 
@@ -86,6 +86,8 @@ In the model row 14 of the 15 samples end on the same code in the model and the 
 | every trim DAC group one unit short (57 units in place of 63) | trim DAC generator | trim_span |
 | class-AB sink on o1 drawn with one finger in place of two | rajamp_stage2 and the layout script | drive_error |
 | bit under test dropped on the wrong comparator level | rtl/rajamp_cal.sv | logic_bench |
+| strobe line charged and discharged by the clock, as the preset's line is, so the decision follows the clock edge again | rajamp_switches | trip_shift |
+| switch across the low-power part of the Mz gate diode tied on, so the diode keeps its full-power W/L at a quarter of its current | rajamp_bias | drive_pm_lp |
 | stage 1 n-well tap ring without its strap to vdda | layout script | LVS of signoff/rajamp_core.toml |
 
 The supply currents below come from the supply bench runs of the same sign-off run. The active current is bound at tt alone.
@@ -167,6 +169,7 @@ In the tt drive run the settled error rises almost linearly with the distance of
 | clk | in | vccd | 1 MHz calibration clock |
 | rst_n | in | vccd | chip reset, asserted low, starts a calibration when released |
 | done | out | vccd | calibration complete |
+| lp | in | vccd | low-power mode when high: a quarter of the bias current, taken only while done is high and pd low |
 
 In power-down the bias lines go to their off rails, M7's supply header opens once g7 has reached vdda, o1 and vfn are pulled to vssa, g7 and vfp to vdda, and Ib is off. pd high forces cal low at once and holds an unfinished search in its start state. Two clock edges after pd falls, an unfinished search starts again from 100000, and a finished one keeps its code. The search decides one bit a clock cycle. In calibration o1 is preset to vg6r, g7 to vg7r and out to vcm after each rising clock edge, for 80 to 210 ns over the corners (preset_length), which clears the previous decision; o1 is then free for the rest of the cycle before the next decision. The clocking bench calibrates the same part with a 1 us, a 4 us and a 0.8 us clock; the codes and the one corner where they differ are under Results.
 
@@ -221,9 +224,9 @@ The design review of the plan is in `doc/design_review.rst`, and the design fail
 
 ## Open items
 
-`signoff/pending` lists what is not met, each with its best figure:
+`signoff/pending` lists what is not met or not built yet, each with its best figure:
 
-- clock_independence at slow_cold: the nominal part ends on code 33 with the 1 us clock and on code 32 with the 4 us clock. It lies within 20 uV of the trip between the two codes, and four recorded attempts did not move it off the trip (the row gives them); the redesign for noise left the same figure. This row keeps the sign-off run of signoff/rajamp.toml at SIGNOFF OPEN.
 - the class-AB stage's budget for the pole at g7 (above 4 GB at slow_cold), which sits near GB.
-- the design review's wish that no PSRR figure lean on a cancellation: at slow_cold with 1.62 V two paths of opposite sign, each below 63 dB, add up to 64.8 dB. The row gives three attempts.
+- the design review's wish that no PSRR figure lean on a cancellation: at slow_cold with 1.62 V two paths of opposite sign, each below 63 dB, add up to 64.8 dB. The row gives the attempts.
+- the bias, the trim DAC and the switches, which are not drawn yet: their configurations of kind analog, with the locked rows bias_startup, trimdac_span and switches_wake, and their planted layout faults do not exist. Their locked limits are copied into signoff/ unchanged.
 - one 'tool:' row on how `signoff sim` judges rows held to fewer corners.
