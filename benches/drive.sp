@@ -30,8 +30,9 @@ wrdata driveloop_low.txt tloop
 alterparam folstart=0.9
 reset
 
-* settled error across the output range, for the datasheet
-dc vinv 0 1.8 0.02
+* settled error across the output range, for the datasheet, in 50 mV steps, because each point
+* of the sweep falls back to gmin stepping
+dc vinv 0 1.8 0.05
 let ideal_out = 2 * v(ref) - v(inv_in)
 let error_out_mv = 1000 * (v(inv_out) - ideal_out)
 wrdata drivesweep.txt ideal_out error_out_mv

@@ -4,9 +4,9 @@
 .include cal_logic.spice
 
 * Gear integration, because with the trapezoidal rule the kit latch that holds each decision
-* flips as its gate falls, with its input still. At the default tolerance the offset bench gave
-* the offsets of a reltol of 1e-4 within 1 nV (tt, sample 1), in about a third of the time.
-.options method=gear
+* flips as its gate falls, with its input still. A reltol of 1e-4, because at the default
+* tolerance the highest input at slow_cold fell from 1.12 to 0.99 V.
+.options reltol=1e-4 method=gear
 
 * supplies, ramped in 0.5 us
 vdda vdda 0 pwl(0 0 0.5u {vdd})

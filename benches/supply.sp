@@ -94,7 +94,9 @@ cz7 z7 0 5f
 
 .control
 save v(out) i(vdda) i(vccd)
-tran 5n 20u 0 5n
+* The step may grow to 50 ns: against 5 ns it moved the power-down current at slow_cold and 70 C
+* by 0.1% and the held register's leakage by 6%, in two thirds of the time.
+tran 5n 20u 0 50n
 meas tran idd avg i(vdda) from=5u to=6u
 meas tran ipd avg i(vdda) from=16u to=20u
 meas tran ireg avg i(vccd) from=16u to=20u

@@ -171,8 +171,9 @@ foreach clock 1 2 3
   let stop = $read_at + 5e-9
   set stop = "$&stop"
 
-  * bracket within 50 nA of the follower's balance (the trip lies within 40 nA of it at every
-  * corner), then within 1.5 nA of the 1 us trip (10 uV at the input), else 0.4 uA either way
+  * first bracket, at the fine tolerance: within 50 nA of the follower's balance (the trip lies
+  * within 40 nA of it at every corner), or within 1.5 nA of the 1 us trip (10 uV at the input)
+  option reltol=1e-4
   let low = -1e-9 * $offset_code_uv / $uv_per_na - 50e-9
   let upper = low + 100e-9
   if $clock > 1
@@ -181,34 +182,132 @@ foreach clock 1 2 3
   end
   set low = "$&low"
   set upper = "$&upper"
-  set bracketed = 0
-  foreach attempt 1 2
-    if $bracketed = 0
-      alter iforce dc = $low
-      tran 2n $stop 0 20n
-      meas tran level find v(cmp_n) at=$read_at
-      set low_reads_low = 0
-      if level > $half
-        set low_reads_low = 1
+  alter iforce dc = $low
+  tran 2n $stop 0 20n
+  meas tran level find v(cmp_n) at=$read_at
+  set low_ok = 0
+  if level > $half
+    set low_ok = 1
+  end
+  alter iforce dc = $upper
+  tran 2n $stop 0 20n
+  meas tran level find v(cmp_n) at=$read_at
+  set upper_ok = 0
+  if level < $half
+    set upper_ok = 1
+  end
+
+  * A trip outside that bracket is found at the default tolerance, which moves a trip by a few
+  * uV and takes about half the time: the bracket grows fourfold on the side of the trip, up to
+  * 6.4 uA either way, is bisected to 4 nA, and is then taken again at the fine tolerance
+  * within 2.5 nA of the middle, growing twofold on the side of the trip.
+  if $low_ok = 0 or $upper_ok = 0
+    option reltol=1e-3
+    set grown = 0
+    while $low_ok = 0 or $upper_ok = 0
+      if $low_ok = 0 and $upper_ok = 0
+        echo "Error: the decision reads the same way on both sides of the bracket with clock $clock"
+        quit 1
       end
-      alter iforce dc = $upper
+      let width = $upper - $low
+      if abs($low) > 6.4e-6 or abs($upper) > 6.4e-6
+        echo "Error: the decision does not change between -6.4 uA and 6.4 uA with clock $clock"
+        quit 1
+      end
+      if $low_ok = 0
+        set upper = "$low"
+        set upper_ok = 1
+        let low = $low - 4 * width
+        set low = "$&low"
+        alter iforce dc = $low
+        tran 2n $stop 0 20n
+        meas tran level find v(cmp_n) at=$read_at
+        if level > $half
+          set low_ok = 1
+        end
+      else
+        set low = "$upper"
+        set low_ok = 1
+        let upper = $upper + 4 * width
+        set upper = "$&upper"
+        alter iforce dc = $upper
+        tran 2n $stop 0 20n
+        meas tran level find v(cmp_n) at=$read_at
+        if level < $half
+          set upper_ok = 1
+        end
+      end
+    end
+    let width = $upper - $low
+    while width > 4e-9
+      let middle = ($low + $upper) / 2
+      set middle = "$&middle"
+      alter iforce dc = $middle
       tran 2n $stop 0 20n
       meas tran level find v(cmp_n) at=$read_at
       if level < $half
-        set bracketed = $low_reads_low
+        set upper = "$middle"
+      else
+        set low = "$middle"
       end
-      if $bracketed = 0
-        set low = -400e-9
-        set upper = 400e-9
+      let width = $upper - $low
+    end
+    option reltol=1e-4
+    let middle = ($low + $upper) / 2
+    let low = middle - 2.5e-9
+    let upper = middle + 2.5e-9
+    set low = "$&low"
+    set upper = "$&upper"
+    alter iforce dc = $low
+    tran 2n $stop 0 20n
+    meas tran level find v(cmp_n) at=$read_at
+    set low_ok = 0
+    if level > $half
+      set low_ok = 1
+    end
+    alter iforce dc = $upper
+    tran 2n $stop 0 20n
+    meas tran level find v(cmp_n) at=$read_at
+    set upper_ok = 0
+    if level < $half
+      set upper_ok = 1
+    end
+    set grown = 0
+    while $low_ok = 0 or $upper_ok = 0
+      if ($low_ok = 0 and $upper_ok = 0) or $grown > 5
+        echo "Error: the fine bracket does not close near the trip found at the default tolerance with clock $clock"
+        quit 1
       end
+      let width = $upper - $low
+      if $low_ok = 0
+        set upper = "$low"
+        set upper_ok = 1
+        let low = $low - width
+        set low = "$&low"
+        alter iforce dc = $low
+        tran 2n $stop 0 20n
+        meas tran level find v(cmp_n) at=$read_at
+        if level > $half
+          set low_ok = 1
+        end
+      else
+        set low = "$upper"
+        set low_ok = 1
+        let upper = $upper + width
+        set upper = "$&upper"
+        alter iforce dc = $upper
+        tran 2n $stop 0 20n
+        meas tran level find v(cmp_n) at=$read_at
+        if level < $half
+          set upper_ok = 1
+        end
+      end
+      let grown = $grown + 1
+      set grown = "$&grown"
     end
   end
-  if $bracketed = 0
-    echo "Error: the decision does not change between -0.4 uA and 0.4 uA with clock $clock"
-    quit 1
-  end
 
-  * bisect
+  * bisect at the fine tolerance
   let width = $upper - $low
   while width > $resolution
     let middle = ($low + $upper) / 2

@@ -410,10 +410,12 @@ signoff/rajamp.toml on revision @REV@, on the extracted core.
        spans 1 uV, after a decision two codes below and one two codes above. trip_shift is at most
        @TRIPSHIFT@; clock_independence and clock_independence_fast are 0 at every corner, and
        clock_independence has left signoff/pending. The strobe falls @STROBE@ after the edge, and
-       vccd draws @IVCCD@ through the search. The planted fault strobe_charged_by_clock (the strobe's
-       line charged and discharged by the clock, as the preset's line is, so with a short clock the
-       latch window opens again and the decision is taken at the next edge) fails trip_shift.
-     - trip at every corner after a decision below and above (trip_shift, trip_error); clocking at every
+       vccd draws @IVCCD@ through the search. The planted fault g7_clamp_held_off (the clamp between g7
+       and out never closes, so each decision starts where the previous one left out) fails
+       trip_shift at every corner. The planted fault strobe_charged_by_clock (the strobe's line
+       charged and discharged by the clock, as the preset's line is) stops the decision at fast_hot,
+       where the trip bench finds no trip, and fails the function row.
+     - trip at every corner (trip_shift, trip_error); clocking at every
        corner (clock_independence, clock_independence_fast, strobe_time, calibration_vccd); the model's
        comparator at the strobe (model_agreement)
    * - R37

@@ -415,3 +415,32 @@ the Mz gate stack, where the faulty follower never settled and the bench gave an
 failing figure, so the fault was not caught. The loaded loop in the low-power mode is now a bench of
 its own (drive_loop), which runs the loop's ac analysis alone. The same run also failed the lock check,
 because the locked limits of the bias, the trim DAC and the switches had not been copied into signoff/.
+
+Sign-off run still over its time
+--------------------------------
+
+With the drive bench split and Gear's rule at a reltol of 1e-4 in every calibration bench, the
+sign-off run of revision 2990d4e took 1935 s for its rows alone, and its planted faults ran each
+fault's runs one after another: the strobe fault's trip runs, whose trips lie hundreds of uV apart
+and need wide brackets, took 540 to 750 s each, and the class-AB sink fault's drive runs 320 to
+560 s each. In the drive bench every operating point falls back to gmin stepping with three copies of
+the macro, and its DC sweep did so at each of its 91 points. Now the drive bench's operating points
+(the quiescent current, the peak currents, the header drop and the settled error) are a bench of
+their own, drive_dc, without the sweep, which stays in the drive bench for the datasheet; the
+calibration benches other than the trip bench run at the default tolerance; the trip row runs after
+one prior decision, because a decision two codes above gave the same shift as one two codes below
+within 0.01 uV at every corner (trip bench on the netlists of revision 2990d4e, bisected to 0.1 nA); and the rows of the longest benches come first among the project's
+own rows, so that their runs start early.
+
+Planted strobe fault that the trip bench cannot measure
+-------------------------------------------------------
+
+The first planted fault for the trip_shift row charged and discharged the strobe's line by the clock,
+as the preset's line is. In the sign-off run of revision 39e605a the trip bench at slow_cold could not
+bracket the 1 us trip within 0.4 uA, and with brackets grown to 6.4 uA the decision at fast_hot read
+the same way at every forced current, so the bench stopped with an error and the fault was not caught.
+The fault stays, caught by the function row (settled follower error 1.9 mV at slow_cold, macro bench
+on the schematic switches). The trip_shift row now guards a fault of the out preset, the clamp
+between g7 and out held off, which gave shifts of 30.7, 62.6 and 16.1 uV at tt, slow_cold and fast_hot.
+The trip bench now grows a bracket that misses fourfold at the default tolerance, up to 6.4 uA, before
+it bisects at the fine one.

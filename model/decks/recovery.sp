@@ -1,6 +1,7 @@
 * Gear integration, because with the trapezoidal rule the kit latch that holds each decision
-* flips as its gate falls, with its input still. At the default tolerance the offset bench gave
-* the offsets of a reltol of 1e-4 within 1 nV (tt, sample 1), in about a third of the time.
+* flips as its gate falls, with its input still. At the default tolerance one sample at fast_hot,
+* whose last decision lies within a few uV of its trip, ends a code away from the model's (0.55 mV
+* against the 0.6 mV row), where a reltol of 1e-4 gave the same code.
 .options method=gear
 
 * supplies

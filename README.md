@@ -86,7 +86,8 @@ In the model row 14 of the 15 samples end on the same code in the model and the 
 | every trim DAC group one unit short (57 units in place of 63) | trim DAC generator | trim_span |
 | class-AB sink on o1 drawn with one finger in place of two | rajamp_stage2 and the layout script | drive_error |
 | bit under test dropped on the wrong comparator level | rtl/rajamp_cal.sv | logic_bench |
-| strobe line charged and discharged by the clock, as the preset's line is, so the decision follows the clock edge again | rajamp_switches | trip_shift |
+| clamp between g7 and out held off, so out is not preset and each decision starts where the last one left it | rajamp_switches | trip_shift |
+| strobe line charged and discharged by the clock, as the preset's line is, so the latch window opens again before the next edge | rajamp_switches | function (the trip bench finds no trip at fast_hot, where the decision no longer changes) |
 | switch across the low-power part of the Mz gate diode tied on, so the diode keeps its full-power W/L at a quarter of its current | rajamp_bias | drive_pm_lp |
 | stage 1 n-well tap ring without its strap to vdda | layout script | LVS of signoff/rajamp_core.toml |
 
@@ -171,7 +172,7 @@ In the tt drive run the settled error rises almost linearly with the distance of
 | done | out | vccd | calibration complete |
 | lp | in | vccd | low-power mode when high: a quarter of the bias current, taken only while done is high and pd low |
 
-In power-down the bias lines go to their off rails, M7's supply header opens once g7 has reached vdda, o1 and vfn are pulled to vssa, g7 and vfp to vdda, and Ib is off. pd high forces cal low at once and holds an unfinished search in its start state. Two clock edges after pd falls, an unfinished search starts again from 100000, and a finished one keeps its code. The search decides one bit a clock cycle. In calibration o1 is preset to vg6r, g7 to vg7r and out to vcm after each rising clock edge, for 80 to 210 ns over the corners (preset_length), which clears the previous decision; o1 is then free for the rest of the cycle before the next decision. The clocking bench calibrates the same part with a 1 us, a 4 us and a 0.8 us clock; the codes and the one corner where they differ are under Results.
+In power-down the bias lines go to their off rails, M7's supply header opens once g7 has reached vdda, o1 and vfn are pulled to vssa, g7 and vfp to vdda, and Ib is off. pd high forces cal low at once and holds an unfinished search in its start state. Two clock edges after pd falls, an unfinished search starts again from 100000, and a finished one keeps its code. The search decides one bit a clock cycle. In calibration each rising clock edge starts a preset (preset_length under Results), in which o1 is clamped to vg6r and g7 to out, so that M7 runs as a diode and out rests at g7's quiescent level, which clears the previous decision. The latch window opens at the end of the preset and releases the clamps. A strobe delay, started by the same edge, closes the window and the first latch (strobe_time under Results), the clamps close again about 10 ns later, and the second latch holds the decision as cmp_n until the next strobe, so the logic reads the same decision at the next edge of any clock longer than the strobe time. The clocking bench calibrates the same part with a 1 us, a 4 us and a 0.8 us clock, and the trip bench measures how far the trip moves between them (trip_shift); both are under Results.
 
 ## Using the project
 
