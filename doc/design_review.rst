@@ -382,7 +382,7 @@ The revision with the class-AB stage and the redesigned first stage was run on a
 calibration was run on the extracted core with a forced offset: a current of -60 to +60 nA in 4 nA
 steps into the mirror node a, in a copy of the clocking bench with its 1 us, 4 us and 0.8 us clocks.
 Findings R30, R37 and R38 follow. The figures of the fixes are those of the sign-off run of
-signoff/rajamp.toml on revision @REV@, on the extracted core.
+signoff/rajamp.toml on revision 07c5c91, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -407,10 +407,11 @@ signoff/rajamp.toml on revision @REV@, on the extracted core.
        strobe closes, and a second latch (dlxtn_1) holds cmp_n from strobe to strobe, so the logic
        reads the same decision at the next edge of any clock. The trip bench holds the code nearest
        the follower's balance, forces a current into a and bisects each clock's trip until its bracket
-       spans 1 uV, after a decision two codes below and one two codes above. trip_shift is at most
-       @TRIPSHIFT@; clock_independence and clock_independence_fast are 0 at every corner, and
-       clock_independence has left signoff/pending. The strobe falls @STROBE@ after the edge, and
-       vccd draws @IVCCD@ through the search. The planted fault g7_clamp_held_off (the clamp between g7
+       spans 1 uV, after a decision two codes below (one two codes above gave the same shift within
+       0.01 uV on the netlists of revision 2990d4e). trip_shift is at most
+       0.49, 0.98 and 1.95 uV at tt, slow_cold and fast_hot; clock_independence and clock_independence_fast are 0 at every corner, and
+       clock_independence has left signoff/pending. The strobe falls 338, 555 and 208 ns after the edge at tt, slow_cold and fast_hot, and
+       vccd draws 0.047, 0.034 and 0.130 uA at tt, slow_cold and fast_hot through the search. The planted fault g7_clamp_held_off (the clamp between g7
        and out never closes, so each decision starts where the previous one left out) fails
        trip_shift at every corner. The planted fault strobe_charged_by_clock (the strobe's line
        charged and discharged by the clock, as the preset's line is) stops the decision at fast_hot,
@@ -424,7 +425,7 @@ signoff/rajamp.toml on revision @REV@, on the extracted core.
      - a margin that no table shows
      - The ac bench prints gain_margin_db, the least -20 log10 abs(T) where the loop phase crosses
        -180 deg (modulo 360) above the unity-gain frequency, negative for an unstable loop. It is
-       @GM@, and @GMHEAVY@ at the heavy crossing.
+       11.7, 12.0 and 10.6 dB at tt, slow_cold and fast_hot, and 9.1 dB at the heavy crossing.
      - ac at every corner (gain_margin) and at fast_hot with 1.62 V and 6 pF (gain_margin_heavy)
    * - R38
      - make typ, the first command that the README gives, rewrote the committed doc/macro_tt.png, so a
@@ -440,7 +441,7 @@ Review of the third-phase plan
 The third phase of the plan (the decision threshold, the low-power mode, the blocks still to be
 drawn) was read against the specification, the netlists and the measured results, case by case by
 hand, with nothing simulated. Findings R31 to R36 follow; the blocks still to be drawn are open in
-signoff/pending. The figures are those of the sign-off run of signoff/rajamp.toml on revision @REV@,
+signoff/pending. The figures are those of the sign-off run of signoff/rajamp.toml on revision 07c5c91,
 on the extracted core.
 
 .. list-table::
@@ -464,25 +465,26 @@ on the extracted core.
        gate drive into 2 kOhm at 0.4 V, and the loaded follower rings.
      - oscillation in a legal mode
      - The stack's diode is switched to 0.42/8 um, a quarter of its W/L, in the low-power mode, so its
-       overdrive holds (see doc/failures.rst for the first cut, at -15.8 deg). drive_pm_lp is
-       @DRIVEPMLP@. The planted fault mz_diode_switch_tied_on (the diode left at its full-power W/L)
+       overdrive holds (Design failures, 'Loaded follower ringing in the low-power mode', gives the
+       first cut, at -15.8 deg). drive_pm_lp is
+       101.3, 113.4 and 93.2 deg at tt, slow_cold and fast_hot. The planted fault mz_diode_switch_tied_on (the diode left at its full-power W/L)
        fails drive_pm_lp.
      - drive_loop with lp high at every corner (drive_pm_lp)
    * - R33
      - A wake into the low-power mode at a quarter current would take about 3.7, 4.7 and 2.9 us.
      - a budget that cannot be met
      - The macro wakes at full power and enters the low-power mode once a delay in the switches,
-       started by the bias, has run out. wake_lp is @WAKELP@, and mode_change @MODECHANGE@.
+       started by the bias, has run out. wake_lp is 1.36, 2.01 and 0.83 us at tt, slow_cold and fast_hot, and mode_change 0.71, 0.90 and 0.36 us at tt, slow_cold and fast_hot.
      - wake with lp high at every corner (wake_lp); modes at every corner (mode_change)
    * - R34
      - The pair is in moderate inversion, so at a quarter current gm1 falls by about 2.8, and with a
        trim unit that follows the bias current one code shrinks to 0.70 of its size.
      - thin offset margin, and a false premise in the plan
      - The trim reference sums a beta-multiplier current and a VGS/R current. In the low-power mode
-       the first falls with vbp and a second diode takes 60% of the second, so the reference falls to
-       0.30 of its value while gm1 falls by 3.3 to 3.5, and one code is @LSBLP@ with lp high against
-       @LSB@ at full power. offset_lp, with the code found at full power and measured in the same
-       transient as the offset, is at most @OFFSETLP@ over 10 samples.
+       the first falls with vbp and a second diode takes 60% of the second, so the reference falls
+       with gm1, and one code is 0.530, 0.581 and 0.507 mV at tt, slow_cold and fast_hot with lp high against
+       0.509, 0.571 and 0.520 mV at tt, slow_cold and fast_hot at full power. offset_lp, with the code found at full power and measured in the same
+       transient as the offset, is at most 0.746, 0.851 and 1.047 mV at tt, slow_cold and fast_hot over 10 samples.
      - offset with 10 samples at every corner (offset_lp); trim with lp high and at full power (lsb_lp, lsb)
    * - R35
      - With lp high from power-on, a bias near a quarter of its current at the first edges would
@@ -497,7 +499,7 @@ on the extracted core.
      - In the low-power mode Rz follows about 1/sqrt(I) while 1/(gm6 + gm7) grows by about 2.6, so the
        zero moves from about 2.9 to 4.3 GB and the mirror pole falls to about 2.4 GB at fast_hot.
      - thin phase margin at the heavy-load crossing
-     - Rows at the crossing where the margin is least. pm_lp_heavy is @PMLPHEAVY@ and pm_lp @PMLP@;
-       the mirror pole over GB with lp high is @MPLP@.
+     - Rows at the crossing where the margin is least. pm_lp_heavy is 65.4 deg and pm_lp 73.0, 74.5 and 68.9 deg at tt, slow_cold and fast_hot;
+       the mirror pole over GB with lp high is 3.48, 3.81 and 3.11 at tt, slow_cold and fast_hot.
      - ac with lp high at every corner and at fast_hot with 1.62 V and 6 pF (pm_lp, pm_lp_heavy);
        noise with lp high (mirror_pole_lp)

@@ -441,6 +441,18 @@ bracket the 1 us trip within 0.4 uA, and with brackets grown to 6.4 uA the decis
 the same way at every forced current, so the bench stopped with an error and the fault was not caught.
 The fault stays, caught by the function row (settled follower error 1.9 mV at slow_cold, macro bench
 on the schematic switches). The trip_shift row now guards a fault of the out preset, the clamp
-between g7 and out held off, which gave shifts of 30.7, 62.6 and 16.1 uV at tt, slow_cold and fast_hot.
+between g7 and out held off, which gave shifts of 30.7, 62.6 and 16.1 uV at tt, slow_cold and
+fast_hot in the planted-fault runs of the sign-off run of revision 07c5c91.
 The trip bench now grows a bracket that misses fourfold at the default tolerance, up to 6.4 uA, before
 it bisects at the fine one.
+
+Calibration sweep outside its bound after the strobe
+----------------------------------------------------
+
+In `make calsweep` of revision 07c5c91 the residual inside the trim span missed its bound of half a
+code plus 0.1 mV at 6 points at tt (up to 0.405 mV against 0.354 mV) and at 1 point at slow_cold
+(0.619 mV at -14 mV against 0.386 mV), where the record of revision c37a0f1 had met it everywhere.
+The decision at the strobe lies off the comparator's balance by the trip_error row, -73, -205 and
++122 uV at tt, slow_cold and fast_hot, which adds to the half code. Its sign differs between
+slow_cold and fast_hot, so a change of the centring sink cannot take it out at every corner. It stays
+open in signoff/pending; the offset rows are met.

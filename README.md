@@ -19,8 +19,8 @@ A PMOS input pair with an NMOS mirror load drives a class-AB second stage. The N
   inp ---+   |   +--------------+  +--------------+  +------------+  |
   inn -+ |   +-->| rajamp_      |  | rajamp_      |  | rajamp_    |  |
   vcm -+-+------>| switches     |->| stage1       |->| stage2     |--+-- out --> 5 pF
-  pd, clk ------>| pd, cal, Rz  |  | PMOS pair,   |o1| class AB,  |  |
-                 | presets      |  | NMOS mirror  |  | Cc + Rz    |  +-- nand2 (kit cell, gated by cal)
+  pd,clk,lp_on ->| pd, cal, Rz  |  | PMOS pair,   |o1| class AB,  |  |
+                 | presets      |  | NMOS mirror  |  | Cc + Rz    |  +-- nand2 and two latches (kit cells)
                  +--------------+  +------+-------+  +------------+
                                           ^ a, o1
                                    +------+-------+
@@ -41,44 +41,51 @@ Each block is one hand-written SPICE subcircuit in `analog/`, except `analog/raj
 
 ## Results
 
-The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC and the sampling gate as schematics with junction areas and estimated wire loads. The figures in the tables come from one `signoff run signoff/rajamp.toml -j 8` of revision 8a95dea (its table is build/signoff/rajamp/spec/values.csv), in which every row is met except clock_independence at slow_cold, which stands in `signoff/pending` (see Open items). The model row comes from `make model` of revision c37a0f1. The noise and PSRR rows of the specification are stretch rows, printed and not gating; both are met, and the own rows noise_margin (at most 57 nV/rtHz) and psrr_low_supply and psrr_high_supply (at least 63 dB) hold them with margin. The datasheet for integration, built by `make datasheet`, is [doc/datasheet.md](doc/datasheet.md). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, the model's of 5, and the other figures are nominal. Note that a fixed seed gives each device its draw in netlist order, so a device added to any block redraws every sample.
+The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn, and every bench simulates its extraction (Magic, capacitance only) with the bias, the switches, the trim DAC, the sampling gate and the two decision latches as schematics with junction areas and estimated wire loads. The figures in the tables come from one `signoff run signoff/rajamp.toml -j 8` of revision 07c5c91 (its table is build/signoff/rajamp/spec/values.csv), in which every row is met, the model row included. The noise and PSRR rows of the specification are stretch rows, printed and not gating; both are met, and the own rows noise_margin (at most 57 nV/rtHz) and psrr_low_supply and psrr_high_supply (at least 63 dB) hold them with margin. The datasheet for integration, built by `make datasheet`, is [doc/datasheet.md](doc/datasheet.md). Offset figures are the worst of 10 fixed-seed mismatch samples at each corner, the model's of 5, and the other figures are nominal. Note that a fixed seed gives each device its draw in netlist order, so a device added to any block redraws every sample.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| DC open-loop gain (dB) | at least 65 | extracted core | 74.4 | 73.5 | 74.6 |
-| Unity-gain bandwidth (MHz) | at least 5 | extracted core | 8.85 | 5.54 | 12.3 |
-| Phase margin, unity-gain follower (deg) | at least 55 | extracted core | 77.4 | 76.2 | 70.8 |
-| Phase margin with mismatch, worst of 10 samples (deg) | at least 55 (own row) | extracted core | 76.2 | 74.9 | 69.8 |
-| Phase margin with 6 pF, both supplies at 1.62 V (deg) | at least 55 (own row) | extracted core | | | 62.8 |
-| Offset after calibration, worst sample (mV) | at most 1.5 | extracted core | 0.200 | 0.405 | 0.226 |
-| Offset before trim, worst sample (mV) | reported | extracted core | 3.06 | 3.26 | 2.90 |
-| Trim span, smaller side (mV) | at least 15 at slow | extracted core | | 17.4 | |
-| Wake from a settled power-down to 0.1% of a 0.5 V step, codes 16 and 48 (us) | at most 2 | extracted core | 0.913 | 1.168 | 0.717 |
-| Bias start-up (us) | at most 2 | extracted core | 0.947 | 1.181 | 0.758 |
-| Peak of vddsw above vdda at power-down entry (mV) | at most 50 (own row) | extracted core | 11.6 | 11.3 | 7.3 |
+| DC open-loop gain (dB) | at least 65 | extracted core | 74.3 | 73.5 | 74.6 |
+| Unity-gain bandwidth (MHz) | at least 5 | extracted core | 8.82 | 5.52 | 12.3 |
+| Phase margin, unity-gain follower (deg) | at least 55 | extracted core | 77.2 | 76.1 | 70.6 |
+| Phase margin with mismatch, worst of 10 samples (deg) | at least 55 (own row) | extracted core | 75.6 | 74.7 | 69.2 |
+| Phase margin with 6 pF, both supplies at 1.62 V (deg) | at least 55 (own row) | extracted core |  |  | 62.6 |
+| Gain margin, unity-gain follower (dB) | reported (own row) | extracted core | 11.7 | 12.0 | 10.6 |
+| Gain margin with 6 pF, both supplies at 1.62 V (dB) | reported (own row) | extracted core |  |  | 9.1 |
+| Offset after calibration, worst sample (mV) | at most 1.5 | extracted core | 0.363 | 0.436 | 0.564 |
+| Offset before trim, worst sample (mV) | reported | extracted core | 2.58 | 2.89 | 2.38 |
+| Trim span, smaller side (mV) | at least 15 at slow | extracted core |  | 17.4 |  |
+| One trim code at the input (mV) | reported (own row) | extracted core | 0.509 | 0.571 | 0.520 |
+| Wake from a settled power-down to 0.1% of a 0.5 V step, codes 16 and 48 (us) | at most 2 | extracted core | 0.918 | 1.173 | 0.720 |
+| Bias start-up (us) | at most 2 | extracted core | 0.949 | 1.187 | 0.759 |
+| Peak of vddsw above vdda at power-down entry (mV) | at most 50 (own row) | extracted core | 11.6 | 11.2 | 7.4 |
 | Calibration done after power-on (us) | at most 12 | extracted core | 8.50 | 8.50 | 8.50 |
-| Code with a 4 us clock less code with a 1 us clock | exactly 0 (own row) | extracted core | 0 | -1 (open) | 0 |
+| Code with a 4 us clock less code with a 1 us clock | exactly 0 (own row) | extracted core | 0 | 0 | 0 |
 | Code with a 0.8 us clock less code with a 1 us clock | exactly 0 (own row) | extracted core | 0 | 0 | 0 |
-| Longest o1 preset after a clock edge (ns) | reported | extracted core | 126 | 204 | 78 |
-| Least distance of cmp_n from vccd/2 at a decision (V) | reported | extracted core | 0.896 | 0.787 | 0.988 |
-| Model against transistors, residual offset, worst seed (mV) | at most 0.6 | model and block runs | 0.000 | 0.000 | 0.503 |
-| Settled follower error at 0.9 V after calibration and step (mV) | at most 1.5 | extracted core | 0.199 | 0.300 | 0.081 |
-| Settled follower error at 0.4 V, foot of the step (mV) | at most 1.5 (own row) | extracted core | 0.359 | 0.058 | 0.288 |
-| Lowest input within 1.5 mV of the error at 0.9 V (V) | at most 0.35 (own row) | extracted core | 0.10 | 0.10 | 0.15 |
-| Highest input within 1.5 mV of the error at 0.9 V (V) | at least 1.05 (own row) | extracted core | 1.40 (end of the walk) | 1.06 | 1.40 (end of the walk) |
-| Active supply current (uA) | at most 190 at tt | extracted core | 160.0 | | |
-| Power-down current at 70 C (nA) | at most 100 | extracted core | 10.6 | 5.9 | 52.0 |
-| Held register leakage at 70 C (nA) | reported | schematic | 0.87 | 0.56 | 3.34 |
-| Offset after a search interrupted by power-down (mV) | at most 1.5 (own row) | extracted core | 0.199 | 0.300 | 0.081 |
-| Input noise at 1 kHz (nV/rtHz) | stretch, below 60; at most 57 (own row) | extracted core | 51.0 | 52.7 | 52.7 |
+| Trip with a 0.8 us or 4 us clock less trip with a 1 us clock (uV) | at most 10 (own row) | extracted core | 0.49 | 0.98 | 1.95 |
+| Follower offset at the 1 us clock's trip, same code (uV) | reported (own row) | extracted core | -73 | -205 | 122 |
+| Longest o1 preset after a clock edge (ns) | reported | extracted core | 91 | 147 | 59 |
+| Longest time from a clock edge to the strobe (ns) | reported (own row) | extracted core | 338 | 555 | 208 |
+| Mean vccd current through the 1 us search (uA) | reported (own row) | extracted core | 0.047 | 0.034 | 0.130 |
+| Least distance of cmp_n from vccd/2 at a decision (V) | reported | extracted core | 0.900 | 0.810 | 0.990 |
+| Model against transistors, residual offset, worst seed (mV) | at most 0.6 | model and block runs | 0.000 | 0.000 | 0.545 |
+| Settled follower error at 0.9 V after calibration and step (mV) | at most 1.5 | extracted core | 0.199 | 0.267 | 0.600 |
+| Settled follower error at 0.4 V, foot of the step (mV) | at most 1.5 (own row) | extracted core | 0.360 | 0.401 | 0.771 |
+| Lowest input within 1.5 mV of the error at 0.9 V (V) | at most 0.35 (own row) | extracted core | 0.10 | 0.10 | 0.14 |
+| Highest input within 1.5 mV of the error at 0.9 V (V) | at least 1.05 (own row) | extracted core | 1.40 (end of the walk) | 1.12 | 1.40 (end of the walk) |
+| Active supply current (uA) | at most 190 at tt | extracted core | 159.7 |  |  |
+| Power-down current at 70 C (nA) | at most 100 | extracted core | 12.1 | 6.2 | 63.3 |
+| Held register leakage at 70 C (nA) | reported | schematic | 0.92 | 0.63 | 3.56 |
+| Offset after a search interrupted by power-down (mV) | at most 1.5 (own row) | extracted core | 0.199 | 0.267 | 0.600 |
+| Input noise at 1 kHz (nV/rtHz) | stretch, below 60; at most 57 (own row) | extracted core | 51.1 | 52.7 | 52.7 |
 | PSRR at 1 kHz (dB) | stretch, at least 60 | extracted core | 71.7 | 64.8 | 71.7 |
 | PSRR at 1 kHz, both supplies at 1.62 V (dB) | at least 63 (own row) | extracted core | 77.3 | 64.8 | 70.9 |
 | PSRR at 1 kHz, both supplies at 1.98 V (dB) | at least 63 (own row) | extracted core | 72.4 | 72.0 | 71.7 |
-| Mirror pole over the unity-gain frequency | at least 2.5 (own row) | extracted core | 2.86 | 3.31 | 2.52 |
+| Mirror pole over the unity-gain frequency | at least 2.5 (own row) | extracted core | 2.86 | 3.32 | 2.52 |
 | CMRR at 1 kHz, input at 0.9 V (dB) | reported | extracted core | 86.7 | 58.7 | 95.4 |
 | Output impedance at 100 kHz, follower (Ohm) | reported | extracted core | 10.9 | 15.9 | 8.5 |
 
-In the model row 14 of the 15 samples end on the same code in the model and the transistors, within 0.1 uV. At fast_hot sample 2 the transistors' closest decision lay 4 uV from its trip, well inside the comparator noise of one decision, and the model ended one code below the transistors, a difference of 0.503 mV. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The calibration logic passes its Icarus testbench and reset test with no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, 497.6 ns of setup slack and 0.138 ns of hold slack at the slow and fast corners with a 5% derate. Five planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the checks can fail; the four of signoff/rajamp.toml were each caught in the run above, and the layout fault in the run of signoff/rajamp_core.toml:
+In the model row 14 of the 15 samples end on the same code in the model and the transistors, within 0.1 uV. At fast_hot sample 4 the model ended one code from the transistors, a difference of 0.545 mV against the 0.6 mV row; `make model` of the same revision gives the same figure. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The calibration logic passes its Icarus testbench and reset test with no failure and no unknown output, and the stock OpenROAD flow routes it with no violation, 397.4 ns of setup slack and 0.141 ns of hold slack at the slow and fast corners with a 5% derate. Eight planted faults, each a patch in tests/faults/ that signoff applies to a copy, show that the checks can fail; the seven of signoff/rajamp.toml were each caught in the run above, and the layout fault in the run of signoff/rajamp_core.toml:
 
 | Fault | Where | Row or check that catches it |
 |---|---|---|
@@ -95,42 +102,44 @@ The supply currents below come from the supply bench runs of the same sign-off r
 
 | Supply current | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Active at 27 C (uA) | 160.0 | | |
-| Active at 70 C (uA) | 177.1 | 146.7 | 216.1 |
-| Power-down at 27 C (nA) | 4.5 | | |
-| Power-down at 70 C (nA) | 10.6 | 5.9 | 52.0 |
+| Active at 27 C (uA) | 159.7 | | |
+| Active at 70 C (uA) | 176.7 | 146.4 | 215.6 |
+| Active with lp high at 27 C (uA) | 48.1 | | |
+| Active with lp high at 70 C (uA) | 53.5 | 44.0 | 66.2 |
+| Power-down at 27 C (nA) | 4.7 | | |
+| Power-down at 70 C (nA) | 12.1 | 6.2 | 63.3 |
 
 The input range was measured by the range bench, which calibrates, then steps the follower's input down from 0.9 V in 10 mV steps to 0.1 V and back up to 1.4 V, and reports the lowest and the highest input within which the error stays within 1.5 mV of its value at 0.9 V. The follower holds:
 
 | Input range (V) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Nominal supplies | 0.10 to 1.40 (end of the walk) | 0.10 to 1.06 | 0.15 to 1.40 (end of the walk) |
+| Nominal supplies | 0.10 to 1.40 (end of the walk) | 0.10 to 1.12 | 0.14 to 1.40 (end of the walk) |
 | Both supplies at 1.62 V | | | 0.19 to 1.40 (end of the walk) |
 
 At slow_cold the upper limit is set by the tail, which has about 0.11 V left with the input at 0.9 V and 1.62 V. In `make crossings` of revision c37a0f1 the lowest input is at most 0.31 V (fs, 1.62 V, 70 C) and the highest at least 1.06 V (sf and ss at 1.62 V and 0 C) at every crossing, and drive_pm_low is at least 94.8 deg (fs, 1.62 V, 0 C); every row was met at every crossing (doc/crossings.rst).
 
-The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and sf and fs at both supplies and temperatures) are run by `make crossings`, whose last record is doc/crossings.rst. Before the input range was mended, ff at 1.62 V and 70 C missed the range and function_low rows, so that case is kept as two rows of signoff/rajamp.toml (fast_hot with both supplies at 1.62 V). The sf and fs crossings stay in `make crossings`, because the configuration holds only the three sign-off corners and a fourth would run every row. `make calsweep` forces input offsets from -15 mV to +15 mV into the pair at tt and slow_cold on the schematic; its last record is doc/calsweep.rst, and at tt and slow_cold the code rises monotonically and the residual stays within half a code plus 0.1 mV at every point inside the trim span. The records of `make model`, `make crossings`, `make calsweep` and `make settling` were made on revision c37a0f1, whose netlists and layout script are those of 8a95dea.
+The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and sf and fs at both supplies and temperatures) are run by `make crossings`, whose last record is doc/crossings.rst. Before the input range was mended, ff at 1.62 V and 70 C missed the range and function_low rows, so that case is kept as two rows of signoff/rajamp.toml (fast_hot with both supplies at 1.62 V). The sf and fs crossings stay in `make crossings`, because the configuration holds only the three sign-off corners and a fourth would run every row. `make calsweep` forces input offsets from -15 mV to +15 mV into the pair at tt and slow_cold on the schematic; its last record is doc/calsweep.rst. At tt and slow_cold the code rises monotonically, but since the decision moved to the strobe the residual misses its bound of half a code plus 0.1 mV at 6 points at tt (up to 0.405 mV) and at 1 point at slow_cold (0.619 mV at -14 mV), because the decision lies off the comparator's balance by the trip_error row; that bound stands in `signoff/pending`. The records of `make model`, `make crossings`, `make calsweep` and `make settling` were made on revision c37a0f1, whose netlists and layout script are those of 8a95dea.
 
 The noise bench splits the input noise by block from .noise (noise_blocks.csv in each run). At slow_cold the mirror gives 37.1 nV/rtHz, the class-AB sink and its reference 23.7, the pair 20.6 and the trim DAC 15.9, and the mirror's pole sits at 2.5 GB at fast_hot, its floor. The noise is met with 4.3 nV/rtHz to spare by a 24 uA tail, which raises gm1 by about 1.5, with Cc and the trim unit scaled with it, a longer pair (41/2.5 um), a mirror of 11/2.25 um a side sized to its pole floor, res_high_po degeneration under the class-AB sink and its reference, and larger trim DAC units (4.2/4.2 um). The PSRR paths bench splits the supply rejection at 1 kHz into the tail's gate, the tail's output conductance and the output stage with the bias. At slow_cold with 1.62 V the last two have opposite signs (58.3 and 62.7 dB) and their sum is 64.8 dB, so that figure still leans on a partial cancellation; signoff/pending keeps it as an open item with the attempts made. The held register's leakage comes from kit flip-flops and buffers that stand in for the synthesised register, because d_cosim models the logic without leakage.
 
 ### Resistive load
 
-The class-AB output stage drives resistive loads, which the first phase left as later work. The drive bench loads the output with 2 kOhm and 5 pF returned to its own stiff 0.9 V source and runs, in the same sign-off run:
+The class-AB output stage drives resistive loads, which the first phase left as later work. The drive benches load the output with 2 kOhm and 5 pF returned to their own stiff 0.9 V source: drive_dc takes the operating points (the quiescent current, the peak currents, the header drop and the settled error), drive the loop, the DC sweep and the transients, and drive_loop the loop alone with lp high. In the same sign-off run:
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Settled error, inverting gain of -1 with 20 kOhm res_high_po, out at 0.2 V and at vdda - 0.2 V, code 32 (mV) | at most 10 (own row) | 6.93 | 7.74 | 6.49 |
+| Settled error, inverting gain of -1 with 20 kOhm res_high_po, out at 0.2 V and at vdda - 0.2 V, code 32 (mV) | at most 10 (own row) | 6.93 | 7.74 | 6.50 |
 | Loop gain of the loaded follower (dB) | at least 45 (own row) | 48.1 | 46.2 | 49.2 |
-| Phase margin of the loaded follower (deg) | at least 55 (own row) | 81.4 | 78.9 | 78.3 |
-| Phase margin of the loaded follower, input at 0.4 V (deg) | at least 55 (own row) | 109.9 | 110.6 | 100.3 |
-| Wake to 0.1% with the input stepping from 0.9 V to 0.4 V at release (us) | at most 2 (own row) | 0.914 | 1.164 | 0.719 |
-| Output-stage quiescent current (uA) | reported | 77.5 | 56.6 | 107.1 |
-| Pole at M7's gate g7 (MHz) | reported | 6.76 | 5.92 | 7.59 |
+| Phase margin of the loaded follower (deg) | at least 55 (own row) | 81.2 | 78.8 | 78.2 |
+| Phase margin of the loaded follower, input at 0.4 V (deg) | at least 55 (own row) | 109.8 | 111.5 | 100.2 |
+| Wake to 0.1% with the input stepping from 0.9 V to 0.4 V at release (us) | at most 2 (own row) | 0.918 | 1.170 | 0.721 |
+| Output-stage quiescent current (uA) | reported | 77.4 | 56.5 | 106.8 |
+| Pole at M7's gate g7 (MHz) | reported | 6.75 | 5.91 | 7.58 |
 | Sink current, out held at 0.2 V (mA) | reported | 2.81 | 3.10 | 2.24 |
 | Source current, out held at vdda - 0.2 V (mA) | reported | 1.43 | 1.14 | 1.63 |
 | Header drop at that source current (mV) | reported | 81.3 | 82.7 | 78.7 |
-| Slew up, 0.5 V to 0.8 V (V/us) | reported | 3.54 | 2.34 | 5.56 |
-| Slew down, 0.8 V to 0.5 V (V/us) | reported | 4.54 | 3.04 | 7.07 |
+| Slew up, 0.5 V to 0.8 V (V/us) | reported | 3.53 | 2.33 | 5.55 |
+| Slew down, 0.8 V to 0.5 V (V/us) | reported | 4.52 | 3.03 | 7.04 |
 | Output swing into 2 kOhm, inverting gain of -1, error within 10 mV (V) | reported | 0.105 to 1.730 | 0.109 to 1.546 | 0.112 to 1.906 |
 
 In the tt drive run the settled error rises almost linearly with the distance of the output from 0.9 V, because the loaded loop gain is finite, and turns up steeply within about 0.15 V of each rail, where M6 or M7 leaves saturation. The plot is the settled error of the inverting circuit against its ideal output, from a DC sweep of its input in the drive runs (drawn by `make datasheet`). The quiescent current of the output stage stays within -27% and +38% of its tt value over the corners, and the pole at g7 sits near the unity-gain bandwidth, not above 4 GB as the plan's budget asked; that budget stands in signoff/pending.
@@ -139,15 +148,56 @@ In the tt drive run the settled error rises almost linearly with the distance of
 
 ![Power-up, calibration and a follower step at tt](doc/macro_tt.png)
 
+### Low-power mode
+
+The pin lp, on vccd, selects a quarter of the bias current. The logic passes it on as lp_on = lp and done and not pd, so the macro calibrates at full power, power-down overrides lp, and an lp held high through reset and the search takes effect when done rises. After pd falls the switches hold full power until a delay that the bias starts has run out (a 10 x 10 um MIM capacitor discharged by a 0.5 uA sink mirrored from vbn), so the macro wakes at full power and then enters the low-power mode. In the bias a second beta-multiplier resistor quarters the current, the Mz gate diode is switched to a quarter of its W/L so that Mz keeps its gate drive into 2 kOhm, and a second VGS/R diode lowers the trim reference as gm1 falls, so the code found at full power holds. The same sign-off run gives, with lp high:
+
+| Figure, lp high | Limit (own row) | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Active supply current of vdda (uA) | at most 50 at tt | 48.1 |  |  |
+| Active supply current of vdda at 70 C (uA) | reported | 53.5 | 44.0 | 66.2 |
+| DC open-loop gain (dB) | at least 65 | 71.3 | 70.5 | 71.7 |
+| Unity-gain bandwidth (MHz) | at least 1.5 | 2.29 | 1.55 | 3.32 |
+| Phase margin, unity-gain follower (deg) | at least 55 | 73.0 | 74.5 | 68.9 |
+| Phase margin with 6 pF, both supplies at 1.62 V (deg) | at least 55 |  |  | 65.4 |
+| Phase margin into 2 kOhm and 5 pF, input at 0.4 V (deg) | at least 55 | 101.3 | 113.4 | 93.2 |
+| Offset with the code found at full power, worst of 10 samples (mV) | at most 1.5 | 0.746 | 0.851 | 1.047 |
+| Wake to 0.1% of a 0.5 V step (us) | at most 3 | 1.363 | 2.010 | 0.831 |
+| Settling to 0.5 mV after lp changes either way (us) | at most 2 | 0.709 | 0.904 | 0.358 |
+| Change of the output at 0.9 V, full power to lp high (mV) | reported | 0.402 | 0.369 | 0.384 |
+| Input noise at 1 kHz (nV/rtHz) | reported | 65.8 | 71.6 | 63.1 |
+| One trim code at the input (mV) | reported | 0.530 | 0.581 | 0.507 |
+| Mirror pole over the unity-gain frequency | reported | 3.48 | 3.81 | 3.11 |
+
+For an integrator the lp timing is:
+
+| Event | Behaviour |
+|---|---|
+| lp while done is low (reset, search) | ignored: the macro calibrates at full power |
+| lp while pd is high | ignored: power-down overrides it |
+| pd falls with lp high | full power until the bias is up and the delay has run out, then low power; settled to 0.1% of a 0.5 V step within @WAKELP@ us (wake_lp, worst corner) |
+| lp changes while active | out moves by up to @MODEOFF@ mV (full power to low power) and stays within 0.5 mV of its final value @MODECH@ us after either edge at most (mode_change, worst corner) |
+
+The two modes side by side, typical at tt and worst over the three corners (for the offset, the worst of the 10 samples at the worst corner):
+
+| Figure | Full power, tt | Full power, worst | Low power, tt | Low power, worst |
+|---|---|---|---|---|
+| Active current of vdda (uA) | 159.7 |  | 48.1 |  |
+| Unity-gain bandwidth (MHz) | 8.82 | 5.52 | 2.29 | 1.55 |
+| Phase margin, unity-gain follower (deg) | 77.2 | 70.6 | 73.0 | 68.9 |
+| Input noise at 1 kHz (nV/rtHz) | 51.1 | 52.7 | 65.8 | 71.6 |
+| Wake to 0.1% of a 0.5 V step (us) | 0.918 | 1.173 | 1.363 | 2.010 |
+| Offset after calibration (mV) | 0.363 | 0.564 | 0.746 | 1.047 |
+
 ## Model
 
-`model/` holds a Python model of the amplifier and its calibration: the loop gain as a transfer function of the stages' small-signal parameters, the follower's offset at each code predicted from its offset at code 32 and the six bit weights of the trim DAC, the comparator in calibration with its balance at every code, the shift of that balance to the latch's decision at the strobe and its noise, and the search exactly as `rtl/rajamp_cal.sv` runs it. It also gives the loop gain and the code step in the low-power mode. The bit weights come from a run of the trim DAC block with its a and o1 held at the follower's levels, each group's current referred to the input through gm1 and the mirror's gain, and a bend term for gm1's shift as the pair's currents part. The model bench fits the model to block simulations at the same corner and seed and compares its residual offset with a transistor calibration of that seed; the follower's 64-code offset table is still run, but only to check the prediction. The loop carries gm6 + gm7 and the pole at g7. In `make model` of revision c37a0f1 the predicted offset was within 11 uV of the transistors' at every code, 14 of the 15 samples ended on the same code in the model and the transistors, and one sample at fast_hot whose decision lay 4 uV from its trip ended one code apart (0.503 mV against the 0.6 mV row). The spread of the residual over 1000 model draws was 0.15 to 0.18 mV. The comparator noise in the draws is an estimate from .noise, because ngspice's devices are silent in a transient. `doc/model.rst` gives the equations, which figures are measured on transistors and which are predicted, and the comparison.
+`model/` holds a Python model of the amplifier and its calibration: the loop gain as a transfer function of the stages' small-signal parameters, the follower's offset at each code predicted from its offset at code 32 and the six bit weights of the trim DAC, the comparator in calibration with its balance at every code, the shift of that balance to the latch's decision at the strobe and its noise, and the search exactly as `rtl/rajamp_cal.sv` runs it. It also gives the loop gain and the code step in the low-power mode. The bit weights come from a run of the trim DAC block with its a and o1 held at the follower's levels, each group's current referred to the input through gm1 and the mirror's gain, and a bend term for gm1's shift as the pair's currents part. The model bench fits the model to block simulations at the same corner and seed and compares its residual offset with a transistor calibration of that seed; the follower's 64-code offset table is still run, but only to check the prediction. The loop carries gm6 + gm7 and the pole at g7. In `make model` of revision 07c5c91 the predicted offset was within 10 uV of the transistors' at every code, 14 of the 15 samples ended on the same code in the model and the transistors, and one sample at fast_hot ended one code apart (0.545 mV against the 0.6 mV row); the model's page gives that sample's closest decision and what the model leaves out. The spread of the residual over 1000 model draws was 0.15 to 0.18 mV. The comparator noise in the draws is an estimate from .noise, because ngspice's devices are silent in a transient. `doc/model.rst` gives the equations, which figures are measured on transistors and which are predicted, and the comparison.
 
 ![Residual offset, model draws and transistor samples](doc/model_residual.png)
 
 ## Layout
 
-`layout/rajamp_core.py` draws the two stages with klayout.db into build/layout/ (never committed) from a table of their devices and renders the pictures below. `signoff run signoff/rajamp_core.toml` checks them with Magic's and KLayout's DRC and netgen's LVS, extracts them, and holds the phase margin of the follower on the extracted core (77.4, 76.2 and 70.8 deg at tt, slow_cold and fast_hot, at least 55). It ended in SIGNOFF PASS on revision 8a95dea. A planted layout fault (the stage 1 n-well tap ring without its strap to vdda) fails LVS.
+`layout/rajamp_core.py` draws the two stages with klayout.db into build/layout/ (never committed) from a table of their devices and renders the pictures below. `signoff run signoff/rajamp_core.toml` checks them with Magic's and KLayout's DRC and netgen's LVS, extracts them, and holds the phase margin of the follower on the extracted core (77.2, 76.1 and 70.6 deg at tt, slow_cold and fast_hot, at least 55). It ended in SIGNOFF PASS on revision 07c5c91. A planted layout fault (the stage 1 n-well tap ring without its strap to vdda) fails LVS.
 
 | Cell | Size (um) | Area (um2) | Contents |
 |---|---|---|---|
@@ -230,4 +280,5 @@ The design review of the plan is in `doc/design_review.rst`, and the design fail
 - the class-AB stage's budget for the pole at g7 (above 4 GB at slow_cold), which sits near GB.
 - the design review's wish that no PSRR figure lean on a cancellation: at slow_cold with 1.62 V two paths of opposite sign, each below 63 dB, add up to 64.8 dB. The row gives the attempts.
 - the bias, the trim DAC and the switches, which are not drawn yet: their configurations of kind analog, with the locked rows bias_startup, trimdac_span and switches_wake, and their planted layout faults do not exist. Their locked limits are copied into signoff/ unchanged.
+- the bound of `make calsweep`, half a code plus 0.1 mV inside the trim span, missed at 7 points since the decision moved to the strobe (worst 0.619 mV at slow_cold), with no cure tried yet.
 - one 'tool:' row on how `signoff sim` judges rows held to fewer corners.
