@@ -164,7 +164,8 @@ def write_document(args, context):
               "corners at which a row is run, and typical is the tt value. Offsets are the worst of the "
               "mismatch samples at each corner, and the other figures are nominal.",
               "The Source column names the netlist. The extracted core is the layout of rajamp_stage1 and "
-              "rajamp_stage2 extracted by Magic, with the other blocks and the sampling gate as schematics. "
+              "rajamp_stage2 extracted by Magic, with the other blocks, the sampling gate and the decision latches as "
+              "schematics. "
               "The logic figures come from its RTL testbench in Icarus and from the OpenROAD flow, and the "
               "residual spread from the model.")
     header = ["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Where", "Status"]
@@ -202,7 +203,7 @@ def write_document(args, context):
         sweep_rows.append([corner, f"{number(-trim.span_low_mv)} to {number(trim.span_high_mv)}",
                            number(trim.lsb_mv), f"{min(p.code for p in points)} to {max(p.code for p in points)}",
                            item["direction"], number(worst.residual_mv), number(trim.bound_mv),
-                           "met" if not item["misses"] else f"missed at {len(item['misses'])} points"])
+                           "met" if not item["misses"] else f"missed at {len(item['misses'])} point{'s' if len(item['misses']) > 1 else ''}"])
     paragraph("`make calsweep` forces an input offset into the pair on the schematic and runs the start-up "
               "calibration at each point. Inside the trim span the residual offset must stay within half a "
               "code plus 0.1 mV.")

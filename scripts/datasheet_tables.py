@@ -348,7 +348,14 @@ def where_text(summary, corners):
         text += f", worst of {summary.samples} samples"
     for setting in summary.settings.split():
         name, value = setting.split("=", 1)
-        text += f", {value} C" if name == "temp" else f", {'vdda' if name == 'vdd' else name} {value} V"
+        if name == "temp":
+            text += f", {value} C"
+        elif name == "lp":
+            text += ", lp high" if float(value) else ", lp low"
+        elif name == "cload":
+            text += f", {value[:-1]} pF" if value.endswith("p") else f", load {value}"
+        else:
+            text += f", {'vdda' if name == 'vdd' else name} {value} V"
     return text
 
 

@@ -21,8 +21,8 @@ A PMOS input pair with an NMOS mirror load drives a class-AB second stage: M6 (N
   inp ---+   |   +--------------+  +--------------+  +------------+  |
   inn -+ |   +-->| rajamp_      |  | rajamp_      |  | rajamp_    |  |
   vcm -+-+------>| switches     |->| stage1       |->| stage2     |--+-- out --> 5 pF
-  pd, clk ------>| pd, cal, Rz  |  | PMOS pair,   |o1| class AB,  |  |
-                 | presets      |  | NMOS mirror  |  | Cc + Rz    |  +-- nand2 (kit cell, gated by cal)
+  pd,clk,lp_on ->| pd, cal, Rz  |  | PMOS pair,   |o1| class AB,  |  |
+                 | presets      |  | NMOS mirror  |  | Cc + Rz    |  +-- nand2 and two latches (kit cells)
                  +--------------+  +------+-------+  +------------+
                                           ^ a, o1
                                    +------+-------+
@@ -44,24 +44,26 @@ A PMOS input pair with an NMOS mirror load drives a class-AB second stage: M6 (N
 | clk | in | vccd | 1 MHz calibration clock |
 | rst_n | in | vccd | chip reset, asserted low, starts a calibration when released |
 | done | out | vccd | calibration complete |
+| lp | in | vccd | low-power mode when high: a quarter of the bias current, taken only while done is high and pd low |
 
-The follower holds its error from 0.15 V at the worst sign-off corner and from 0.31 V at the worst crossing (fs_1v98_70c vccd=1.62 vdd=1.62) up to 1.06 V at the worst sign-off corner, within 1.5 mV of its error at 0.9 V. The range bench walks the input up to 1.4 V and no further, so 1.4 V means the whole walk. At each sign-off corner the range is:
+The follower holds its error from 0.14 V at the worst sign-off corner and from 0.31 V at the worst crossing (fs_1v98_70c vccd=1.62 vdd=1.62) up to 1.12 V at the worst sign-off corner, within 1.5 mV of its error at 0.9 V. The range bench walks the input up to 1.4 V and no further, so 1.4 V means the whole walk. At each sign-off corner the range is:
 
 | Parameter | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Lowest input within 1.5 mV of the error at 0.9 V | V | 0.1 | 0.1 | 0.15 |
-| Highest input within 1.5 mV of the error at 0.9 V | V | 1.4 | 1.06 | 1.4 |
+| Lowest input within 1.5 mV of the error at 0.9 V | V | 0.1 | 0.1 | 0.14 |
+| Highest input within 1.5 mV of the error at 0.9 V | V | 1.4 | 1.12 | 1.4 |
 
 ## Operating modes
 
 | Mode | pd | rst_n | cal | Bias | Inputs | out |
 |---|---|---|---|---|---|---|
 | Reset | 0 | 0 | 0 | on | pins, code 32 | follower |
-| Calibration | 0 | 1 | 1 | on | pair gates on vcm, pins open | comparator, sampled by a NAND2 |
+| Calibration | 0 | 1 | 1 | on | pair gates on vcm, pins open | comparator, read into a kit latch at the strobe |
 | Active | 0 | 1 | 0 | on | pins, code held | follower |
+| Low power | 0 | 1 | 0 | a quarter, lp high | pins, code held | follower |
 | Power-down | 1 | x | 0 | off | pins | high impedance |
 
-The calibration starts when rst_n is released. The logic samples cmp_n on every rising edge of clk and decides one bit a cycle, from bit 5 down to bit 0, starting from code 100000. A higher code pulls out down, so a bit is kept while out stays high. After the last decision the code is loaded into the register, cal falls and done rises. With the supply ramped from 0 to 0.5 us, rst_n released at 1 us and a 1 MHz clock, done rises at 8.5 us at every corner. The code found depended on the clock period in the sign-off run: -1 at slow_cold (4 us less 1 us). signoff/pending holds that row with its analysis.
+The calibration starts when rst_n is released. Each rising edge of clk starts a preset of o1, g7 and out and a strobe delay, both timed from the edge. At the strobe a kit latch takes the comparator's decision, and a second latch holds it as cmp_n until the next strobe, so the logic, which samples cmp_n at the next rising edge, reads a decision taken a fixed time after the preset whatever the clock period. The strobe falls at most 555.1 ns after the edge, so the clock's period must be longer than that; the benches run 0.8, 1 and 4 us, whose trips lie within 1.95 uV of each other at every corner. The logic decides one bit a cycle, from bit 5 down to bit 0, starting from code 100000. A higher code pulls out down, so a bit is kept while out stays high. After the last decision the code is loaded into the register, cal falls and done rises. With the supply ramped from 0 to 0.5 us, rst_n released at 1 us and a 1 MHz clock, done rises at 8.5 us at every corner. The code found with a 0.8 us or a 4 us clock is the code found with the 1 us clock at every corner.
 
 | Rising clock edge after rst_n | Action |
 |---|---|
@@ -71,9 +73,31 @@ The calibration starts when rst_n is released. The logic samples cmp_n on every 
 | 4 to 8 | decide bits 4 to 0 |
 | 8 | load the code register, cal = 0, done = 1 |
 
-In power-down the bias lines go to their off rails, the supply of M7 is switched off, o1 and vfn are pulled to vssa, g7 and vfp to vdda, and the class-AB current Ib is off. pd high forces cal low at once. The code register is on vccd and keeps its code, so no calibration is needed after power-down. When pd falls the bias starts within 1.18 us, and the follower settles to 0.1% of a 0.5 V step within 1.17 us at the worst corner. Power-down during the search holds it in its start state. Two clock edges after pd falls an unfinished search starts again from 100000, and a finished one keeps its code. The offset after an interrupted search is at most 0.3 mV.
+In power-down the bias lines go to their off rails, the supply of M7 is switched off, o1 and vfn are pulled to vssa, g7 and vfp to vdda, and the class-AB current Ib is off. pd high forces cal low at once. The code register is on vccd and keeps its code, so no calibration is needed after power-down. When pd falls the bias starts within 1.19 us, and the follower settles to 0.1% of a 0.5 V step within 1.17 us at the worst corner. Power-down during the search holds it in its start state. Two clock edges after pd falls an unfinished search starts again from 100000, and a finished one keeps its code. The offset after an interrupted search is at most 0.6 mV.
 
 ![Wake from power-down](datasheet_wake.png)
+
+## Low-power mode
+
+The pin lp, on vccd, selects a quarter of the bias current. The logic passes it on as lp_on = lp and done and not pd: the macro calibrates at full power, power-down overrides lp, and an lp held high through reset and the search takes effect when done rises. After pd falls the macro wakes at full power and enters the low-power mode once its bias is up, by a delay in the switches that the bias starts. With lp high it settles to 0.1% of a 0.5 V step within 2.01 us of the release at the worst corner. The code found at full power holds in the low-power mode, because the trim unit follows the input pair's transconductance: one code is 0.507 to 0.581 mV over the corners with lp high against 0.509 to 0.571 mV over the corners at full power.
+
+| Event | Behaviour |
+|---|---|
+| lp while done is low (reset, search) | ignored: the macro calibrates at full power |
+| lp while pd is high | ignored: power-down overrides it |
+| pd falls with lp high | full power until the bias is up, then low power; settled within 2.01 us |
+| lp changes while active | out moves by 0.369 to 0.402 mV over the corners (full power to low power) and stays within 0.5 mV of its final value after 0.904 us at most |
+
+The two modes compare as follows; typical is tt, and worst is the worst corner (for the offset the worst mismatch sample of the corner).
+
+| Figure | Unit | Full power, typ | Full power, worst | Low power, typ | Low power, worst |
+|---|---|---|---|---|---|
+| Active current of vdda | uA | 159.7 |  | 48.1 |  |
+| Unity-gain bandwidth | MHz | 8.82 | 5.52 | 2.29 | 1.55 |
+| Phase margin, unity-gain follower | deg | 77.2 | 70.6 | 73 | 68.9 |
+| Input noise at 1 kHz | nV/rtHz | 51.1 | 52.7 | 65.8 | 71.6 |
+| Wake to 0.1% of a 0.5 V step | us | 0.918 | 1.17 | 1.36 | 2.01 |
+| Offset after calibration | mV | 0.363 | 0.564 | 0.746 | 1.05 |
 
 ## Electrical characteristics
 
@@ -85,77 +109,84 @@ The corners of the sign-off run are:
 | slow_cold | ss | 1.62 | 0 | high |
 | fast_hot | ff | 1.98 | 70 | low |
 
-The load is 5 pF and the input common mode 0.9 V. Minimum and maximum are taken over the corners at which a row is run, and typical is the tt value. Offsets are the worst of the mismatch samples at each corner, and the other figures are nominal. The Source column names the netlist. The extracted core is the layout of rajamp_stage1 and rajamp_stage2 extracted by Magic, with the other blocks and the sampling gate as schematics. The logic figures come from its RTL testbench in Icarus and from the OpenROAD flow, and the residual spread from the model.
+The load is 5 pF and the input common mode 0.9 V. Minimum and maximum are taken over the corners at which a row is run, and typical is the tt value. Offsets are the worst of the mismatch samples at each corner, and the other figures are nominal. The Source column names the netlist. The extracted core is the layout of rajamp_stage1 and rajamp_stage2 extracted by Magic, with the other blocks, the sampling gate and the decision latches as schematics. The logic figures come from its RTL testbench in Icarus and from the OpenROAD flow, and the residual spread from the model.
 
 ### Amplifier
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source | Where | Status |
 |---|---|---|---|---|---|---|---|---|
-| DC open-loop gain | 73.5 | 74.4 | 74.6 | dB | at least 65 | extracted core | every corner | met |
-| Unity-gain bandwidth | 5.54 | 8.85 | 12.3 | MHz | at least 5 | extracted core | every corner | met |
-| Phase margin, unity-gain follower | 70.8 | 77.4 | 77.4 | deg | at least 55 | extracted core | every corner | met |
-| Phase margin, rajamp_core sign-off run | 70.8 | 77.4 | 77.4 | deg | at least 55 | extracted core and sky130_fd_sc_hd__nand2_1 | every corner | met |
-| Phase margin with mismatch, worst of 10 samples | 69.8 | 76.2 | 76.2 | deg | at least 55 | extracted core | every corner, worst of 10 samples | met |
-| Pole of the mirror's diode node over the unity-gain frequency | 2.52 | 2.86 | 3.31 |  | at least 2.5 | extracted core | every corner | met |
-| Pole of the mirror's diode node | 18.3 | 25.3 | 31.1 | MHz | reported | extracted core | every corner | reported |
-| Closed-loop output impedance of the follower at 100 kHz | 8.5 | 10.9 | 15.9 | ohm | reported | extracted core | every corner | reported |
-| Phase margin with 6 pF, both supplies at 1.62 V |  |  | 62.8 | deg | at least 55 | extracted core | fast_hot, cload 6p V, vccd 1.62 V, vdda 1.62 V | met |
+| DC open-loop gain | 73.5 | 74.3 | 74.6 | dB | at least 65 | extracted core | every corner | met |
+| Unity-gain bandwidth | 5.52 | 8.82 | 12.3 | MHz | at least 5 | extracted core | every corner | met |
+| Phase margin, unity-gain follower | 70.6 | 77.2 | 77.2 | deg | at least 55 | extracted core | every corner | met |
+| Phase margin, rajamp_core sign-off run | 70.6 | 77.2 | 77.2 | deg | at least 55 | extracted core and sky130_fd_sc_hd__dlxtn_1, sky130_fd_sc_hd__dlxtp_1, sky130_fd_sc_hd__nand2_1 | every corner | met |
+| Phase margin with mismatch, worst of 10 samples | 69.2 | 75.6 | 75.6 | deg | at least 55 | extracted core | every corner, worst of 10 samples | met |
+| Gain margin, unity-gain follower | 10.6 | 11.7 | 12 | dB | reported | extracted core | every corner | reported |
+| Gain margin with 6 pF, both supplies at 1.62 V |  |  | 9.1 | dB | reported | extracted core | fast_hot, 6 pF, vccd 1.62 V, vdda 1.62 V | reported |
+| Pole of the mirror's diode node over the unity-gain frequency | 2.52 | 2.86 | 3.32 |  | at least 2.5 | extracted core | every corner | met |
+| Pole of the mirror's diode node | 18.3 | 25.2 | 31 | MHz | reported | extracted core | every corner | reported |
+| Closed-loop output impedance of the follower at 100 kHz | 8.52 | 10.9 | 15.9 | ohm | reported | extracted core | every corner | reported |
+| Phase margin with 6 pF, both supplies at 1.62 V |  |  | 62.6 | deg | at least 55 | extracted core | fast_hot, 6 pF, vccd 1.62 V, vdda 1.62 V | met |
 
 ### Offset and calibration
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source | Where | Status |
 |---|---|---|---|---|---|---|---|---|
-| Offset after calibration, worst sample | 0.2 | 0.2 | 0.405 | mV | at most 1.5 | extracted core | every corner, worst of 10 samples | met |
-| Offset before trim (code 32), worst sample | 2.9 | 3.06 | 3.26 | mV | reported | extracted core | every corner, worst of 10 samples | reported |
+| Offset after calibration, worst sample | 0.363 | 0.363 | 0.564 | mV | at most 1.5 | extracted core | every corner, worst of 10 samples | met |
+| Offset before trim (code 32), worst sample | 2.38 | 2.58 | 2.89 | mV | reported | extracted core | every corner, worst of 10 samples | reported |
 | Trim span, smaller side |  |  | 17.4 | mV | at least 15 | extracted core | slow_cold | met |
 | Calibration done after power-on | 8.5 | 8.5 | 8.5 | us | at most 12 | extracted core | every corner | met |
-| Code with a 4 us clock less code with a 1 us clock | -1 | 0 | 0 |  | exactly 0 | extracted core | every corner | missed |
+| Code with a 4 us clock less code with a 1 us clock | 0 | 0 | 0 |  | exactly 0 | extracted core | every corner | met |
 | Code with a 0.8 us clock less code with a 1 us clock | 0 | 0 | 0 |  | exactly 0 | extracted core | every corner | met |
-| Longest o1 preset after a clock edge | 77.7 | 125.5 | 204.4 | ns | reported | extracted core | every corner | reported |
-| Least distance of cmp_n from vccd/2 at a decision | 0.787 | 0.896 | 0.988 | V | reported | extracted core | every corner | reported |
-| Model against transistors, residual offset, worst seed | 3.98e-05 | 3.98e-05 | 0.503 | mV | at most 0.6 | model | every corner, worst of 5 samples | met |
-| Residual offset spread (sigma of 1000 draws) | 0.161 | 0.162 | 0.182 | mV | reported | model | every corner, worst of 5 samples | reported |
-| Residual offset spread, sigma of 1000 draws (make model) | 0.161 | 0.162 | 0.182 | mV | reported | model | every corner | reported |
+| Longest time from a rising clock edge to the decision latch's close | 208.2 | 337.6 | 555.1 | ns | reported | extracted core | every corner | reported |
+| Mean vccd current through the 1 us search | 0.0337 | 0.047 | 0.13 | uA | reported | extracted core | every corner | reported |
+| Trip with a 0.8 us or 4 us clock less trip with a 1 us clock | 0.486 | 0.486 | 1.95 | uV | at most 10 | extracted core | every corner | met |
+| Follower offset at the comparator's trip, at the same code | -205.1 | -73.2 | 122.5 | uV | reported | extracted core | every corner | reported |
+| Longest o1 preset after a clock edge | 58.6 | 91.4 | 147.4 | ns | reported | extracted core | every corner | reported |
+| Least distance of cmp_n from vccd/2 at a decision | 0.81 | 0.9 | 0.99 | V | reported | extracted core | every corner | reported |
+| Model against transistors, residual offset, worst seed | 1.46e-05 | 1.46e-05 | 0.545 | mV | at most 0.6 | model | every corner, worst of 5 samples | met |
+| Residual offset spread (sigma of 1000 draws) | 0.156 | 0.156 | 0.179 | mV | reported | model | every corner, worst of 5 samples | reported |
+| One trim code referred to the input | 0.509 | 0.509 | 0.571 | mV | reported | extracted core | every corner | reported |
+| Residual offset spread, sigma of 1000 draws (make model) | 0.156 | 0.156 | 0.179 | mV | reported | model | every corner | reported |
 
 ### Power-down and wake
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source | Where | Status |
 |---|---|---|---|---|---|---|---|---|
-| Wake to 0.1% of a 0.5 V step, codes 16 and 48 | 0.717 | 0.913 | 1.17 | us | at most 2 | extracted core | every corner | met |
-| Bias start-up | 0.758 | 0.947 | 1.18 | us | at most 2 | extracted core | every corner | met |
-| Offset after a search interrupted by power-down | 0.0813 | 0.198 | 0.3 | mV | at most 1.5 | extracted core | every corner | met |
-| Highest level of cal while asleep mid-search | 0.000197 | 0.000201 | 0.00021 | V | at most 0.1 | extracted core | every corner | met |
-| vccd current while asleep mid-search | 0.0508 | 0.0743 | 0.503 | nA | at most 100 | extracted core | every corner | met |
-| Peak of vddsw above vdda at power-down entry | 7.35 | 11.6 | 11.6 | mV | at most 50 | extracted core | every corner | met |
+| Wake to 0.1% of a 0.5 V step, codes 16 and 48 | 0.72 | 0.918 | 1.17 | us | at most 2 | extracted core | every corner | met |
+| Bias start-up | 0.759 | 0.949 | 1.19 | us | at most 2 | extracted core | every corner | met |
+| Offset after a search interrupted by power-down | 0.199 | 0.199 | 0.6 | mV | at most 1.5 | extracted core | every corner | met |
+| Highest level of cal while asleep mid-search | 0.000158 | 0.000158 | 0.000174 | V | at most 0.1 | extracted core | every corner | met |
+| vccd current while asleep mid-search | 0.0843 | 0.12 | 0.796 | nA | at most 100 | extracted core | every corner | met |
+| Peak of vddsw above vdda at power-down entry | 7.36 | 11.6 | 11.6 | mV | at most 50 | extracted core | every corner | met |
 
 ### Follower and input range
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source | Where | Status |
 |---|---|---|---|---|---|---|---|---|
-| Settled follower error at 0.9 V (tt row) |  | 0.198 |  | mV | at most 1.5 | extracted core | tt | met |
-| Settled follower error at 0.9 V | 0.0813 | 0.198 | 0.3 | mV | at most 1.5 | extracted core | every corner | met |
-| Settled follower error at 0.4 V | 0.0577 | 0.359 | 0.359 | mV | at most 1.5 | extracted core | every corner | met |
-| Settled follower error at 0.4 V, both supplies at 1.62 V |  |  | 0.219 | mV | at most 1.5 | extracted core | fast_hot, vccd 1.62 V, vdda 1.62 V | met |
-| Lowest input within 1.5 mV of the error at 0.9 V | 0.1 | 0.1 | 0.15 | V | at most 0.35 | extracted core | every corner | met |
-| Highest input within 1.5 mV of the error at 0.9 V | 1.06 | 1.4 | 1.4 | V | at least 1.05 | extracted core | every corner | met |
+| Settled follower error at 0.9 V (tt row) |  | 0.199 |  | mV | at most 1.5 | extracted core | tt | met |
+| Settled follower error at 0.9 V | 0.199 | 0.199 | 0.6 | mV | at most 1.5 | extracted core | every corner | met |
+| Settled follower error at 0.4 V | 0.36 | 0.36 | 0.771 | mV | at most 1.5 | extracted core | every corner | met |
+| Settled follower error at 0.4 V, both supplies at 1.62 V |  |  | 0.707 | mV | at most 1.5 | extracted core | fast_hot, vccd 1.62 V, vdda 1.62 V | met |
+| Lowest input within 1.5 mV of the error at 0.9 V | 0.1 | 0.1 | 0.14 | V | at most 0.35 | extracted core | every corner | met |
+| Highest input within 1.5 mV of the error at 0.9 V | 1.12 | 1.4 | 1.4 | V | at least 1.05 | extracted core | every corner | met |
 | Lowest input, both supplies at 1.62 V |  |  | 0.19 | V | at most 0.35 | extracted core | fast_hot, vccd 1.62 V, vdda 1.62 V | met |
 
 ### Resistive load
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source | Where | Status |
 |---|---|---|---|---|---|---|---|---|
-| Settled error, gain -1 into 2 kOhm, out at 0.2 V and vdda - 0.2 V | 6.49 | 6.93 | 7.74 | mV | at most 10 | extracted core | every corner | met |
+| Settled error, gain -1 into 2 kOhm, out at 0.2 V and vdda - 0.2 V | 6.5 | 6.93 | 7.74 | mV | at most 10 | extracted core | every corner | met |
 | Loop gain of the follower into 2 kOhm and 5 pF | 46.2 | 48.1 | 49.2 | dB | at least 45 | extracted core | every corner | met |
-| Phase margin of the follower into 2 kOhm and 5 pF | 78.3 | 81.4 | 81.4 | deg | at least 55 | extracted core | every corner | met |
-| Phase margin of the follower into 2 kOhm and 5 pF, input at 0.4 V | 100.3 | 109.9 | 110.6 | deg | at least 55 | extracted core | every corner | met |
-| Wake to 0.1% into 2 kOhm, input stepping from 0.9 V to 0.4 V | 0.719 | 0.914 | 1.16 | us | at most 2 | extracted core | every corner | met |
-| Output-stage quiescent current | 56.6 | 77.5 | 107.1 | uA | reported | extracted core | every corner | reported |
-| Pole at M7's gate | 5.91 | 6.76 | 7.59 | MHz | reported | extracted core | every corner | reported |
+| Phase margin of the follower into 2 kOhm and 5 pF | 78.2 | 81.2 | 81.2 | deg | at least 55 | extracted core | every corner | met |
+| Phase margin of the follower into 2 kOhm and 5 pF, input at 0.4 V | 100.2 | 109.8 | 111.5 | deg | at least 55 | extracted core | every corner | met |
+| Wake to 0.1% into 2 kOhm, input stepping from 0.9 V to 0.4 V | 0.721 | 0.918 | 1.17 | us | at most 2 | extracted core | every corner | met |
+| Output-stage quiescent current | 56.5 | 77.4 | 106.8 | uA | reported | extracted core | every corner | reported |
+| Pole at M7's gate | 5.91 | 6.75 | 7.58 | MHz | reported | extracted core | every corner | reported |
 | Sink current, out at 0.2 V | 2.24 | 2.81 | 3.1 | mA | reported | extracted core | every corner | reported |
 | Source current, out at vdda - 0.2 V | 1.14 | 1.43 | 1.63 | mA | reported | extracted core | every corner | reported |
 | Header drop at the source current | 78.7 | 81.3 | 82.7 | mV | reported | extracted core | every corner | reported |
-| Rising slew into 2 kOhm and 5 pF | 2.34 | 3.54 | 5.56 | V/us | reported | extracted core | every corner | reported |
-| Falling slew into 2 kOhm and 5 pF | 3.04 | 4.54 | 7.07 | V/us | reported | extracted core | every corner | reported |
+| Rising slew into 2 kOhm and 5 pF | 2.33 | 3.53 | 5.55 | V/us | reported | extracted core | every corner | reported |
+| Falling slew into 2 kOhm and 5 pF | 3.03 | 4.52 | 7.04 | V/us | reported | extracted core | every corner | reported |
 | Lowest output within 10 mV, gain -1 into 2 kOhm | 0.105 | 0.105 | 0.112 | V | reported | extracted core | every corner | reported |
 | Highest output within 10 mV, gain -1 into 2 kOhm | 1.55 | 1.73 | 1.91 | V | reported | extracted core | every corner | reported |
 
@@ -163,33 +194,52 @@ The load is 5 pF and the input common mode 0.9 V. Minimum and maximum are taken 
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source | Where | Status |
 |---|---|---|---|---|---|---|---|---|
-| Active current of vdda |  | 160.0 |  | uA | at most 190 | extracted core | tt | met |
-| Active current of vdda at 70 C | 146.7 | 177.1 | 216.1 | uA | reported | extracted core | every corner, 70 C | reported |
-| Power-down current of vdda at 70 C | 5.87 | 10.6 | 52 | nA | at most 100 | extracted core | every corner, 70 C | met |
-| Held register leakage of vccd at 70 C | 0.561 | 0.869 | 3.34 | nA | reported | extracted core | every corner, 70 C | reported |
+| Active current of vdda |  | 159.7 |  | uA | at most 190 | extracted core | tt | met |
+| Active current of vdda at 70 C | 146.4 | 176.7 | 215.6 | uA | reported | extracted core | every corner, 70 C | reported |
+| Power-down current of vdda at 70 C | 6.15 | 12.1 | 63.3 | nA | at most 100 | extracted core | every corner, 70 C | met |
+| Held register leakage of vccd at 70 C | 0.629 | 0.919 | 3.56 | nA | reported | extracted core | every corner, 70 C | reported |
 
 ### Noise and rejection
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source | Where | Status |
 |---|---|---|---|---|---|---|---|---|
-| Input noise at 1 kHz | 51 | 51 | 52.7 | nV/rtHz | stretch, at most 60 | extracted core | every corner | met (stretch) |
+| Input noise at 1 kHz | 51.1 | 51.1 | 52.7 | nV/rtHz | stretch, at most 60 | extracted core | every corner | met (stretch) |
 | PSRR of vdda at 1 kHz | 64.8 | 71.7 | 71.7 | dB | stretch, at least 60 | extracted core | every corner | met (stretch) |
-| Input noise at 1 kHz, own row with 3 nV/rtHz of margin | 51 | 51 | 52.7 | nV/rtHz | at most 57 | extracted core | every corner | met |
+| Input noise at 1 kHz, own row with 3 nV/rtHz of margin | 51.1 | 51.1 | 52.7 | nV/rtHz | at most 57 | extracted core | every corner | met |
 | Mirror's share of the input noise at 1 kHz | 37.1 | 39.3 | 42.2 | nV/rtHz | reported | extracted core | every corner | reported |
 | Input pair's share of the input noise at 1 kHz | 20 | 20 | 20.6 | nV/rtHz | reported | extracted core | every corner | reported |
 | Class-AB sink's share with its reference, at 1 kHz | 19.1 | 19.8 | 23.7 | nV/rtHz | reported | extracted core | every corner | reported |
 | Trim DAC's share of the input noise at 1 kHz | 12.5 | 13.3 | 15.9 | nV/rtHz | reported | extracted core | every corner | reported |
 | PSRR of vdda at 1 kHz, both supplies at 1.62 V | 64.8 | 77.3 | 77.3 | dB | at least 63 | extracted core | every corner, vccd 1.62 V, vdda 1.62 V | met |
-| PSRR of vdda at 1 kHz, both supplies at 1.98 V | 71.7 | 72.3 | 72.3 | dB | at least 63 | extracted core | every corner, vccd 1.98 V, vdda 1.98 V | met |
-| PSRR path through the tail's gate | 80.8 | 81.4 | 83.5 | dB | reported | extracted core | every corner | reported |
+| PSRR of vdda at 1 kHz, both supplies at 1.98 V | 71.7 | 72.4 | 72.4 | dB | at least 63 | extracted core | every corner, vccd 1.98 V, vdda 1.98 V | met |
+| PSRR path through the tail's gate | 80.7 | 81.3 | 83.5 | dB | reported | extracted core | every corner | reported |
 | Phase of the tail's gate path | -179.8 | -179.7 | -179.7 | deg | reported | extracted core | every corner | reported |
 | PSRR path through the tail's output conductance | 58.3 | 80.5 | 86.6 | dB | reported | extracted core | every corner | reported |
-| Phase of the tail's output conductance path | 171.3 | 175.5 | 179.9 | deg | reported | extracted core | every corner | reported |
+| Phase of the tail's output conductance path | 171.4 | 175.5 | 179.9 | deg | reported | extracted core | every corner | reported |
 | PSRR path through the output stage and the bias | 62.7 | 67.1 | 68.6 | dB | reported | extracted core | every corner | reported |
-| Phase of the output stage's path | 0.334 | 0.412 | 0.744 | deg | reported | extracted core | every corner | reported |
-| Sum of the paths less the whole, below the input | -109.1 | -109.1 | -95.4 | dB | reported | extracted core | every corner | reported |
-| Ripple of vbp relative to vdda | -40.4 | -40.1 | -39.1 | dB | reported | extracted core | every corner | reported |
+| Phase of the output stage's path | 0.335 | 0.413 | 0.742 | deg | reported | extracted core | every corner | reported |
+| Sum of the paths less the whole, below the input | -112.5 | -107.9 | -93.7 | dB | reported | extracted core | every corner | reported |
+| Ripple of vbp relative to vdda | -40.4 | -40.1 | -39 | dB | reported | extracted core | every corner | reported |
 | CMRR at 1 kHz | 58.7 | 86.7 | 95.4 | dB | reported | extracted core | every corner | reported |
+
+### Low-power mode
+
+| Parameter | Min | Typ | Max | Unit | Limit | Source | Where | Status |
+|---|---|---|---|---|---|---|---|---|
+| Active current of vdda with lp high |  | 48.1 |  | uA | at most 50 | extracted core | tt, lp high | met |
+| Active current of vdda with lp high at 70 C | 44 | 53.5 | 66.2 | uA | reported | extracted core | every corner, lp high, 70 C | reported |
+| DC open-loop gain with lp high | 70.5 | 71.3 | 71.7 | dB | at least 65 | extracted core | every corner, lp high | met |
+| Unity-gain bandwidth with lp high | 1.55 | 2.29 | 3.32 | MHz | at least 1.5 | extracted core | every corner, lp high | met |
+| Phase margin, unity-gain follower, lp high | 68.9 | 73 | 74.5 | deg | at least 55 | extracted core | every corner, lp high | met |
+| Phase margin with 6 pF, both supplies at 1.62 V, lp high |  |  | 65.4 | deg | at least 55 | extracted core | fast_hot, 6 pF, lp high, vccd 1.62 V, vdda 1.62 V | met |
+| Phase margin into 2 kOhm and 5 pF, input at 0.4 V, lp high | 93.2 | 101.3 | 113.4 | deg | at least 55 | extracted core | every corner, lp high | met |
+| Offset with lp high, code found at full power, worst sample | 0.746 | 0.746 | 1.05 | mV | at most 1.5 | extracted core | every corner, worst of 10 samples | met |
+| Wake to 0.1% of a 0.5 V step with lp high | 0.831 | 1.36 | 2.01 | us | at most 3 | extracted core | every corner, lp high | met |
+| Settling to 0.5 mV after lp changes either way | 0.358 | 0.709 | 0.904 | us | at most 2 | extracted core | every corner | met |
+| Change of the output at 0.9 V from full power to lp high | 0.369 | 0.402 | 0.402 | mV | reported | extracted core | every corner | reported |
+| Pole of the mirror's diode node over the unity-gain frequency, lp high | 3.11 | 3.48 | 3.81 |  | reported | extracted core | every corner, lp high | reported |
+| Input noise at 1 kHz with lp high | 63.1 | 65.8 | 71.6 | nV/rtHz | reported | extracted core | every corner, lp high | reported |
+| One trim code referred to the input with lp high | 0.507 | 0.53 | 0.581 | mV | reported | extracted core | every corner, lp high | reported |
 
 ### Calibration logic
 
@@ -198,31 +248,31 @@ The load is 5 pF and the input common mode 0.9 V. Minimum and maximum are taken 
 | Failed checks of the logic testbench |  | 0 |  |  | at most 0 | RTL (Icarus) | once, at RTL | met |
 | Unknown outputs after reset |  | 0 |  |  | at most 0 | RTL (Icarus) | once, at RTL | met |
 | Routing violations |  | 0 |  |  | at most 0 | OpenROAD flow | once | met |
-| Worst setup slack with a 5% derate |  | 497.6 |  | ns | at least 0 | OpenROAD flow | slow and fast Liberty | met |
-| Worst hold slack with a 5% derate |  | 0.138 |  | ns | at least 0 | OpenROAD flow | slow and fast Liberty | met |
+| Worst setup slack with a 5% derate |  | 397.4 |  | ns | at least 0 | OpenROAD flow | slow and fast Liberty | met |
+| Worst hold slack with a 5% derate |  | 0.141 |  | ns | at least 0 | OpenROAD flow | slow and fast Liberty | met |
 
 ### Crossings
 
-The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and the skewed processes sf and fs) were run by `make crossings` without mismatch. signoff listed the blocks that they simulated from the schematic as "Schematic of rajamp_bias, rajamp_switches, rajamp_trimdac, sky130_fd_sc_hd__nand2_1" and "Schematic of sky130_fd_sc_hd__buf_2, rajamp_bias, rajamp_switches, rajamp_trimdac, sky130_fd_sc_hd__nand2_1". The worst value of each figure over them is:
+The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and the skewed processes sf and fs) were run by `make crossings` without mismatch. signoff listed the blocks that they simulated from the schematic as "Schematic of rajamp_bias, rajamp_switches, rajamp_trimdac, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__dlxtp_1 and 1 more" and "Schematic of sky130_fd_sc_hd__buf_2, rajamp_bias, rajamp_switches, rajamp_trimdac, sky130_fd_sc_hd__nand2_1 and 2 more". The worst value of each figure over them is:
 
 | Parameter | Worst | Unit | Limit | Crossing | Runs | Status |
 |---|---|---|---|---|---|---|
-| DC open-loop gain | 73.5 | dB | at least 65 | slow_cold | 12 | met |
-| Unity-gain bandwidth | 5.54 | MHz | at least 5 | slow_cold | 12 | met |
-| Phase margin, unity-gain follower | 59.8 | deg | at least 55 | ss_rclow_1v62_0c cload=6p vccd=1.62 vdd=1.62 | 12 | met |
-| Trim span, smaller side | 15.5 | mV | at least 15 | ff_rchigh_1v98_70c | 6 | met |
+| DC open-loop gain | 70.5 | dB | at least 65 | slow_cold cload=6p lp=1 vccd=1.62 vdd=1.62 | 24 | met |
+| Unity-gain bandwidth | 1.55 | MHz | at least 5 | slow_cold lp=1 | 24 | missed |
+| Phase margin, unity-gain follower | 59.7 | deg | at least 55 | ss_rclow_1v62_0c cload=6p vccd=1.62 vdd=1.62 | 24 | met |
+| Trim span, smaller side | 15.4 | mV | at least 15 | ff_rchigh_1v98_70c lp=1 | 12 | met |
 | Calibration done after power-on | 8.5 | us | at most 12 | ss_rclow_1v98_0c vccd=1.62 vdd=1.62 | 28 | met |
-| Wake to 0.1% of a 0.5 V step, codes 16 and 48 | 1.17 | us | at most 2 | slow_cold | 6 | met |
-| Bias start-up | 1.18 | us | at most 2 | slow_cold | 6 | met |
-| Settled follower error at 0.9 V | 0.3 | mV | at most 1.5 | slow_cold vccd=1.62 vdd=1.62 | 28 | met |
-| Settled follower error at 0.4 V | 0.506 | mV | at most 1.5 | fs_1v98_70c vccd=1.62 vdd=1.62 | 28 | met |
+| Wake to 0.1% of a 0.5 V step, codes 16 and 48 | 2.01 | us | at most 2 | slow_cold lp=1 | 12 | missed |
+| Bias start-up | 1.19 | us | at most 2 | slow_cold | 6 | met |
+| Settled follower error at 0.9 V | 0.501 | mV | at most 1.5 | ff_rclow_1v62_70c vccd=1.62 vdd=1.62 | 28 | met |
+| Settled follower error at 0.4 V | 0.707 | mV | at most 1.5 | ff_rclow_1v62_70c vccd=1.62 vdd=1.62 | 28 | met |
 | Lowest input within 1.5 mV of the error at 0.9 V | 0.31 | V | at most 0.35 | fs_1v98_70c vccd=1.62 vdd=1.62 | 28 | met |
 | Highest input within 1.5 mV of the error at 0.9 V | 1.06 | V | at least 1.05 | sf_1v62_0c | 28 | met |
 | Settled error, gain -1 into 2 kOhm, out at 0.2 V and vdda - 0.2 V | 7.88 | mV | at most 10 | sf_1v62_0c | 14 | met |
 | Loop gain of the follower into 2 kOhm and 5 pF | 46.2 | dB | at least 45 | slow_cold | 14 | met |
-| Phase margin of the follower into 2 kOhm and 5 pF | 69.3 | deg | at least 55 | ss_rclow_1v62_0c | 14 | met |
-| Phase margin of the follower into 2 kOhm and 5 pF, input at 0.4 V | 94.8 | deg | at least 55 | fs_1v62_0c | 14 | met |
-| Wake to 0.1% into 2 kOhm, input stepping from 0.9 V to 0.4 V | 1.16 | us | at most 2 | slow_cold | 14 | met |
+| Phase margin of the follower into 2 kOhm and 5 pF | 69.2 | deg | at least 55 | ss_rclow_1v62_0c | 14 | met |
+| Phase margin of the follower into 2 kOhm and 5 pF, input at 0.4 V | 96.4 | deg | at least 55 | fs_1v62_0c | 14 | met |
+| Wake to 0.1% into 2 kOhm, input stepping from 0.9 V to 0.4 V | 1.17 | us | at most 2 | slow_cold | 14 | met |
 
 ### Loop gain
 
@@ -234,8 +284,8 @@ The crossings of the supply and temperature ranges (slow and cold, fast and hot 
 
 | Corner | Trim span (mV) | One code (mV) | Codes found | Code against offset | Largest residual in the span (mV) | Bound (mV) | Status |
 |---|---|---|---|---|---|---|---|
-| tt | -16.3 to 15.7 | 0.508 | 6 to 60 | rising | 0.302 | 0.354 | met |
-| slow_cold | -18.6 to 17.4 | 0.571 | 10 to 58 | rising | -0.372 | 0.386 | met |
+| tt | -16.3 to 15.7 | 0.509 | 6 to 60 | rising | 0.405 | 0.354 | missed at 6 points |
+| slow_cold | -18.6 to 17.4 | 0.571 | 9 to 58 | rising | 0.619 | 0.386 | missed at 1 point |
 
 ![Final code and residual against the forced offset](calsweep.png)
 
@@ -245,42 +295,54 @@ The model (`make model`) predicts the spread of the residual offset after the se
 
 | Corner | Residual sigma (mV) |
 |---|---|
-| tt | 0.162 |
-| slow_cold | 0.182 |
-| fast_hot | 0.161 |
+| tt | 0.156 |
+| slow_cold | 0.179 |
+| fast_hot | 0.163 |
 
 Where the model and the transistors were both run, the largest difference of each figure is:
 
 | Figure | Corner | Sample | Model | Transistors | Difference | Unit |
 |---|---|---|---|---|---|---|
-| gain_db | tt | 5 | 74.2 | 74.3 | -0.0772 | dB |
-| gain_db | slow_cold | 5 | 73.3 | 73.4 | -0.0977 | dB |
-| gain_db | fast_hot | 5 | 74.5 | 74.6 | -0.0551 | dB |
-| ugb_mhz | tt | 3 | 10 | 9.14 | 0.913 | MHz |
-| ugb_mhz | slow_cold | 3 | 6.09 | 5.74 | 0.35 | MHz |
-| ugb_mhz | fast_hot | 3 | 13.7 | 12.6 | 1.15 | MHz |
-| pm_deg | tt | 5 | 70.8 | 77.3 | -6.47 | deg |
-| pm_deg | slow_cold | 5 | 75.1 | 75.9 | -0.879 | deg |
-| pm_deg | fast_hot | 5 | 65.6 | 70.9 | -5.34 | deg |
-| lsb_mv | tt | 5 | 0.547 | 0.547 | -3.7e-05 | mV |
-| lsb_mv | slow_cold | 5 | 0.627 | 0.627 | -0.0001 | mV |
-| lsb_mv | fast_hot | 5 | 0.547 | 0.547 | -2.8e-05 | mV |
-| residual_mv | tt | 5 | 0.048 | 0.048 | -3.98e-05 | mV |
-| residual_mv | slow_cold | 5 | 0.1 | 0.1 | 7.2e-05 | mV |
-| residual_mv | fast_hot | 2 | 0.332 | -0.17 | 0.503 | mV |
-| residual_sigma_mv | tt |  | 0.162 | 0.092 | 0.0702 | mV |
-| residual_sigma_mv | slow_cold |  | 0.182 | 0.142 | 0.0404 | mV |
-| residual_sigma_mv | fast_hot |  | 0.161 | 0.242 | -0.0809 | mV |
+| gain_db | tt | 5 | 74 | 74.1 | -0.0746 | dB |
+| gain_db | slow_cold | 5 | 73.2 | 73.3 | -0.0979 | dB |
+| gain_db | fast_hot | 2 | 74.9 | 74.9 | -0.0533 | dB |
+| ugb_mhz | tt | 2 | 9.84 | 8.93 | 0.91 | MHz |
+| ugb_mhz | slow_cold | 1 | 6.08 | 5.73 | 0.356 | MHz |
+| ugb_mhz | fast_hot | 2 | 13.5 | 12.3 | 1.18 | MHz |
+| pm_deg | tt | 3 | 69.3 | 75.6 | -6.29 | deg |
+| pm_deg | slow_cold | 4 | 78.8 | 78.2 | 0.571 | deg |
+| pm_deg | fast_hot | 2 | 64.3 | 69.5 | -5.19 | deg |
+| lsb_mv | tt | 2 | 0.509 | 0.509 | -3.1e-05 | mV |
+| lsb_mv | slow_cold | 2 | 0.569 | 0.569 | -7.6e-05 | mV |
+| lsb_mv | fast_hot | 2 | 0.522 | 0.522 | -2.5e-05 | mV |
+| gain_lp_db | tt | 5 | 70.7 | 70.9 | -0.175 | dB |
+| gain_lp_db | slow_cold | 5 | 69.9 | 70.1 | -0.184 | dB |
+| gain_lp_db | fast_hot | 5 | 71.3 | 71.4 | -0.162 | dB |
+| ugb_lp_mhz | tt | 3 | 2.58 | 2.43 | 0.147 | MHz |
+| ugb_lp_mhz | slow_cold | 3 | 1.71 | 1.65 | 0.053 | MHz |
+| ugb_lp_mhz | fast_hot | 2 | 3.79 | 3.45 | 0.346 | MHz |
+| pm_lp_deg | tt | 5 | 67.1 | 73.7 | -6.62 | deg |
+| pm_lp_deg | slow_cold | 5 | 71.6 | 75 | -3.35 | deg |
+| pm_lp_deg | fast_hot | 1 | 58.8 | 68.7 | -9.84 | deg |
+| lsb_lp_mv | tt | 2 | 0.524 | 0.524 | -4.7e-05 | mV |
+| lsb_lp_mv | slow_cold | 3 | 0.594 | 0.594 | -7.9e-05 | mV |
+| lsb_lp_mv | fast_hot | 2 | 0.506 | 0.507 | -3.4e-05 | mV |
+| residual_mv | tt | 2 | 0.00144 | 0.00145 | -1.46e-05 | mV |
+| residual_mv | slow_cold | 5 | -0.134 | -0.134 | 4.9e-05 | mV |
+| residual_mv | fast_hot | 4 | 0.411 | -0.134 | 0.545 | mV |
+| residual_sigma_mv | tt |  | 0.156 | 0.135 | 0.0203 | mV |
+| residual_sigma_mv | slow_cold |  | 0.179 | 0.183 | -0.00365 | mV |
+| residual_sigma_mv | fast_hot |  | 0.163 | 0.29 | -0.128 | mV |
 
 ![Residual offset over 1000 model draws](model_residual.png)
 
 ### Resistive load
 
-The drive bench loads the output with 2 kOhm and 5 pF returned to its own stiff 0.9 V source. An inverting gain of -1 with two 20 kOhm res_high_po resistors drives the output at code 32; its settled error at 0.2 V and at vdda - 0.2 V is at most 7.74 mV, and the loop gain of the loaded follower is at least 46.2 dB. With the output held 0.2 V from a rail the stage sinks at least 2.24 mA and sources at least 1.14 mA. The plot is the settled error of the same circuit against the ideal output, from a DC sweep of its input in the same runs.
+The drive benches (drive_dc for the operating points, drive for the loop, the sweep and the transients) load the output with 2 kOhm and 5 pF returned to their own stiff 0.9 V source. An inverting gain of -1 with two 20 kOhm res_high_po resistors drives the output at code 32; its settled error at 0.2 V and at vdda - 0.2 V is at most 7.74 mV, and the loop gain of the loaded follower is at least 46.2 dB. With the output held 0.2 V from a rail the stage sinks at least 2.24 mA and sources at least 1.14 mA. The plot is the settled error of the same circuit against the ideal output, from a DC sweep of its input in the same runs.
 
 ![Settled error into 2 kOhm against the output](datasheet_drive.png)
 
-The swing bench runs the same inverting circuit, sweeps its input and gives the lowest and highest outputs between which the settled error stays within the 10 mV of the drive_error row. The figures come from the swing runs of the sign-off run of rajamp, whose every input matches revision d3c35ffa65e4, with no uncommitted change to its inputs.
+The swing bench runs the same inverting circuit, sweeps its input and gives the lowest and highest outputs between which the settled error stays within the 10 mV of the drive_error row. The figures come from the swing runs of the sign-off run of rajamp, whose every input matches revision bd539ba71ce9, with no uncommitted change to its inputs.
 
 | Parameter | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -289,15 +351,15 @@ The swing bench runs the same inverting circuit, sweeps its input and gives the 
 
 ### Settling against load capacitance
 
-`make settling` steps the follower's input from 0.4 V to 0.9 V at code 32 with 2 to 10 pF on the output and times the settling to 0.1% of the step (0.5 mV). The figures and the plot come from its run on revision c37a0f1e48e6, with no uncommitted change.
+`make settling` steps the follower's input from 0.4 V to 0.9 V at code 32 with 2 to 10 pF on the output and times the settling to 0.1% of the step (0.5 mV). The figures and the plot come from its run on revision 07c5c91474ca, with uncommitted changes to doc/model.rst, doc/model_residual.png.
 
 | Load (pF) | tt (us) | slow_cold (us) | fast_hot (us) |
 |---|---|---|---|
 | 2 | 0.209 | 0.285 | 0.15 |
-| 4 | 0.207 | 0.283 | 0.148 |
-| 6 | 0.204 | 0.281 | 0.151 |
-| 8 | 0.21 | 0.279 | 0.149 |
-| 10 | 0.221 | 0.285 | 0.158 |
+| 4 | 0.208 | 0.283 | 0.148 |
+| 6 | 0.205 | 0.281 | 0.152 |
+| 8 | 0.211 | 0.279 | 0.149 |
+| 10 | 0.222 | 0.285 | 0.158 |
 
 ![Settling time against load capacitance](datasheet_settling.png)
 
@@ -307,18 +369,18 @@ The noise is an estimate from .noise of the follower with the clock held low, be
 
 ![Input noise density](datasheet_noise.png)
 
-The noise bench also splits the input-referred density by block. The plot is for slow_cold, the corner with the most noise at 1 kHz, from the noise run of the sign-off run of rajamp, whose every input matches revision d3c35ffa65e4, with no uncommitted change to its inputs.
+The noise bench also splits the input-referred density by block. The plot is for slow_cold, the corner with the most noise at 1 kHz, from the noise run of the sign-off run of rajamp, whose every input matches revision bd539ba71ce9, with no uncommitted change to its inputs.
 
 ![Input noise by block](datasheet_noise_blocks.png)
 
 ![PSRR of vdda](datasheet_psrr.png)
 
-The common-mode rejection is taken with equal ac sources in series with both inputs of the follower, which keeps its operating point. The output then carries the common-mode gain over the loop gain, so the ratio of the source to the output is the CMRR. The output impedance is the follower's own with 5 pF, from an ac current into out. Both come from the cmrr and zout runs of the sign-off run of rajamp, whose every input matches revision d3c35ffa65e4, with no uncommitted change to its inputs.
+The common-mode rejection is taken with equal ac sources in series with both inputs of the follower, which keeps its operating point. The output then carries the common-mode gain over the loop gain, so the ratio of the source to the output is the CMRR. The output impedance is the follower's own with 5 pF, from an ac current into out. Both come from the cmrr and zout runs of the sign-off run of rajamp, whose every input matches revision bd539ba71ce9, with no uncommitted change to its inputs.
 
 | Parameter | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | CMRR at 1 kHz | dB | 86.7 | 58.7 | 95.4 |
-| Closed-loop output impedance of the follower at 100 kHz | ohm | 10.9 | 15.9 | 8.5 |
+| Closed-loop output impedance of the follower at 100 kHz | ohm | 10.9 | 15.9 | 8.52 |
 
 ## Layout
 
@@ -335,9 +397,9 @@ The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn. Its DRC, LVS and 
 
 The figures on this page come from these runs:
 
-- `signoff run signoff/rajamp.toml`, whose every input matches revision d3c35ffa65e4, with no uncommitted change to its inputs, with results in /tmp/ciclone4/build/signoff/rajamp, ending in `SIGNOFF OPEN rajamp (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`
-- `signoff run signoff/rajamp_core.toml`, whose every input matches revision d3c35ffa65e4, with no uncommitted change to its inputs, with results in /tmp/ciclone4/build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 5 passed; not applicable: lock, lef, rebuilt, goals`
-- `make crossings` on revision c37a0f1e48e6, with no uncommitted change
-- `make calsweep` on revision c37a0f1e48e6, with no uncommitted change
-- `make settling` on revision c37a0f1e48e6, with no uncommitted change
-- `make model` on revision c37a0f1e48e6, with no uncommitted change
+- `signoff run signoff/rajamp.toml`, whose every input matches revision bd539ba71ce9, with no uncommitted change to its inputs, with results in build/signoff/rajamp, ending in `SIGNOFF PASS rajamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
+- `signoff run signoff/rajamp_core.toml`, whose every input matches revision bd539ba71ce9, with no uncommitted change to its inputs, with results in build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 6 passed; not applicable: lef, rebuilt, goals`
+- `make crossings` on revision 07c5c91474ca, with uncommitted changes to doc/datasheet_settling.png, doc/model.rst, doc/model_residual.png
+- `make calsweep` on revision 07c5c91474ca, with uncommitted changes to doc/model.rst, doc/model_residual.png
+- `make settling` on revision 07c5c91474ca, with uncommitted changes to doc/model.rst, doc/model_residual.png
+- `make model` on revision 07c5c91474ca, with no uncommitted change
