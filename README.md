@@ -116,9 +116,9 @@ The input range was measured by the range bench, which calibrates, then steps th
 | Nominal supplies | 0.10 to 1.40 (end of the walk) | 0.10 to 1.12 | 0.14 to 1.40 (end of the walk) |
 | Both supplies at 1.62 V | | | 0.19 to 1.40 (end of the walk) |
 
-At slow_cold the upper limit is set by the tail, which has about 0.11 V left with the input at 0.9 V and 1.62 V. In `make crossings` of revision c37a0f1 the lowest input is at most 0.31 V (fs, 1.62 V, 70 C) and the highest at least 1.06 V (sf and ss at 1.62 V and 0 C) at every crossing, and drive_pm_low is at least 94.8 deg (fs, 1.62 V, 0 C); every row was met at every crossing (doc/crossings.rst).
+At slow_cold the upper limit is set by the tail, which has about 0.11 V left with the input at 0.9 V and 1.62 V. In `make crossings` of revision 07c5c91 the lowest input is at most 0.31 V (fs, 1.62 V, 70 C) and the highest at least 1.06 V (sf, 1.62 V, 0 C) at every crossing, and drive_pm_low is at least 96.4 deg (fs, 1.62 V, 0 C); every row was met at every crossing, 286 figures in all (doc/crossings.rst).
 
-The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and sf and fs at both supplies and temperatures) are run by `make crossings`, whose last record is doc/crossings.rst. Before the input range was mended, ff at 1.62 V and 70 C missed the range and function_low rows, so that case is kept as two rows of signoff/rajamp.toml (fast_hot with both supplies at 1.62 V). The sf and fs crossings stay in `make crossings`, because the configuration holds only the three sign-off corners and a fourth would run every row. `make calsweep` forces input offsets from -15 mV to +15 mV into the pair at tt and slow_cold on the schematic; its last record is doc/calsweep.rst. At tt and slow_cold the code rises monotonically, but since the decision moved to the strobe the residual misses its bound of half a code plus 0.1 mV at 6 points at tt (up to 0.405 mV) and at 1 point at slow_cold (0.619 mV at -14 mV), because the decision lies off the comparator's balance by the trip_error row; that bound stands in `signoff/pending`. The records of `make model`, `make crossings`, `make calsweep` and `make settling` were made on revision c37a0f1, whose netlists and layout script are those of 8a95dea.
+The crossings of the supply and temperature ranges (slow and cold, fast and hot at 1.62 V, the passives against the transistors, and sf and fs at both supplies and temperatures) are run by `make crossings`, whose last record is doc/crossings.rst. Before the input range was mended, ff at 1.62 V and 70 C missed the range and function_low rows, so that case is kept as two rows of signoff/rajamp.toml (fast_hot with both supplies at 1.62 V). The sf and fs crossings stay in `make crossings`, because the configuration holds only the three sign-off corners and a fourth would run every row. `make calsweep` forces input offsets from -15 mV to +15 mV into the pair at tt and slow_cold on the schematic; its last record is doc/calsweep.rst. At tt and slow_cold the code rises monotonically, but since the decision moved to the strobe the residual misses its bound of half a code plus 0.1 mV at 6 points at tt (up to 0.405 mV) and at 1 point at slow_cold (0.619 mV at -14 mV), because the decision lies off the comparator's balance by the trip_error row; that bound stands in `signoff/pending`. The records of `make model`, `make crossings`, `make calsweep` and `make settling` were made on revision 07c5c91, the revision of the sign-off run above.
 
 The noise bench splits the input noise by block from .noise (noise_blocks.csv in each run). At slow_cold the mirror gives 37.1 nV/rtHz, the class-AB sink and its reference 23.7, the pair 20.6 and the trim DAC 15.9, and the mirror's pole sits at 2.5 GB at fast_hot, its floor. The noise is met with 4.3 nV/rtHz to spare by a 24 uA tail, which raises gm1 by about 1.5, with Cc and the trim unit scaled with it, a longer pair (41/2.5 um), a mirror of 11/2.25 um a side sized to its pole floor, res_high_po degeneration under the class-AB sink and its reference, and larger trim DAC units (4.2/4.2 um). The PSRR paths bench splits the supply rejection at 1 kHz into the tail's gate, the tail's output conductance and the output stage with the bias. At slow_cold with 1.62 V the last two have opposite signs (58.3 and 62.7 dB) and their sum is 64.8 dB, so that figure still leans on a partial cancellation; signoff/pending keeps it as an open item with the attempts made. The held register's leakage comes from kit flip-flops and buffers that stand in for the synthesised register, because d_cosim models the logic without leakage.
 
@@ -257,7 +257,7 @@ The sign-off runs, `make corners` and `make mc` start up to `JOBS` simulations a
 | `make logic-test` | the Icarus testbench of the calibration logic | `build/logic/rajamp_cal_tb.log` |
 | `make layout` | draws the core, runs `signoff run signoff/rajamp_core.toml` (DRC, LVS, extraction and the phase margin on the extracted core), then the ac and wake benches of the macro on it | `build/layout/`, `build/signoff/rajamp_core/`, `build/layout/sim/spec/` |
 | `make layout-draw` | draws the core and its pictures only (also part of every build) | `build/layout/*.gds`, `doc/layout_stage*.png` |
-| `make crossings` | the shortest bench of each block, the macro, the range and the drive benches at the crossings of the supply and temperature ranges, outside CI (about 30 minutes on 3 cores beside other runs, 1806 s of runs in all), then rewrites `doc/crossings.rst` | `build/sweeps/crossings/`, `doc/crossings.rst` |
+| `make crossings` | the shortest bench of each block, the macro, the range and the drive benches at the crossings of the supply and temperature ranges, outside CI (1684 s on 5 cores for revision 07c5c91), then rewrites `doc/crossings.rst` | `build/sweeps/crossings/`, `doc/crossings.rst` |
 | `make calsweep` | the calibration with a forced input offset from -15 to +15 mV at tt and slow_cold, outside CI, then rewrites `doc/calsweep.rst` and `doc/calsweep.png` | `build/sweeps/calsweep/`, `doc/calsweep.rst` |
 | `make model` | the model bench at 5 mismatch samples at each corner, and once on a copy with the planted trim DAC fault, then rewrites `doc/model.rst` and `doc/model_residual.png` | `build/model/`, `doc/model.rst` |
 | `make settling` | the follower step into 2, 4, 6, 8 and 10 pF at tt, slow_cold and fast_hot, outside CI, then redraws `doc/datasheet_settling.png` | `build/sweeps/settling/`, `doc/datasheet_settling.png` |
