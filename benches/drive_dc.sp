@@ -8,7 +8,7 @@
 
 .control
 set num_threads=1
-save v(inv_out) v(inv_src) v(ref) v(inv_in) v(vdda) v(xforce.vddsw) i(vforce)
+save v(inv_out) v(ref) v(inv_in) v(vdda) v(xforce.vddsw) i(vforce)
 
 * quiescent point of the output stage, no load current
 op

@@ -198,12 +198,11 @@ foreach clock 1 2 3
   end
 
   * A trip outside that bracket is found at the default tolerance, which moves a trip by a few
-  * uV and takes about half the time: the bracket grows fourfold on the side of the trip, up to
-  * 6.4 uA either way, is bisected to 4 nA, and is then taken again at the fine tolerance
-  * within 2.5 nA of the middle, growing twofold on the side of the trip.
+  * uV: the bracket grows fourfold on the side of the trip, up to 6.4 uA either way, is bisected
+  * to 4 nA, and is then taken again at the fine tolerance within 2.5 nA of the middle, growing
+  * twofold on the side of the trip.
   if $low_ok = 0 or $upper_ok = 0
     option reltol=1e-3
-    set grown = 0
     while $low_ok = 0 or $upper_ok = 0
       if $low_ok = 0 and $upper_ok = 0
         echo "Error: the decision reads the same way on both sides of the bracket with clock $clock"

@@ -3,7 +3,8 @@
 from pathlib import Path
 
 from datasheet_records import GENERATOR, ROOT, DatasheetError, extracted_cells, read_printed, run_folder
-from datasheet_tables import GROUPS, ROWS, Label, limit_text, number, source_text, span_text, table_lines
+from datasheet_tables import (GROUPS, ROWS, Label, limit_text, number, source_text, span_text, table_lines,
+                              worst_direction)
 from measure.figures import judge
 
 
@@ -86,7 +87,7 @@ def write_document(args, context):
               "logic, which samples cmp_n at the next rising edge, reads a decision taken a fixed time after "
               f"the preset whatever the clock period. The strobe falls at most {number(strobe.maximum)} ns "
               "after the edge, so the clock's period must be longer than that; the benches run 0.8, 1 and "
-              f"4 us, whose trips lie within {number(trip_shift.maximum)} uV of each other at every corner.",
+              f"4 us, whose trips lie within {number(trip_shift.maximum)} uV of the 1 us clock's at every corner.",
               "The logic decides one bit a cycle, from bit 5 down to bit 0, starting from code 100000.",
               "A higher code pulls out down, so a bit is kept while out stays high.",
               "After the last decision the code is loaded into the register, cal falls and done rises.",
@@ -146,8 +147,9 @@ def write_document(args, context):
                                   ("Offset after calibration", "mV", "offset", "offset_lp")):
         cells = []
         for name in (full, low):
-            summary, row = summaries[name], context["config_rows"][name]
-            worst = summary.minimum if row.get("min") is not None else summary.maximum
+            summary = summaries[name]
+            worst = {"low": summary.minimum, "high": summary.maximum}[
+                worst_direction(context["config_rows"][name], ROWS[name])]
             cells += [number(summary.typical) if summary.typical is not None else "",
                       number(worst) if len(summary.per_corner) > 1 else ""]
         mode_rows.append([text, unit, *cells])
@@ -203,7 +205,8 @@ def write_document(args, context):
         sweep_rows.append([corner, f"{number(-trim.span_low_mv)} to {number(trim.span_high_mv)}",
                            number(trim.lsb_mv), f"{min(p.code for p in points)} to {max(p.code for p in points)}",
                            item["direction"], number(worst.residual_mv), number(trim.bound_mv),
-                           "met" if not item["misses"] else f"missed at {len(item['misses'])} point{'s' if len(item['misses']) > 1 else ''}"])
+                           "met" if not item["misses"]
+                           else f"missed at {len(item['misses'])} point{'s' if len(item['misses']) > 1 else ''}"])
     paragraph("`make calsweep` forces an input offset into the pair on the schematic and runs the start-up "
               "calibration at each point. Inside the trim span the residual offset must stay within half a "
               "code plus 0.1 mV.")
