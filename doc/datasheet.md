@@ -63,7 +63,7 @@ The follower holds its error from 0.14 V at the worst sign-off corner and from 0
 | Low power | 0 | 1 | 0 | a quarter, lp high | pins, code held | follower |
 | Power-down | 1 | x | 0 | off | pins | high impedance |
 
-The calibration starts when rst_n is released. Each rising edge of clk starts a preset of o1, g7 and out and a strobe delay, both timed from the edge. At the strobe a kit latch takes the comparator's decision, and a second latch holds it as cmp_n until the next strobe, so the logic, which samples cmp_n at the next rising edge, reads a decision taken a fixed time after the preset whatever the clock period. The strobe falls at most 555.1 ns after the edge, so the clock's period must be longer than that; the benches run 0.8, 1 and 4 us, whose trips lie within 1.95 uV of each other at every corner. The logic decides one bit a cycle, from bit 5 down to bit 0, starting from code 100000. A higher code pulls out down, so a bit is kept while out stays high. After the last decision the code is loaded into the register, cal falls and done rises. With the supply ramped from 0 to 0.5 us, rst_n released at 1 us and a 1 MHz clock, done rises at 8.5 us at every corner. The code found with a 0.8 us or a 4 us clock is the code found with the 1 us clock at every corner.
+The calibration starts when rst_n is released. Each rising edge of clk starts a preset of o1, g7 and out and a strobe delay, both timed from the edge. At the strobe a kit latch takes the comparator's decision, and a second latch holds it as cmp_n until the next strobe, so the logic, which samples cmp_n at the next rising edge, reads a decision taken a fixed time after the preset whatever the clock period. The strobe falls at most 555.1 ns after the edge, so the clock's period must be longer than that; the benches run 0.8, 1 and 4 us, whose trips lie within 1.95 uV of the 1 us clock's at every corner. The logic decides one bit a cycle, from bit 5 down to bit 0, starting from code 100000. A higher code pulls out down, so a bit is kept while out stays high. After the last decision the code is loaded into the register, cal falls and done rises. With the supply ramped from 0 to 0.5 us, rst_n released at 1 us and a 1 MHz clock, done rises at 8.5 us at every corner. The code found with a 0.8 us or a 4 us clock is the code found with the 1 us clock at every corner.
 
 | Rising clock edge after rst_n | Action |
 |---|---|
@@ -342,7 +342,7 @@ The drive benches (drive_dc for the operating points, drive for the loop, the sw
 
 ![Settled error into 2 kOhm against the output](datasheet_drive.png)
 
-The swing bench runs the same inverting circuit, sweeps its input and gives the lowest and highest outputs between which the settled error stays within the 10 mV of the drive_error row. The figures come from the swing runs of the sign-off run of rajamp, whose every input matches revision bd539ba71ce9, with no uncommitted change to its inputs.
+The swing bench runs the same inverting circuit, sweeps its input and gives the lowest and highest outputs between which the settled error stays within the 10 mV of the drive_error row. The figures come from the swing runs of the sign-off run of rajamp, whose every input matches revision e50fbf8b51fd, with no uncommitted change to its inputs.
 
 | Parameter | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -369,13 +369,13 @@ The noise is an estimate from .noise of the follower with the clock held low, be
 
 ![Input noise density](datasheet_noise.png)
 
-The noise bench also splits the input-referred density by block. The plot is for slow_cold, the corner with the most noise at 1 kHz, from the noise run of the sign-off run of rajamp, whose every input matches revision bd539ba71ce9, with no uncommitted change to its inputs.
+The noise bench also splits the input-referred density by block. The plot is for slow_cold, the corner with the most noise at 1 kHz, from the noise run of the sign-off run of rajamp, whose every input matches revision e50fbf8b51fd, with no uncommitted change to its inputs.
 
 ![Input noise by block](datasheet_noise_blocks.png)
 
 ![PSRR of vdda](datasheet_psrr.png)
 
-The common-mode rejection is taken with equal ac sources in series with both inputs of the follower, which keeps its operating point. The output then carries the common-mode gain over the loop gain, so the ratio of the source to the output is the CMRR. The output impedance is the follower's own with 5 pF, from an ac current into out. Both come from the cmrr and zout runs of the sign-off run of rajamp, whose every input matches revision bd539ba71ce9, with no uncommitted change to its inputs.
+The common-mode rejection is taken with equal ac sources in series with both inputs of the follower, which keeps its operating point. The output then carries the common-mode gain over the loop gain, so the ratio of the source to the output is the CMRR. The output impedance is the follower's own with 5 pF, from an ac current into out. Both come from the cmrr and zout runs of the sign-off run of rajamp, whose every input matches revision e50fbf8b51fd, with no uncommitted change to its inputs.
 
 | Parameter | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -397,8 +397,8 @@ The amplifier core (rajamp_stage1 and rajamp_stage2) is drawn. Its DRC, LVS and 
 
 The figures on this page come from these runs:
 
-- `signoff run signoff/rajamp.toml`, whose every input matches revision bd539ba71ce9, with no uncommitted change to its inputs, with results in build/signoff/rajamp, ending in `SIGNOFF PASS rajamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`
-- `signoff run signoff/rajamp_core.toml`, whose every input matches revision bd539ba71ce9, with no uncommitted change to its inputs, with results in build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 6 passed; not applicable: lef, rebuilt, goals`
+- `signoff run signoff/rajamp.toml`, whose every input matches revision e50fbf8b51fd, with no uncommitted change to its inputs, with results in build/signoff/rajamp, ending in `SIGNOFF PASS rajamp: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`
+- `signoff run signoff/rajamp_core.toml`, whose every input matches revision e50fbf8b51fd, with no uncommitted change to its inputs, with results in build/signoff/rajamp_core, ending in `SIGNOFF PASS rajamp_core: 5 passed; not applicable: lock, lef, rebuilt, goals`
 - `make crossings` on revision 07c5c91474ca, with uncommitted changes to doc/datasheet_settling.png, doc/model.rst, doc/model_residual.png
 - `make calsweep` on revision 07c5c91474ca, with uncommitted changes to doc/model.rst, doc/model_residual.png
 - `make settling` on revision 07c5c91474ca, with uncommitted changes to doc/model.rst, doc/model_residual.png
